@@ -1,0 +1,53 @@
+# Davlo TCAM build
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the process kits)
+endif
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice \
+	build/netlists/tcam_array.spice build/netlists/tcam16x16.spice
+STATES := build/benches/search_state.spice build/benches/energy_state.spice build/benches/standby_state.spice
+
+.PHONY: all netlists test search clean
+
+all: netlists $(STATES)
+
+netlists: $(NETLISTS)
+
+# leaf cells, one xschem run at a time
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p build/netlists "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlists $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+
+.NOTPARALLEL:
+
+# sequencer: synthesis onto the kit's cells, then a SPICE subcircuit of them
+build/syn/tcam_seq.v: rtl/tcam_seq.sv syn/tcam_seq.tcl
+	@mkdir -p build/syn
+	yosys -q -l build/syn/yosys.log -c syn/tcam_seq.tcl
+
+build/netlists/tcam_seq.spice: build/syn/tcam_seq.v scripts/verilog_to_spice.py
+	@mkdir -p build/netlists
+	$(PYTHON) scripts/verilog_to_spice.py $< $@
+
+# initial state of the sequencer's flops for each whole-macro deck
+build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scripts/deck.py scripts/tcam_ref.py
+	$(PYTHON) scripts/deck.py $< --state $@ --seq build/netlists/tcam_seq.spice
+
+build/netlists/tcam_array.spice build/netlists/tcam16x16.spice &: scripts/netlist_macro.py build/netlists/tcam_seq.spice
+	$(PYTHON) scripts/netlist_macro.py --seq build/netlists/tcam_seq.spice --out build/netlists
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole macro searched on transistors at the typical corner
+search: all
+	signoff sim signoff/tcam.toml search --corner tt
+
+clean:
+	rm -rf build

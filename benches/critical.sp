@@ -1,0 +1,349 @@
+Critical row
+
+.include ../spice/tcam_word.spice
+
+.param vdd=1.2
+* gate load of one compare NMOS on a search line (w=0.4u, about 0.8 fF), and of 14 more words
+.param cg_stack=0.8f
+
+* supplies; no net is named after a parameter, or ngspice may read it as one
+vvdd vdd_array 0 {vdd}
+vvss vss 0 0
+
+* sequencer timing of one search slot, flop outputs with 100 ps edges
+* SE rises at the start of P0; MLP falls and MLC rises at the end of P0 (2.5 ns), MLC falls
+* and LE rises at the end of P1 (5 ns), LE falls at the end of P2 (7.5 ns), and MLP rises
+* again at the start of the next slot (10 ns). Each edge lags its clock edge by 150 ps.
+vse s_se 0 pwl(0 0 0.15n 0 0.25n {vdd})
+vmlp s_mlp 0 pwl(0 {vdd} 2.65n {vdd} 2.75n 0 10.15n 0 10.25n {vdd})
+vmlc s_mlc 0 pwl(0 0 2.65n 0 2.75n {vdd} 5.15n {vdd} 5.25n 0)
+vle s_le 0 pwl(0 0 5.15n 0 5.25n {vdd} 7.65n {vdd} 7.75n 0)
+vwe s_we 0 0
+vwl s_wl 0 0
+rse s_se sei 1k
+rmlp s_mlp mlpi 1k
+rmlc s_mlc mlci 1k
+rle s_le lei 1k
+rwe s_we wei 1k
+rwl s_wl wli 1k
+
+* edge buffers, as in the array
+xbmlp mlp mlpi vdd_array vss sg13g2_buf_8
+xbmlc mlc mlci vdd_array vss sg13g2_buf_8
+xble le lei vdd_array vss sg13g2_buf_4
+xbse se sei vdd_array vss sg13g2_buf_4
+xbwe we wei vdd_array vss sg13g2_buf_4
+xbwl0 wl0 wli vdd_array vss sg13g2_buf_2
+xbwl1 wl1 wli vdd_array vss sg13g2_buf_2
+
+* key 1010010111000011 from the key register, through a source resistance
+vkey0 s_key0 0 {vdd}
+rkey0 s_key0 key0 1k
+vkey1 s_key1 0 {vdd}
+rkey1 s_key1 key1 1k
+vkey2 s_key2 0 0
+rkey2 s_key2 key2 1k
+vkey3 s_key3 0 0
+rkey3 s_key3 key3 1k
+vkey4 s_key4 0 0
+rkey4 s_key4 key4 1k
+vkey5 s_key5 0 0
+rkey5 s_key5 key5 1k
+vkey6 s_key6 0 {vdd}
+rkey6 s_key6 key6 1k
+vkey7 s_key7 0 {vdd}
+rkey7 s_key7 key7 1k
+vkey8 s_key8 0 {vdd}
+rkey8 s_key8 key8 1k
+vkey9 s_key9 0 0
+rkey9 s_key9 key9 1k
+vkey10 s_key10 0 {vdd}
+rkey10 s_key10 key10 1k
+vkey11 s_key11 0 0
+rkey11 s_key11 key11 1k
+vkey12 s_key12 0 0
+rkey12 s_key12 key12 1k
+vkey13 s_key13 0 {vdd}
+rkey13 s_key13 key13 1k
+vkey14 s_key14 0 0
+rkey14 s_key14 key14 1k
+vkey15 s_key15 0 {vdd}
+rkey15 s_key15 key15 1k
+vcare s_care 0 {vdd}
+rcare s_care kcare 1k
+
+* search-line drivers, and write drivers holding the bitlines high
+xsl0 key0 se sl0 slb0 vdd_array vss tcam_sldrv
+xsl1 key1 se sl1 slb1 vdd_array vss tcam_sldrv
+xsl2 key2 se sl2 slb2 vdd_array vss tcam_sldrv
+xsl3 key3 se sl3 slb3 vdd_array vss tcam_sldrv
+xsl4 key4 se sl4 slb4 vdd_array vss tcam_sldrv
+xsl5 key5 se sl5 slb5 vdd_array vss tcam_sldrv
+xsl6 key6 se sl6 slb6 vdd_array vss tcam_sldrv
+xsl7 key7 se sl7 slb7 vdd_array vss tcam_sldrv
+xsl8 key8 se sl8 slb8 vdd_array vss tcam_sldrv
+xsl9 key9 se sl9 slb9 vdd_array vss tcam_sldrv
+xsl10 key10 se sl10 slb10 vdd_array vss tcam_sldrv
+xsl11 key11 se sl11 slb11 vdd_array vss tcam_sldrv
+xsl12 key12 se sl12 slb12 vdd_array vss tcam_sldrv
+xsl13 key13 se sl13 slb13 vdd_array vss tcam_sldrv
+xsl14 key14 se sl14 slb14 vdd_array vss tcam_sldrv
+xsl15 key15 se sl15 slb15 vdd_array vss tcam_sldrv
+xwr0 key0 kcare we bl1_0 bl1b_0 bl2_0 bl2b_0 vdd_array vss tcam_wrdrv
+xwr1 key1 kcare we bl1_1 bl1b_1 bl2_1 bl2b_1 vdd_array vss tcam_wrdrv
+xwr2 key2 kcare we bl1_2 bl1b_2 bl2_2 bl2b_2 vdd_array vss tcam_wrdrv
+xwr3 key3 kcare we bl1_3 bl1b_3 bl2_3 bl2b_3 vdd_array vss tcam_wrdrv
+xwr4 key4 kcare we bl1_4 bl1b_4 bl2_4 bl2b_4 vdd_array vss tcam_wrdrv
+xwr5 key5 kcare we bl1_5 bl1b_5 bl2_5 bl2b_5 vdd_array vss tcam_wrdrv
+xwr6 key6 kcare we bl1_6 bl1b_6 bl2_6 bl2b_6 vdd_array vss tcam_wrdrv
+xwr7 key7 kcare we bl1_7 bl1b_7 bl2_7 bl2b_7 vdd_array vss tcam_wrdrv
+xwr8 key8 kcare we bl1_8 bl1b_8 bl2_8 bl2b_8 vdd_array vss tcam_wrdrv
+xwr9 key9 kcare we bl1_9 bl1b_9 bl2_9 bl2b_9 vdd_array vss tcam_wrdrv
+xwr10 key10 kcare we bl1_10 bl1b_10 bl2_10 bl2b_10 vdd_array vss tcam_wrdrv
+xwr11 key11 kcare we bl1_11 bl1b_11 bl2_11 bl2b_11 vdd_array vss tcam_wrdrv
+xwr12 key12 kcare we bl1_12 bl1b_12 bl2_12 bl2b_12 vdd_array vss tcam_wrdrv
+xwr13 key13 kcare we bl1_13 bl1b_13 bl2_13 bl2b_13 vdd_array vss tcam_wrdrv
+xwr14 key14 kcare we bl1_14 bl1b_14 bl2_14 bl2b_14 vdd_array vss tcam_wrdrv
+xwr15 key15 kcare we bl1_15 bl1b_15 bl2_15 bl2b_15 vdd_array vss tcam_wrdrv
+
+* word 0 holds the key with every bit cared; word 1 misses in bit 7
+xw0 sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10
++ slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1
++ bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3 bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4
++ bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7 bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8
++ bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10 bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11
++ bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13 bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15
++ bl1b_15 bl2_15 bl2b_15 wl0 mlp mlc le mlso0 vdd_array vss tcam_word
+xw1 sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10
++ slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1
++ bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3 bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4
++ bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7 bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8
++ bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10 bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11
++ bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13 bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15
++ bl1b_15 bl2_15 bl2b_15 wl1 mlp mlc le mlso1 vdd_array vss tcam_word
+
+* phase-line load of the other 14 words: their controllers and sense amplifiers
+xctrl2 mld2 mlp mlc vdd_array vss tcam_mlctrl
+xsa2 mld2 le mlsod2 vdd_array vss tcam_mlsa
+cmld2 mld2 vss 16f
+xctrl3 mld3 mlp mlc vdd_array vss tcam_mlctrl
+xsa3 mld3 le mlsod3 vdd_array vss tcam_mlsa
+cmld3 mld3 vss 16f
+xctrl4 mld4 mlp mlc vdd_array vss tcam_mlctrl
+xsa4 mld4 le mlsod4 vdd_array vss tcam_mlsa
+cmld4 mld4 vss 16f
+xctrl5 mld5 mlp mlc vdd_array vss tcam_mlctrl
+xsa5 mld5 le mlsod5 vdd_array vss tcam_mlsa
+cmld5 mld5 vss 16f
+xctrl6 mld6 mlp mlc vdd_array vss tcam_mlctrl
+xsa6 mld6 le mlsod6 vdd_array vss tcam_mlsa
+cmld6 mld6 vss 16f
+xctrl7 mld7 mlp mlc vdd_array vss tcam_mlctrl
+xsa7 mld7 le mlsod7 vdd_array vss tcam_mlsa
+cmld7 mld7 vss 16f
+xctrl8 mld8 mlp mlc vdd_array vss tcam_mlctrl
+xsa8 mld8 le mlsod8 vdd_array vss tcam_mlsa
+cmld8 mld8 vss 16f
+xctrl9 mld9 mlp mlc vdd_array vss tcam_mlctrl
+xsa9 mld9 le mlsod9 vdd_array vss tcam_mlsa
+cmld9 mld9 vss 16f
+xctrl10 mld10 mlp mlc vdd_array vss tcam_mlctrl
+xsa10 mld10 le mlsod10 vdd_array vss tcam_mlsa
+cmld10 mld10 vss 16f
+xctrl11 mld11 mlp mlc vdd_array vss tcam_mlctrl
+xsa11 mld11 le mlsod11 vdd_array vss tcam_mlsa
+cmld11 mld11 vss 16f
+xctrl12 mld12 mlp mlc vdd_array vss tcam_mlctrl
+xsa12 mld12 le mlsod12 vdd_array vss tcam_mlsa
+cmld12 mld12 vss 16f
+xctrl13 mld13 mlp mlc vdd_array vss tcam_mlctrl
+xsa13 mld13 le mlsod13 vdd_array vss tcam_mlsa
+cmld13 mld13 vss 16f
+xctrl14 mld14 mlp mlc vdd_array vss tcam_mlctrl
+xsa14 mld14 le mlsod14 vdd_array vss tcam_mlsa
+cmld14 mld14 vss 16f
+xctrl15 mld15 mlp mlc vdd_array vss tcam_mlctrl
+xsa15 mld15 le mlsod15 vdd_array vss tcam_mlsa
+cmld15 mld15 vss 16f
+
+* latch outputs into the sequencer's flop inputs, about 50 um of wire
+cmlso0 mlso0 vss 10f
+cmlso1 mlso1 vss 10f
+
+* wire loads as in the array, with the gates of 14 more words on each search line
+csl0 sl0 vss {11f + 14*cg_stack}
+cslb0 slb0 vss {11f + 14*cg_stack}
+cbl1_0 bl1_0 vss 11f
+cbl1b_0 bl1b_0 vss 11f
+cbl2_0 bl2_0 vss 11f
+cbl2b_0 bl2b_0 vss 11f
+ckey0 key0 vss 10f
+csl1 sl1 vss {11f + 14*cg_stack}
+cslb1 slb1 vss {11f + 14*cg_stack}
+cbl1_1 bl1_1 vss 11f
+cbl1b_1 bl1b_1 vss 11f
+cbl2_1 bl2_1 vss 11f
+cbl2b_1 bl2b_1 vss 11f
+ckey1 key1 vss 10f
+csl2 sl2 vss {11f + 14*cg_stack}
+cslb2 slb2 vss {11f + 14*cg_stack}
+cbl1_2 bl1_2 vss 11f
+cbl1b_2 bl1b_2 vss 11f
+cbl2_2 bl2_2 vss 11f
+cbl2b_2 bl2b_2 vss 11f
+ckey2 key2 vss 10f
+csl3 sl3 vss {11f + 14*cg_stack}
+cslb3 slb3 vss {11f + 14*cg_stack}
+cbl1_3 bl1_3 vss 11f
+cbl1b_3 bl1b_3 vss 11f
+cbl2_3 bl2_3 vss 11f
+cbl2b_3 bl2b_3 vss 11f
+ckey3 key3 vss 10f
+csl4 sl4 vss {11f + 14*cg_stack}
+cslb4 slb4 vss {11f + 14*cg_stack}
+cbl1_4 bl1_4 vss 11f
+cbl1b_4 bl1b_4 vss 11f
+cbl2_4 bl2_4 vss 11f
+cbl2b_4 bl2b_4 vss 11f
+ckey4 key4 vss 10f
+csl5 sl5 vss {11f + 14*cg_stack}
+cslb5 slb5 vss {11f + 14*cg_stack}
+cbl1_5 bl1_5 vss 11f
+cbl1b_5 bl1b_5 vss 11f
+cbl2_5 bl2_5 vss 11f
+cbl2b_5 bl2b_5 vss 11f
+ckey5 key5 vss 10f
+csl6 sl6 vss {11f + 14*cg_stack}
+cslb6 slb6 vss {11f + 14*cg_stack}
+cbl1_6 bl1_6 vss 11f
+cbl1b_6 bl1b_6 vss 11f
+cbl2_6 bl2_6 vss 11f
+cbl2b_6 bl2b_6 vss 11f
+ckey6 key6 vss 10f
+csl7 sl7 vss {11f + 14*cg_stack}
+cslb7 slb7 vss {11f + 14*cg_stack}
+cbl1_7 bl1_7 vss 11f
+cbl1b_7 bl1b_7 vss 11f
+cbl2_7 bl2_7 vss 11f
+cbl2b_7 bl2b_7 vss 11f
+ckey7 key7 vss 10f
+csl8 sl8 vss {11f + 14*cg_stack}
+cslb8 slb8 vss {11f + 14*cg_stack}
+cbl1_8 bl1_8 vss 11f
+cbl1b_8 bl1b_8 vss 11f
+cbl2_8 bl2_8 vss 11f
+cbl2b_8 bl2b_8 vss 11f
+ckey8 key8 vss 10f
+csl9 sl9 vss {11f + 14*cg_stack}
+cslb9 slb9 vss {11f + 14*cg_stack}
+cbl1_9 bl1_9 vss 11f
+cbl1b_9 bl1b_9 vss 11f
+cbl2_9 bl2_9 vss 11f
+cbl2b_9 bl2b_9 vss 11f
+ckey9 key9 vss 10f
+csl10 sl10 vss {11f + 14*cg_stack}
+cslb10 slb10 vss {11f + 14*cg_stack}
+cbl1_10 bl1_10 vss 11f
+cbl1b_10 bl1b_10 vss 11f
+cbl2_10 bl2_10 vss 11f
+cbl2b_10 bl2b_10 vss 11f
+ckey10 key10 vss 10f
+csl11 sl11 vss {11f + 14*cg_stack}
+cslb11 slb11 vss {11f + 14*cg_stack}
+cbl1_11 bl1_11 vss 11f
+cbl1b_11 bl1b_11 vss 11f
+cbl2_11 bl2_11 vss 11f
+cbl2b_11 bl2b_11 vss 11f
+ckey11 key11 vss 10f
+csl12 sl12 vss {11f + 14*cg_stack}
+cslb12 slb12 vss {11f + 14*cg_stack}
+cbl1_12 bl1_12 vss 11f
+cbl1b_12 bl1b_12 vss 11f
+cbl2_12 bl2_12 vss 11f
+cbl2b_12 bl2b_12 vss 11f
+ckey12 key12 vss 10f
+csl13 sl13 vss {11f + 14*cg_stack}
+cslb13 slb13 vss {11f + 14*cg_stack}
+cbl1_13 bl1_13 vss 11f
+cbl1b_13 bl1b_13 vss 11f
+cbl2_13 bl2_13 vss 11f
+cbl2b_13 bl2b_13 vss 11f
+ckey13 key13 vss 10f
+csl14 sl14 vss {11f + 14*cg_stack}
+cslb14 slb14 vss {11f + 14*cg_stack}
+cbl1_14 bl1_14 vss 11f
+cbl1b_14 bl1b_14 vss 11f
+cbl2_14 bl2_14 vss 11f
+cbl2b_14 bl2b_14 vss 11f
+ckey14 key14 vss 10f
+csl15 sl15 vss {11f + 14*cg_stack}
+cslb15 slb15 vss {11f + 14*cg_stack}
+cbl1_15 bl1_15 vss 11f
+cbl1b_15 bl1b_15 vss 11f
+cbl2_15 bl2_15 vss 11f
+cbl2b_15 bl2b_15 vss 11f
+ckey15 key15 vss 10f
+cmlp mlp vss 11f
+cmlc mlc vss 11f
+cle le vss 11f
+cse se vss 16f
+cwe we vss 16f
+cwl0 wl0 vss 16f
+cwl1 wl1 vss 16f
+
+* stored words
+.ic v(xw0.x0.d1)=0 v(xw0.x0.d1b)={vdd} v(xw0.x0.d2)={vdd} v(xw0.x0.d2b)=0
+.ic v(xw0.x1.d1)=0 v(xw0.x1.d1b)={vdd} v(xw0.x1.d2)={vdd} v(xw0.x1.d2b)=0
+.ic v(xw0.x2.d1)={vdd} v(xw0.x2.d1b)=0 v(xw0.x2.d2)=0 v(xw0.x2.d2b)={vdd}
+.ic v(xw0.x3.d1)={vdd} v(xw0.x3.d1b)=0 v(xw0.x3.d2)=0 v(xw0.x3.d2b)={vdd}
+.ic v(xw0.x4.d1)={vdd} v(xw0.x4.d1b)=0 v(xw0.x4.d2)=0 v(xw0.x4.d2b)={vdd}
+.ic v(xw0.x5.d1)={vdd} v(xw0.x5.d1b)=0 v(xw0.x5.d2)=0 v(xw0.x5.d2b)={vdd}
+.ic v(xw0.x6.d1)=0 v(xw0.x6.d1b)={vdd} v(xw0.x6.d2)={vdd} v(xw0.x6.d2b)=0
+.ic v(xw0.x7.d1)=0 v(xw0.x7.d1b)={vdd} v(xw0.x7.d2)={vdd} v(xw0.x7.d2b)=0
+.ic v(xw0.x8.d1)=0 v(xw0.x8.d1b)={vdd} v(xw0.x8.d2)={vdd} v(xw0.x8.d2b)=0
+.ic v(xw0.x9.d1)={vdd} v(xw0.x9.d1b)=0 v(xw0.x9.d2)=0 v(xw0.x9.d2b)={vdd}
+.ic v(xw0.x10.d1)=0 v(xw0.x10.d1b)={vdd} v(xw0.x10.d2)={vdd} v(xw0.x10.d2b)=0
+.ic v(xw0.x11.d1)={vdd} v(xw0.x11.d1b)=0 v(xw0.x11.d2)=0 v(xw0.x11.d2b)={vdd}
+.ic v(xw0.x12.d1)={vdd} v(xw0.x12.d1b)=0 v(xw0.x12.d2)=0 v(xw0.x12.d2b)={vdd}
+.ic v(xw0.x13.d1)=0 v(xw0.x13.d1b)={vdd} v(xw0.x13.d2)={vdd} v(xw0.x13.d2b)=0
+.ic v(xw0.x14.d1)={vdd} v(xw0.x14.d1b)=0 v(xw0.x14.d2)=0 v(xw0.x14.d2b)={vdd}
+.ic v(xw0.x15.d1)=0 v(xw0.x15.d1b)={vdd} v(xw0.x15.d2)={vdd} v(xw0.x15.d2b)=0
+.ic v(xw1.x0.d1)=0 v(xw1.x0.d1b)={vdd} v(xw1.x0.d2)={vdd} v(xw1.x0.d2b)=0
+.ic v(xw1.x1.d1)=0 v(xw1.x1.d1b)={vdd} v(xw1.x1.d2)={vdd} v(xw1.x1.d2b)=0
+.ic v(xw1.x2.d1)={vdd} v(xw1.x2.d1b)=0 v(xw1.x2.d2)=0 v(xw1.x2.d2b)={vdd}
+.ic v(xw1.x3.d1)={vdd} v(xw1.x3.d1b)=0 v(xw1.x3.d2)=0 v(xw1.x3.d2b)={vdd}
+.ic v(xw1.x4.d1)={vdd} v(xw1.x4.d1b)=0 v(xw1.x4.d2)=0 v(xw1.x4.d2b)={vdd}
+.ic v(xw1.x5.d1)={vdd} v(xw1.x5.d1b)=0 v(xw1.x5.d2)=0 v(xw1.x5.d2b)={vdd}
+.ic v(xw1.x6.d1)=0 v(xw1.x6.d1b)={vdd} v(xw1.x6.d2)={vdd} v(xw1.x6.d2b)=0
+.ic v(xw1.x7.d1)={vdd} v(xw1.x7.d1b)=0 v(xw1.x7.d2)=0 v(xw1.x7.d2b)={vdd}
+.ic v(xw1.x8.d1)=0 v(xw1.x8.d1b)={vdd} v(xw1.x8.d2)={vdd} v(xw1.x8.d2b)=0
+.ic v(xw1.x9.d1)={vdd} v(xw1.x9.d1b)=0 v(xw1.x9.d2)=0 v(xw1.x9.d2b)={vdd}
+.ic v(xw1.x10.d1)=0 v(xw1.x10.d1b)={vdd} v(xw1.x10.d2)={vdd} v(xw1.x10.d2b)=0
+.ic v(xw1.x11.d1)={vdd} v(xw1.x11.d1b)=0 v(xw1.x11.d2)=0 v(xw1.x11.d2b)={vdd}
+.ic v(xw1.x12.d1)={vdd} v(xw1.x12.d1b)=0 v(xw1.x12.d2)=0 v(xw1.x12.d2b)={vdd}
+.ic v(xw1.x13.d1)=0 v(xw1.x13.d1b)={vdd} v(xw1.x13.d2)={vdd} v(xw1.x13.d2b)=0
+.ic v(xw1.x14.d1)={vdd} v(xw1.x14.d1b)=0 v(xw1.x14.d2)=0 v(xw1.x14.d2b)={vdd}
+.ic v(xw1.x15.d1)=0 v(xw1.x15.d1b)={vdd} v(xw1.x15.d2)={vdd} v(xw1.x15.d2b)=0
+
+.tran 20p 12n
+
+.control
+save vdd_array mlc xw0.ml xw1.ml mlso0 mlso1
+run
+meas tran vdd_level find v(vdd_array) at=1n
+let half = vdd_level/2
+* margin at the MLC fall at the controllers' gates
+meas tran t_mlc when v(mlc)=$&half fall=1 from=4n to=8n
+meas tran v_match find v(xw0.ml) at=$&t_mlc
+meas tran v_miss find v(xw1.ml) at=$&t_mlc
+let margin = 1000*(v_match - v_miss)
+* decisions held by the latches in P3 and after the next pre-discharge
+meas tran q_match find v(mlso0) at=9.5n
+meas tran q_miss find v(mlso1) at=9.5n
+meas tran h_match find v(mlso0) at=11.5n
+meas tran h_miss find v(mlso1) at=11.5n
+let wrong = (q_match lt half) + (q_miss gt half) + (h_match lt half) + (h_miss gt half)
+print margin wrong
+.endc
+
+.end

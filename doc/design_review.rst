@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An all-care matched word also charges the inner node and channel of one compare stack in every cell, which adds about a third to the match-line capacitance. Budgeted on the wire alone, the line ends P1 below the inverter threshold at 1.08 V and the match is lost.
+     - high
+     - Budgets use C_eff, the charge per volt of an all-care matched word up to the threshold, from a block transient. The matched word of ``critical`` is all-care, and only the other fifteen words take the extracted net capacitance.
+     - ``critical`` (``margin_1v08``) at every corner; the C_eff block bench of the race model (pending).
+   * - R2
+     - A charger limited to a fixed fraction of the stack current cannot also charge the matched line past the threshold in time, because the line's load grows with the stack width as fast as the allowed current.
+     - high
+     - The ratio rule was dropped. The stack only has to hold the one-bit-miss line below 200 mV at sf, and the charger is sized from C_eff times V_M over 1.7 ns.
+     - ``critical`` at sf_cold and fs_hot; the I_ch and I_stack block benches of the race model (pending).
+   * - R3
+     - The skewed corners of the kit are half steps, so the slowest matched line is at ss, where the charger is slow and the inverter threshold is high, and the charger loses current when hot. No corner ran a slow PMOS hot.
+     - high
+     - The crossing and the charger current are budgeted at ss at -20 and 85 C, and the corners include fs_hot.
+     - ``search_corners`` at fs_hot; ``margin_1v08`` and ``mismatch_1v08`` at 85 C.
+   * - R4
+     - A spread built from threshold and mobility terms alone leaves out the width and length offsets that the kit draws per device, and can overstate the sigma of the race by a factor that turns 1e-6 into 1e-3.
+     - high
+     - The model takes all four per-device terms, each found by perturbing that device in its block bench, and the measured spread of the 100-sample ``critical`` run is held against it.
+     - Race model and its unit tests (pending).
+   * - R5
+     - The model's window and capacitance differ from what the controller sees: charging starts only after MLC has passed its buffer and the controller, and the stack devices cut off as the line rises, so a constant capacitance is wrong by 50 to 100 mV.
+     - medium
+     - The model measures its window at the controller in its own transient and uses Q(V) from a block bench that ramps the line with a stored word and key.
+     - ``model_agreement`` (pending).
+   * - R6
+     - Registering every input and output gives about 90 flops and a 10,000-device search deck, and sixteen writes make the run last longer than signoff's default limit.
+     - high
+     - The key and the write data share one register, the sequencer keeps no register that the array holds, ``search`` writes four words and presets twelve, and the other whole-macro benches start from initial conditions.
+     - The timed tt run of ``search``, recorded in the README.
+   * - R7
+     - With the valid mask applied one edge after the match was registered, a write or invalidate in the slot after a search changed that search's result.
+     - medium
+     - The latch outputs are registered ANDed with the valid bits that held during the search.
+     - Back-to-back search-then-write and search-then-invalidate cases of the logic bench (pending).
+   * - R8
+     - The standby split put too little current in the logic and too much in the cells, and the lines added up to more than the limit.
+     - medium
+     - Logic 0.8 uA, cells 0.3 uA, periphery 0.4 uA and 0.5 uA spare, with fewer flops as in R6.
+     - ``standby_current``, with ``standby`` printing the VDD and VDDL currents apart.
+   * - S1
+     - The sensing-margin row is held to schematic words, while the specification asks for the margin of the extracted row. Layout parasitics could take the margin under 200 mV while the schematic figure passes.
+     - high
+     - ``critical`` will take ``margin`` from two copies of the drawn word, one matched and one missing by one bit, and keep ``wrong`` on schematic words for the mismatch samples.
+     - Pending until the word is drawn; listed in ``signoff/pending``.
+   * - S2
+     - Twelve of the sixteen word lines are never driven in the array benches, so a swapped word line in the array netlist would pass every bench, and a reset at the start of a deck would mask the preset words.
+     - medium
+     - The array netlist is generated from one loop, and the search deck presets the valid bits of the preset words instead of resetting them. A short deck that writes a different word to each of the sixteen addresses through the sequencer is still to be built.
+     - Pending; listed in ``signoff/pending``.

@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""Whole-macro ngspice decks from a case file.
+
+A case file lists the initial table and the commands, one slot each:
+
+    kind search | energy | standby
+    preset WORD PATTERN      valid word, set by initial condition
+    state WORD PATTERN       cell contents of a word that is not valid yet
+    write WORD PATTERN
+    invalidate WORD
+    search KEY
+    idle
+
+Patterns are written bit 15 first with 0, 1 and x. Slot 0 is idle and
+each command runs one slot after the one before. `--deck` writes the
+ngspice deck, `--state` the initial conditions of the sequencer's flops,
+which depend on the gate netlist and so are made at build time.
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tcam_ref  # noqa: E402
+
+SLOT_NS = 10.0
+CYCLE_NS = 2.5
+EDGE_PS = 100
+CLOCK_EDGE_PS = 80
+INPUT_OHMS = 1000
+CLOCK_OHMS = 50
+DUT = "xdut"
+
+
+class Case:
+    def __init__(self, path):
+        self.path = Path(path)
+        self.kind = None
+        self.table = tcam_ref.Table()
+        self.states = {}
+        self.commands = [("idle",)]
+        for number, line in enumerate(self.path.read_text().splitlines(), 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            try:
+                self._read(words)
+            except (ValueError, IndexError, KeyError) as error:
+                sys.exit(f"{self.path}:{number}: {line.strip()!r}: {error}")
+        if self.kind is None:
+            sys.exit(f"{self.path}: no kind line")
+
+    def _read(self, words):
+        verb, rest = words[0], words[1:]
+        expect = {"kind": 1, "preset": 2, "state": 2, "write": 2, "invalidate": 1, "search": 1, "idle": 0}
+        if verb not in expect:
+            raise ValueError(f"unknown word {verb}")
+        if len(rest) != expect[verb]:
+            raise ValueError(f"{verb} takes {expect[verb]} arguments")
+        if verb == "kind":
+            if rest[0] not in ("search", "energy", "standby"):
+                raise ValueError(f"unknown kind {rest[0]}")
+            self.kind = rest[0]
+        elif verb in ("preset", "state"):
+            if len(self.commands) > 1:
+                raise ValueError(f"{verb} must come before the commands")
+            word = word_number(rest[0])
+            if verb == "preset":
+                self.table.preset(word, rest[1])
+            self.states[word] = tcam_ref.parse_pattern(rest[1])
+        elif verb == "write":
+            self.commands.append(("write", word_number(rest[0]), tcam_ref.parse_pattern(rest[1])))
+        elif verb == "invalidate":
+            self.commands.append(("invalidate", word_number(rest[0])))
+        elif verb == "search":
+            self.commands.append(("search", tcam_ref.parse_key(rest[0])))
+        else:
+            self.commands.append(("idle",))
+
+
+def word_number(text):
+    word = int(text)
+    if not 0 <= word < tcam_ref.WORDS:
+        raise ValueError(f"word {word} is out of range")
+    return word
+
+
+def inputs_of(command):
+    """Levels of OP, DATA, CARE and WORD that ask for a command."""
+    levels = {f"OP_{bit}": 0 for bit in range(2)}
+    levels |= {f"DATA_{bit}": 0 for bit in range(16)} | {f"CARE_{bit}": 0 for bit in range(16)}
+    levels |= {f"WORD_{bit}": 0 for bit in range(4)}
+    op = {"idle": 0, "search": 1, "write": 2, "invalidate": 3}[command[0]]
+    levels["OP_1"], levels["OP_0"] = op >> 1, op & 1
+    if command[0] == "search":
+        for bit in range(16):
+            levels[f"DATA_{bit}"] = int(tcam_ref.bit(command[1], bit))
+            levels[f"CARE_{bit}"] = 1
+    if command[0] in ("write", "invalidate"):
+        for bit in range(4):
+            levels[f"WORD_{bit}"] = command[1] >> bit & 1
+    if command[0] == "write":
+        for bit in range(16):
+            value = tcam_ref.bit(command[2], bit)
+            levels[f"DATA_{bit}"] = int(value == "1")
+            levels[f"CARE_{bit}"] = int(value != "x")
+    return levels
+
+
+def pwl(values):
+    """PWL text of a level per slot; the level for slot s+1 is set up in the middle of slot s."""
+    points = [(0.0, values[0])]
+    for slot in range(1, len(values)):
+        if values[slot] != values[slot - 1]:
+            start = (slot - 0.5) * SLOT_NS
+            points += [(start, values[slot - 1]), (start + EDGE_PS / 1000, values[slot])]
+    return " ".join(f"{time:g}n {'{vdd}' if level else 0}" for time, level in points)
+
+
+def sources(case, slots):
+    commands = case.commands[1:] + [("idle",)] * (slots - len(case.commands) + 1)
+    per_slot = [inputs_of(command) for command in commands]
+    out = ["* inputs, each through a source resistance"]
+    for pin in per_slot[0]:
+        values = [0] + [levels[pin] for levels in per_slot][: slots - 1]
+        out.append(f"v{pin.lower()} s_{pin.lower()} 0 pwl({pwl(values)})")
+        out.append(f"r{pin.lower()} s_{pin.lower()} {pin} {INPUT_OHMS}")
+    return out
+
+
+def clock(stop_ns=None):
+    high = CYCLE_NS / 2 - CLOCK_EDGE_PS / 1000
+    delay = CYCLE_NS - CLOCK_EDGE_PS / 2000
+    out = ["* clock, first rising edge at the end of P0 of slot 0"]
+    if stop_ns is None:
+        out.append(f"vclk s_clk 0 pulse(0 {{vdd}} {delay:g}n {CLOCK_EDGE_PS}p {CLOCK_EDGE_PS}p {high:g}n {CYCLE_NS:g}n)")
+    else:
+        cycles = round(stop_ns / CYCLE_NS) + 1
+        points = ["0 0"]
+        for cycle in range(1, cycles):
+            rise = cycle * CYCLE_NS - CLOCK_EDGE_PS / 2000
+            fall = rise + CYCLE_NS / 2
+            points += [f"{rise:g}n 0", f"{rise + CLOCK_EDGE_PS / 1000:g}n {{vdd}}",
+                       f"{fall:g}n {{vdd}}", f"{fall + CLOCK_EDGE_PS / 1000:g}n 0"]
+        out.append(f"vclk s_clk 0 pwl({' '.join(points)})")
+    out.append(f"rclk s_clk CLK {CLOCK_OHMS}")
+    return out
+
+
+def macro_pins():
+    pins = ["CLK", "RST_N", "OP_1", "OP_0"] + [f"DATA_{bit}" for bit in reversed(range(16))]
+    pins += [f"CARE_{bit}" for bit in reversed(range(16))] + [f"WORD_{bit}" for bit in reversed(range(4))]
+    pins += ["READY"] + [f"MATCH_{bit}" for bit in reversed(range(16))] + ["HIT"]
+    return pins + [f"ADDR_{bit}" for bit in reversed(range(4))] + ["vdd_array", "vdd_logic", "vss"]
+
+
+def cell_node(word, bit, node):
+    return f"v({DUT}.xarray.xw{word}.x{bit}.{node})"
+
+
+def initial_cells(case):
+    out = ["* stored table"]
+    for word in range(tcam_ref.WORDS):
+        pattern = case.states.get(word, "x" * 16)
+        lines = []
+        for bit in range(16):
+            d1, d2 = tcam_ref.cell_nodes(tcam_ref.bit(pattern, bit))
+            for node, level in (("d1", d1), ("d1b", 1 - d1), ("d2", d2), ("d2b", 1 - d2)):
+                lines.append(f"{cell_node(word, bit, node)}={'{vdd}' if level else 0}")
+        out.append(f"* word {word}: {pattern}" + (" (valid)" if case.table.valid[word] else ""))
+        # match line discharged, controller idle, latch holding a miss
+        out.append(f".ic v({DUT}.xarray.xw{word}.ml)=0 v({DUT}.xarray.xw{word}.xctrl.inv)={{vdd}} "
+                   f"v({DUT}.xarray.xw{word}.xctrl.g)={{vdd}} v({DUT}.xarray.xw{word}.xsa.latch)={{vdd}}")
+        for start in range(0, len(lines), 4):
+            out.append(".ic " + " ".join(lines[start:start + 4]))
+    return out
+
+
+def checks(case, slots):
+    """Control lines that count wrong bits and find the worst margin; returns (lines, end time)."""
+    table = tcam_ref.Table()
+    table.words, table.valid = list(case.table.words), list(case.table.valid)
+    out, margins, number = [], [], 0
+    out.append("let errors = 0")
+    for slot, command in enumerate(case.commands):
+        if command[0] == "write":
+            table.write(command[1], command[2])
+        if command[0] == "invalidate":
+            table.invalidate(command[1])
+        if command[0] != "search":
+            continue
+        number += 1
+        vector, hit, address = table.search(command[1])
+        start = slot * SLOT_NS
+        # margin at the MLC fall at the controllers
+        out.append(f"meas tran t_mlc{number} when v({DUT}.xarray.mlc)=$&half fall=1 "
+                   f"from={start + 4:g}n to={start + 8:g}n")
+        for word in range(tcam_ref.WORDS):
+            out.append(f"meas tran ml{number}_{word} find v({DUT}.xarray.xw{word}.ml) at=$&t_mlc{number}")
+        kept = [f"$&ml{number}_{word}" for word in range(16) if tcam_ref.matches(table.words[word], command[1])]
+        lost = [f"$&ml{number}_{word}" for word in range(16) if not tcam_ref.matches(table.words[word], command[1])]
+        if kept and lost:
+            out.append(f"compose kept{number} values {' '.join(kept)}")
+            out.append(f"compose lost{number} values {' '.join(lost)}")
+            out.append(f"let margin{number} = 1000*(vecmin(kept{number}) - vecmax(lost{number}))")
+            margins.append(f"$&margin{number}")
+        # outputs after the edge that ends the search slot
+        at = (slot + 1) * SLOT_NS + 6
+        expected = {f"MATCH_{word}": vector[word] for word in range(16)} | {"HIT": hit}
+        expected |= {f"ADDR_{bit}": address >> bit & 1 for bit in range(4)}
+        for pin, level in expected.items():
+            name = f"o{number}_{pin.lower()}"
+            out.append(f"meas tran {name} find v({pin}) at={at:g}n")
+            out.append(f"let errors = errors + ({name} {'lt' if level else 'gt'} half)")
+    end = slots * SLOT_NS - 2
+    out.append("* stored bits at the end")
+    for word in range(tcam_ref.WORDS):
+        for bit in range(16):
+            d1, d2 = tcam_ref.cell_nodes(tcam_ref.bit(table.words[word], bit))
+            for node, level in (("d1", d1), ("d2", d2)):
+                name = f"s{word}_{bit}_{node}"
+                out.append(f"meas tran {name} find {cell_node(word, bit, node)} at={end:g}n")
+                out.append(f"let errors = errors + ({name} {'lt' if level else 'gt'} half)")
+    out.append("print errors")
+    if margins:
+        out.append(f"compose margins values {' '.join(margins)}")
+        out.append("let margin = vecmin(margins)")
+        out.append("print margin")
+    return out
+
+
+def deck(case):
+    title = {"search": "Whole-macro search", "energy": "Search energy", "standby": "Standby current"}[case.kind]
+    searches = sum(command[0] == "search" for command in case.commands)
+    slots = len(case.commands) + (1 if case.kind == "search" else 2 if case.kind == "energy" else 0)
+    stop = None
+    if case.kind == "standby":
+        stop = len(case.commands) * SLOT_NS
+        slots = len(case.commands) + 4
+    out = [title, "", f"* generated by scripts/deck.py from {case.path.as_posix()}; edit those", ""]
+    out += [".include ../spice/tcam_word.spice", ".include ../build/netlists/tcam_array.spice",
+            ".include ../build/netlists/tcam16x16.spice", f".include ../build/benches/{case.kind}_state.spice", ""]
+    out += [".param vdd=1.2", "", "* supplies; no net is named after a parameter, or ngspice may read it as one"]
+    out += ["vvdd vdd_array 0 {vdd}", "vvddl vdd_logic 0 {vdd}", "vvss vss 0 0", ""]
+    out += ["* macro", tcam_ref_wrap(macro_pins(), f"{DUT}") + " tcam16x16", ""]
+    out += ["* outputs into the next stage's pins, 10 fF each"]
+    for pin in ["READY"] + [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]:
+        out.append(f"cl_{pin.lower()} {pin} vss 10f")
+    out += ["", *clock(stop), "", "* reset held off; the state is set by initial condition",
+            "vrst s_rst_n 0 {vdd}", f"rrst s_rst_n RST_N {INPUT_OHMS}", ""]
+    out += sources(case, slots) + [""]
+    out += initial_cells(case) + [""]
+    end = slots * SLOT_NS
+    # The whole state is set above, so the run starts from it without an operating point,
+    # which takes longer than the run itself on this many latches.
+    out += [f".tran 50p {end:g}n uic", "", ".control", *saves(case), "run",
+            "meas tran vdd_level find v(vdd_array) at=1n", "let half = vdd_level/2"]
+    if case.kind == "search":
+        out += checks(case, slots)
+    elif case.kind == "energy":
+        first = next(slot for slot, command in enumerate(case.commands) if command[0] == "search")
+        counted = searches - 1
+        out.append(f"meas tran charge integ i(vvdd) from={(first + 1) * SLOT_NS:g}n to={(first + 1 + counted) * SLOT_NS:g}n")
+        out.append(f"let per_search = -1e12*charge*vdd_level/{counted}")
+        out.append("print per_search")
+    else:
+        out.append(f"meas tran i_vdd avg i(vvdd) from={end - 20:g}n to={end:g}n")
+        out.append(f"meas tran i_vddl avg i(vvddl) from={end - 20:g}n to={end:g}n")
+        out.append("let idd_vdd = -1e6*i_vdd")
+        out.append("let idd_vddl = -1e6*i_vddl")
+        out.append("let idd = idd_vdd + idd_vddl")
+        out.append("print idd_vdd idd_vddl idd")
+    out += [".endc", "", ".end", ""]
+    return "\n".join(out)
+
+
+def saves(case):
+    if case.kind == "energy":
+        return ["save vvdd#branch vdd_array"]
+    if case.kind == "standby":
+        return ["save vvdd#branch vvddl#branch vdd_array"]
+    nodes = ["vdd_array", f"{DUT}.xarray.mlc"] + [f"{DUT}.xarray.xw{word}.ml" for word in range(16)]
+    nodes += [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]
+    cells = [f"{DUT}.xarray.xw{word}.x{bit}.{node}" for word in range(16) for bit in range(16) for node in ("d1", "d2")]
+    lines = []
+    for start in range(0, len(nodes + cells), 8):
+        lines.append("save " + " ".join((nodes + cells)[start:start + 8]))
+    return lines
+
+
+def tcam_ref_wrap(words, first):
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def state(case, netlist):
+    """Initial conditions of the sequencer's flops: reset levels, with the valid bits of preset words set."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    flops = re.findall(r"(?im)^(x\S+)\s.*\ssg13g2_dfrbpq_1\s*$", text)
+    if not flops:
+        sys.exit(f"{netlist}: no sg13g2_dfrbpq_1 flops found")
+    out = [f"* sequencer state for {case.path.as_posix()} (generated by scripts/deck.py)"]
+    for flop in flops:
+        found = re.fullmatch(r"(?i)xvalid_(\d+)", flop)
+        level = bool(found) and case.table.valid[int(found[1])]
+        out.append(f".ic v({DUT}.xseq.{flop}.{STATE_NODE})={'{vdd}' if level else 0} "
+                   f"v({DUT}.xseq.{flop}.{STATE_NODE_B})={0 if level else '{vdd}'}")
+    valid = sum(bool(re.fullmatch(r"(?i)xvalid_\d+", flop)) for flop in flops)
+    if valid != tcam_ref.WORDS:
+        sys.exit(f"{netlist}: found {valid} valid flops, not {tcam_ref.WORDS}")
+    return "\n".join(out) + "\n"
+
+
+# slave latch of sg13g2_dfrbpq_1: net5 holds the level of Q, net2 its complement
+STATE_NODE = "net5"
+STATE_NODE_B = "net2"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("case")
+    parser.add_argument("--deck")
+    parser.add_argument("--state")
+    parser.add_argument("--seq", help="gate netlist of tcam_seq, for --state")
+    args = parser.parse_args()
+    case = Case(args.case)
+    if args.deck:
+        Path(args.deck).write_text(deck(case))
+        print(f"deck: wrote {args.deck}")
+    if args.state:
+        if not args.seq:
+            sys.exit("--state needs --seq")
+        Path(args.state).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.state).write_text(state(case, args.seq))
+        print(f"deck: wrote {args.state}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,102 @@
+"""Tests of the deck generator."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import deck  # noqa: E402
+
+
+def case(tmp_path, text):
+    path = tmp_path / "case.txt"
+    path.write_text(text)
+    return deck.Case(path)
+
+
+def test_levels_change_in_the_slot_before():
+    # slot 0 low, slot 1 high: the edge starts 5 ns into slot 0 and lasts 100 ps
+    assert deck.pwl([0, 1, 1, 0]) == "0n 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0"
+
+
+def test_search_inputs():
+    levels = deck.inputs_of(("search", "1000000000000001"))
+    assert (levels["OP_1"], levels["OP_0"]) == (0, 1)
+    assert levels["DATA_15"] == 1 and levels["DATA_0"] == 1 and levels["DATA_1"] == 0
+    assert all(levels[f"CARE_{bit}"] == 1 for bit in range(16))
+
+
+def test_write_inputs():
+    levels = deck.inputs_of(("write", 9, "x" * 14 + "10"))
+    assert (levels["OP_1"], levels["OP_0"]) == (1, 0)
+    assert [levels[f"WORD_{bit}"] for bit in range(4)] == [1, 0, 0, 1]
+    assert (levels["DATA_1"], levels["CARE_1"]) == (1, 1)
+    assert (levels["DATA_0"], levels["CARE_0"]) == (0, 1)
+    assert (levels["DATA_5"], levels["CARE_5"]) == (0, 0)
+
+
+def test_margin_sets_follow_the_table(tmp_path):
+    text = "kind search\npreset 0 " + "1" * 16 + "\npreset 1 " + "1" * 15 + "0\nsearch " + "1" * 16 + "\n"
+    lines = deck.checks(case(tmp_path, text), 3)
+    kept = next(line for line in lines if line.startswith("compose kept")).split()[3:]
+    lost = next(line for line in lines if line.startswith("compose lost")).split()[3:]
+    assert "$&ml1_0" in kept and "$&ml1_1" not in kept
+    assert lost == ["$&ml1_1"]
+    # the other words hold x and match too
+    assert "$&ml1_15" in kept
+
+
+def test_expected_outputs(tmp_path):
+    text = "kind search\npreset 4 " + "x" * 16 + "\npreset 9 " + "x" * 16 + "\nsearch " + "0" * 16 + "\n"
+    lines = deck.checks(case(tmp_path, text), 3)
+    joined = "\n".join(lines)
+    # valid words 4 and 9 match; address 4 = 0100
+    assert "errors + (o1_match_4 lt half)" in joined
+    assert "errors + (o1_match_9 lt half)" in joined
+    assert "errors + (o1_match_5 gt half)" in joined
+    assert "errors + (o1_addr_2 lt half)" in joined
+    assert "errors + (o1_addr_0 gt half)" in joined
+    assert "errors + (o1_hit lt half)" in joined
+
+
+def test_written_word_is_checked_as_written(tmp_path):
+    text = "kind search\nstate 2 " + "1" * 16 + "\nwrite 2 " + "0" * 16 + "\n"
+    joined = "\n".join(deck.checks(case(tmp_path, text), 3))
+    assert "errors + (s2_0_d1 lt half)" in joined
+    assert "errors + (s2_0_d2 gt half)" in joined
+
+
+@pytest.mark.parametrize("text", [
+    "preset 0 " + "0" * 16 + "\n",
+    "kind search\npreset 0 " + "0" * 15 + "\n",
+    "kind search\nsearch " + "x" * 16 + "\n",
+    "kind search\nwrite 16 " + "0" * 16 + "\n",
+    "kind search\nfetch 3\n",
+    "kind search\nsearch " + "0" * 16 + "\npreset 0 " + "0" * 16 + "\n",
+])
+def test_garbled_case_fails(tmp_path, text):
+    path = tmp_path / "case.txt"
+    path.write_text(text)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(path), "--deck", str(tmp_path / "x.sp")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not (tmp_path / "x.sp").exists()
+
+
+def test_state_needs_the_valid_flops(tmp_path):
+    netlist = tmp_path / "seq.spice"
+    netlist.write_text(".subckt tcam_seq A VDD VSS\nxfoo Q CLK D R VDD VSS sg13g2_dfrbpq_1\n.ends\n")
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(ROOT / "tests/cases/search.txt"),
+                           "--state", str(tmp_path / "s.spice"), "--seq", str(netlist)], capture_output=True, text=True)
+    assert done.returncode != 0
+
+
+@pytest.mark.parametrize("name", ["search", "energy", "standby"])
+def test_committed_decks_are_current(name, tmp_path):
+    made = tmp_path / f"{name}.sp"
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), f"tests/cases/{name}.txt", "--deck", str(made)],
+                   check=True, cwd=ROOT, capture_output=True)
+    assert made.read_text() == (ROOT / "benches" / f"{name}.sp").read_text()

@@ -1,0 +1,21 @@
+# Design failures
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that was kept.
+
+## Sequencer
+
+- The phase counter came out of synthesis recoded, with 79 flops and wrong phase decodes. Yosys extracted it as a state machine and re-encoded it. Synthesis now runs with `-nofsm`, so the Gray code of the RTL is kept.
+- Slow-corner setup slack was -1.0 ns. READY was a decode of the phase that fanned out to about 75 flop enables without a buffer. READY is now a flop of its own, and ABC is given a delay target and an output load so that it buffers the slot-end enable.
+- An input port and a register became one node in the transistor netlist. The register `word[2]` and the port `WORD[2]` differ only in case, and ngspice ignores case. The register was renamed, and the netlist converter now refuses node names that clash in any case.
+- `read_slang` numbered the ports out of their declared order, which would have scrambled the pins of the SPICE subcircuit. The flow reads the RTL with `read_verilog -sv`.
+- Sixteen buffers were added on the word lines after flattening, because the cells drove hierarchical names. Those names are hidden before `opt_clean -purge`.
+
+## Search-line and write drivers
+
+- The first search-line driver (final stage 0.3 um N, 0.6 um P) took 0.92 ns to settle at ss, 1.08 V, -20 C, against the 1 ns budget. The final stage was widened to 0.5 um N and 1.1 um P.
+- Drivers drawn with every device at L = 0.13 um leaked 7 to 9 nA each at ff, 1.32 V, 85 C. The PMOS that are off in the idle state were lengthened (0.18 to 0.3 um). The NMOS stay at 0.13 um, because a longer NMOS of this kit leaks more.
+- A 20 ns leakage transient read about ten times high because the inner nodes of the stacks had not settled. Leakage is taken after 2 us in the driver benches.
+
+## Benches
+
+- Critical-row runs took two minutes each, mostly in a 5 ps step limit. The step limit is 20 ps, which moves the margin by less than 0.1 mV.
