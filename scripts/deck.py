@@ -256,31 +256,31 @@ def deck(case):
     # which takes longer than the run itself on this many latches.
     out += [f".tran 50p {end:g}n uic", "", ".control", *saves(case), "run",
             "meas tran vdd_level find v(vdd_array) at=1n", "let half = vdd_level/2"]
-    if case.kind == "search":
-        out += checks(case, slots)
-    elif case.kind == "energy":
+    # every deck checks the stored table and the search results; a figure of a run
+    # that got them wrong is not printed, so its row fails
+    out += checks(case, slots)
+    if case.kind == "energy":
         first = next(slot for slot, command in enumerate(case.commands) if command[0] == "search")
         counted = searches - 1
         out.append(f"meas tran charge integ i(vvdd) from={(first + 1) * SLOT_NS:g}n to={(first + 1 + counted) * SLOT_NS:g}n")
         out.append(f"let per_search = -1e12*charge*vdd_level/{counted}")
-        out.append("print per_search")
-    else:
+        out += ["if errors eq 0", "  print per_search", "else",
+                "  echo energy: wrong bits in the run, so per_search is not given", "end"]
+    if case.kind == "standby":
         out.append(f"meas tran i_vdd avg i(vvdd) from={end - 20:g}n to={end:g}n")
         out.append(f"meas tran i_vddl avg i(vvddl) from={end - 20:g}n to={end:g}n")
         out.append("let idd_vdd = -1e6*i_vdd")
         out.append("let idd_vddl = -1e6*i_vddl")
         out.append("let idd = idd_vdd + idd_vddl")
-        out.append("print idd_vdd idd_vddl idd")
+        out += ["if errors eq 0", "  print idd_vdd idd_vddl idd", "else",
+                "  echo standby: wrong stored bits in the run, so idd is not given", "end"]
     out += [".endc", "", ".end", ""]
     return "\n".join(out)
 
 
 def saves(case):
-    if case.kind == "energy":
-        return ["save vvdd#branch vdd_array"]
-    if case.kind == "standby":
-        return ["save vvdd#branch vvddl#branch vdd_array"]
-    nodes = ["vdd_array", f"{DUT}.xarray.mlc"] + [f"{DUT}.xarray.xw{word}.ml" for word in range(16)]
+    nodes = {"energy": ["vvdd#branch"], "standby": ["vvdd#branch", "vvddl#branch"]}.get(case.kind, [])
+    nodes += ["vdd_array", f"{DUT}.xarray.mlc"] + [f"{DUT}.xarray.xw{word}.ml" for word in range(16)]
     nodes += [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]
     cells = [f"{DUT}.xarray.xw{word}.x{bit}.{node}" for word in range(16) for bit in range(16) for node in ("d1", "d2")]
     lines = []

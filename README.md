@@ -30,7 +30,14 @@ The match lines use selective charging. Every line is pre-discharged, then test-
 
 Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff`. None comes from an extracted layout yet.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Corner | Source and run |
+|---|---|---|---|---|
+| Correct address at 100 MHz, whole array (`search_typical`) | 0 wrong bits | 235 wrong bits, not met | tt | schematic; `signoff sim signoff/tcam.toml search --corner tt`, 2026-12-21 |
+| Sensing margin at the end of test-charge, 1.08 V (`margin_1v08`) | at least 200 mV | 868 mV at -20 C, 751 mV at 85 C | ss_cold | schematic words; `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0`, 2026-12-21 |
+| Wrong decisions of the critical row (`mismatch_1v08`) | 0 in 100 samples | 0 in the two nominal runs above; the 100-sample run is made by CI | ss_cold | schematic |
+| Standby current (`standby_current`) | at most 2 uA | 3.55 uA (VDD 0.72, VDDL 2.83 uA), not met | ff_hot | schematic; `signoff sim signoff/tcam.toml standby --corner ff_hot --samples 0`, 2026-12-21 |
+| Search energy (`search_energy`) | at most 4 pJ | not measured: the whole-macro run that gave it had wrong searches | tt | schematic |
+| Sense failure rate, model agreement | 1e-6, 25 mV | not built | | |
 
 The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -90,4 +97,8 @@ Pass the project's own tests, as CI does:
 
 The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Their runs start from initial conditions on every storage node, without an operating point.
 
-RUN_TIME
+## Run time and open problems
+
+Every bench runs ngspice on one thread. The `search` run of 130 ns takes about 20 minutes at tt on this machine's cores (the tt run above, with three other runs beside it), so `minutes` is 45 for the slower corners. A `critical` run takes about 45 seconds, of which about 20 seconds load the models.
+
+The whole-macro transients are not trusted yet. The tt run of `search` reported 235 wrong bits, with the storage nodes near 0.2 V and every match line below 0.2 V in the first search. Two runs of the same energy deck, which differed only in the measures that follow `run`, gave different waveforms: in one the match lines charged in P1 as they must, in the other they stayed at 0 V with MLC high and MLP low. The cause has not been found. The critical row, with two words, agrees within a few millivolts with the word benches that were used to size the cells (scratch decks that are not part of the project), and its figures are the ones in the table. The energy and standby decks check the stored table and their searches, and give no figure when a bit is wrong.
