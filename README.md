@@ -101,4 +101,4 @@ The three whole-macro decks are written by `scripts/deck.py` from their case fil
 
 Every bench runs ngspice on one thread. The `search` run of 130 ns takes about 20 minutes at tt on this machine's cores (the tt run above, with three other runs beside it), so `minutes` is 45 for the slower corners. A `critical` run takes about 45 seconds, of which about 20 seconds load the models.
 
-The whole-macro transients are not trusted yet. The tt run of `search` reported 235 wrong bits, with the storage nodes near 0.2 V and every match line below 0.2 V in the first search. Two runs of the same energy deck, which differed only in the measures that follow `run`, gave different waveforms: in one the match lines charged in P1 as they must, in the other they stayed at 0 V with MLC high and MLP low. The cause has not been found. The critical row, with two words, agrees within a few millivolts with the word benches that were used to size the cells (scratch decks that are not part of the project), and its figures are the ones in the table. The energy and standby decks check the stored table and their searches, and give no figure when a bit is wrong.
+The whole-macro transients are not trusted yet. The tt run of `search` reported 235 wrong bits, with the storage nodes near 0.2 V and every match line below 0.2 V in the first search. The waveform of one whole-macro netlist depends on the measure lines that follow `run` in its deck: with two measures the matched line charges to 1.11 V in P1 and the one-bit-miss line stays at 0.12 V, and with the deck's own checks both stay near 0.03 V. The cause has not been found (see Design failures, section Benches). The critical row, with two words, agrees within a few millivolts with the word benches that were used to size the cells (scratch decks that are not part of the project), and its figures are the ones in the table. The energy and standby decks check the stored table and their searches, and give no figure when a bit is wrong.
