@@ -35,7 +35,7 @@ Every figure below comes from the schematic netlists with estimated wire loads, 
 | Correct address at 100 MHz, whole array (`search_typical`) | 0 wrong bits | 235 wrong bits, not met | tt | schematic; `signoff sim signoff/tcam.toml search --corner tt`, 2026-12-21 |
 | Sensing margin at the end of test-charge, 1.08 V (`margin_1v08`) | at least 200 mV | 868 mV at -20 C, 751 mV at 85 C | ss_cold | schematic words; `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0`, 2026-12-21 |
 | Wrong decisions of the critical row (`mismatch_1v08`) | 0 in 100 samples | 0 in the two nominal runs above; the 100-sample run is made by CI | ss_cold | schematic |
-| Standby current (`standby_current`) | at most 2 uA | 3.55 uA (VDD 0.72, VDDL 2.83 uA), not met | ff_hot | schematic; `signoff sim signoff/tcam.toml standby --corner ff_hot --samples 0`, 2026-12-21 |
+| Standby current (`standby_current`) | at most 2 uA | no figure: the deck found 208 wrong stored bits. An earlier run that did not check the stored bits gave 3.55 uA (VDD 0.72, VDDL 2.83 uA), not met | ff_hot | schematic; `signoff sim signoff/tcam.toml standby --corner ff_hot --samples 0` and `.ci/run`, 2026-12-21 |
 | Search energy (`search_energy`) | at most 4 pJ | not measured: the whole-macro run that gave it had wrong searches | tt | schematic |
 | Sense failure rate, model agreement | 1e-6, 25 mV | not built | | |
 
