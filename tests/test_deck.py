@@ -100,3 +100,11 @@ def test_committed_decks_are_current(name, tmp_path):
     subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), f"tests/cases/{name}.txt", "--deck", str(made)],
                    check=True, cwd=ROOT, capture_output=True)
     assert made.read_text() == (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+@pytest.mark.parametrize("name, figure", [("energy", "print per_search"), ("standby", "print idd_vdd idd_vddl idd")])
+def test_figure_only_after_a_clean_run(name, figure):
+    lines = [line.strip() for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()]
+    at = lines.index(figure)
+    assert lines[at - 1] == "if errors eq 0"
+    assert lines.index("print errors") < at
