@@ -42,7 +42,7 @@ build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scr
 build/netlists/tcam_array.spice build/netlists/tcam16x16.spice &: scripts/netlist_macro.py build/netlists/tcam_seq.spice
 	$(PYTHON) scripts/netlist_macro.py --seq build/netlists/tcam_seq.spice --out build/netlists
 
-test:
+test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole macro searched on transistors at the typical corner

@@ -18,13 +18,11 @@ vse s_se 0 pwl(0 0 0.15n 0 0.25n {vdd})
 vmlp s_mlp 0 pwl(0 {vdd} 2.65n {vdd} 2.75n 0 10.15n 0 10.25n {vdd})
 vmlc s_mlc 0 pwl(0 0 2.65n 0 2.75n {vdd} 5.15n {vdd} 5.25n 0)
 vle s_le 0 pwl(0 0 5.15n 0 5.25n {vdd} 7.65n {vdd} 7.75n 0)
-vwe s_we 0 0
 vwl s_wl 0 0
 rse s_se sei 1k
 rmlp s_mlp mlpi 1k
 rmlc s_mlc mlci 1k
 rle s_le lei 1k
-rwe s_we wei 1k
 rwl s_wl wli 1k
 
 * edge buffers, as in the array
@@ -32,7 +30,6 @@ xbmlp mlp mlpi vdd_array vss sg13g2_buf_8
 xbmlc mlc mlci vdd_array vss sg13g2_buf_8
 xble le lei vdd_array vss sg13g2_buf_4
 xbse se sei vdd_array vss sg13g2_buf_4
-xbwe we wei vdd_array vss sg13g2_buf_4
 xbwl0 wl0 wli vdd_array vss sg13g2_buf_2
 xbwl1 wl1 wli vdd_array vss sg13g2_buf_2
 
@@ -69,10 +66,8 @@ vkey14 s_key14 0 0
 rkey14 s_key14 key14 1k
 vkey15 s_key15 0 {vdd}
 rkey15 s_key15 key15 1k
-vcare s_care 0 {vdd}
-rcare s_care kcare 1k
 
-* search-line drivers, and write drivers holding the bitlines high
+* search-line drivers
 xsl0 key0 se sl0 slb0 vdd_array vss tcam_sldrv
 xsl1 key1 se sl1 slb1 vdd_array vss tcam_sldrv
 xsl2 key2 se sl2 slb2 vdd_array vss tcam_sldrv
@@ -89,38 +84,30 @@ xsl12 key12 se sl12 slb12 vdd_array vss tcam_sldrv
 xsl13 key13 se sl13 slb13 vdd_array vss tcam_sldrv
 xsl14 key14 se sl14 slb14 vdd_array vss tcam_sldrv
 xsl15 key15 se sl15 slb15 vdd_array vss tcam_sldrv
-xwr0 key0 kcare we bl1_0 bl1b_0 bl2_0 bl2b_0 vdd_array vss tcam_wrdrv
-xwr1 key1 kcare we bl1_1 bl1b_1 bl2_1 bl2b_1 vdd_array vss tcam_wrdrv
-xwr2 key2 kcare we bl1_2 bl1b_2 bl2_2 bl2b_2 vdd_array vss tcam_wrdrv
-xwr3 key3 kcare we bl1_3 bl1b_3 bl2_3 bl2b_3 vdd_array vss tcam_wrdrv
-xwr4 key4 kcare we bl1_4 bl1b_4 bl2_4 bl2b_4 vdd_array vss tcam_wrdrv
-xwr5 key5 kcare we bl1_5 bl1b_5 bl2_5 bl2b_5 vdd_array vss tcam_wrdrv
-xwr6 key6 kcare we bl1_6 bl1b_6 bl2_6 bl2b_6 vdd_array vss tcam_wrdrv
-xwr7 key7 kcare we bl1_7 bl1b_7 bl2_7 bl2b_7 vdd_array vss tcam_wrdrv
-xwr8 key8 kcare we bl1_8 bl1b_8 bl2_8 bl2b_8 vdd_array vss tcam_wrdrv
-xwr9 key9 kcare we bl1_9 bl1b_9 bl2_9 bl2b_9 vdd_array vss tcam_wrdrv
-xwr10 key10 kcare we bl1_10 bl1b_10 bl2_10 bl2b_10 vdd_array vss tcam_wrdrv
-xwr11 key11 kcare we bl1_11 bl1b_11 bl2_11 bl2b_11 vdd_array vss tcam_wrdrv
-xwr12 key12 kcare we bl1_12 bl1b_12 bl2_12 bl2b_12 vdd_array vss tcam_wrdrv
-xwr13 key13 kcare we bl1_13 bl1b_13 bl2_13 bl2b_13 vdd_array vss tcam_wrdrv
-xwr14 key14 kcare we bl1_14 bl1b_14 bl2_14 bl2b_14 vdd_array vss tcam_wrdrv
-xwr15 key15 kcare we bl1_15 bl1b_15 bl2_15 bl2b_15 vdd_array vss tcam_wrdrv
 
 * word 0 holds the key with every bit cared; word 1 misses in bit 7
-xw0 sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10
-+ slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1
-+ bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3 bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4
-+ bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7 bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8
-+ bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10 bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11
-+ bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13 bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15
-+ bl1b_15 bl2_15 bl2b_15 wl0 mlp mlc le mlso0 vdd_array vss tcam_word
-xw1 sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10
-+ slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1
-+ bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3 bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4
-+ bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7 bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8
-+ bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10 bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11
-+ bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13 bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15
-+ bl1b_15 bl2_15 bl2b_15 wl1 mlp mlc le mlso1 vdd_array vss tcam_word
+* Their bitlines are tied high, as the idle write drivers hold them. The drivers add
+* devices but no decision, so they are left out.
+xw0 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl0 mlp mlc le
++ mlso0 tcam_word
+xw1 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl1 mlp mlc le
++ mlso1 tcam_word
 
 * phase-line load of the other 14 words: their controllers and sense amplifiers
 xctrl2 mld2 mlp mlc vdd_array vss tcam_mlctrl
@@ -173,121 +160,56 @@ cmlso1 mlso1 vss 10f
 * wire loads as in the array, with the gates of 14 more words on each search line
 csl0 sl0 vss {11f + 14*cg_stack}
 cslb0 slb0 vss {11f + 14*cg_stack}
-cbl1_0 bl1_0 vss 11f
-cbl1b_0 bl1b_0 vss 11f
-cbl2_0 bl2_0 vss 11f
-cbl2b_0 bl2b_0 vss 11f
 ckey0 key0 vss 10f
 csl1 sl1 vss {11f + 14*cg_stack}
 cslb1 slb1 vss {11f + 14*cg_stack}
-cbl1_1 bl1_1 vss 11f
-cbl1b_1 bl1b_1 vss 11f
-cbl2_1 bl2_1 vss 11f
-cbl2b_1 bl2b_1 vss 11f
 ckey1 key1 vss 10f
 csl2 sl2 vss {11f + 14*cg_stack}
 cslb2 slb2 vss {11f + 14*cg_stack}
-cbl1_2 bl1_2 vss 11f
-cbl1b_2 bl1b_2 vss 11f
-cbl2_2 bl2_2 vss 11f
-cbl2b_2 bl2b_2 vss 11f
 ckey2 key2 vss 10f
 csl3 sl3 vss {11f + 14*cg_stack}
 cslb3 slb3 vss {11f + 14*cg_stack}
-cbl1_3 bl1_3 vss 11f
-cbl1b_3 bl1b_3 vss 11f
-cbl2_3 bl2_3 vss 11f
-cbl2b_3 bl2b_3 vss 11f
 ckey3 key3 vss 10f
 csl4 sl4 vss {11f + 14*cg_stack}
 cslb4 slb4 vss {11f + 14*cg_stack}
-cbl1_4 bl1_4 vss 11f
-cbl1b_4 bl1b_4 vss 11f
-cbl2_4 bl2_4 vss 11f
-cbl2b_4 bl2b_4 vss 11f
 ckey4 key4 vss 10f
 csl5 sl5 vss {11f + 14*cg_stack}
 cslb5 slb5 vss {11f + 14*cg_stack}
-cbl1_5 bl1_5 vss 11f
-cbl1b_5 bl1b_5 vss 11f
-cbl2_5 bl2_5 vss 11f
-cbl2b_5 bl2b_5 vss 11f
 ckey5 key5 vss 10f
 csl6 sl6 vss {11f + 14*cg_stack}
 cslb6 slb6 vss {11f + 14*cg_stack}
-cbl1_6 bl1_6 vss 11f
-cbl1b_6 bl1b_6 vss 11f
-cbl2_6 bl2_6 vss 11f
-cbl2b_6 bl2b_6 vss 11f
 ckey6 key6 vss 10f
 csl7 sl7 vss {11f + 14*cg_stack}
 cslb7 slb7 vss {11f + 14*cg_stack}
-cbl1_7 bl1_7 vss 11f
-cbl1b_7 bl1b_7 vss 11f
-cbl2_7 bl2_7 vss 11f
-cbl2b_7 bl2b_7 vss 11f
 ckey7 key7 vss 10f
 csl8 sl8 vss {11f + 14*cg_stack}
 cslb8 slb8 vss {11f + 14*cg_stack}
-cbl1_8 bl1_8 vss 11f
-cbl1b_8 bl1b_8 vss 11f
-cbl2_8 bl2_8 vss 11f
-cbl2b_8 bl2b_8 vss 11f
 ckey8 key8 vss 10f
 csl9 sl9 vss {11f + 14*cg_stack}
 cslb9 slb9 vss {11f + 14*cg_stack}
-cbl1_9 bl1_9 vss 11f
-cbl1b_9 bl1b_9 vss 11f
-cbl2_9 bl2_9 vss 11f
-cbl2b_9 bl2b_9 vss 11f
 ckey9 key9 vss 10f
 csl10 sl10 vss {11f + 14*cg_stack}
 cslb10 slb10 vss {11f + 14*cg_stack}
-cbl1_10 bl1_10 vss 11f
-cbl1b_10 bl1b_10 vss 11f
-cbl2_10 bl2_10 vss 11f
-cbl2b_10 bl2b_10 vss 11f
 ckey10 key10 vss 10f
 csl11 sl11 vss {11f + 14*cg_stack}
 cslb11 slb11 vss {11f + 14*cg_stack}
-cbl1_11 bl1_11 vss 11f
-cbl1b_11 bl1b_11 vss 11f
-cbl2_11 bl2_11 vss 11f
-cbl2b_11 bl2b_11 vss 11f
 ckey11 key11 vss 10f
 csl12 sl12 vss {11f + 14*cg_stack}
 cslb12 slb12 vss {11f + 14*cg_stack}
-cbl1_12 bl1_12 vss 11f
-cbl1b_12 bl1b_12 vss 11f
-cbl2_12 bl2_12 vss 11f
-cbl2b_12 bl2b_12 vss 11f
 ckey12 key12 vss 10f
 csl13 sl13 vss {11f + 14*cg_stack}
 cslb13 slb13 vss {11f + 14*cg_stack}
-cbl1_13 bl1_13 vss 11f
-cbl1b_13 bl1b_13 vss 11f
-cbl2_13 bl2_13 vss 11f
-cbl2b_13 bl2b_13 vss 11f
 ckey13 key13 vss 10f
 csl14 sl14 vss {11f + 14*cg_stack}
 cslb14 slb14 vss {11f + 14*cg_stack}
-cbl1_14 bl1_14 vss 11f
-cbl1b_14 bl1b_14 vss 11f
-cbl2_14 bl2_14 vss 11f
-cbl2b_14 bl2b_14 vss 11f
 ckey14 key14 vss 10f
 csl15 sl15 vss {11f + 14*cg_stack}
 cslb15 slb15 vss {11f + 14*cg_stack}
-cbl1_15 bl1_15 vss 11f
-cbl1b_15 bl1b_15 vss 11f
-cbl2_15 bl2_15 vss 11f
-cbl2b_15 bl2b_15 vss 11f
 ckey15 key15 vss 10f
 cmlp mlp vss 11f
 cmlc mlc vss 11f
 cle le vss 11f
 cse se vss 16f
-cwe we vss 16f
 cwl0 wl0 vss 16f
 cwl1 wl1 vss 16f
 
@@ -325,7 +247,29 @@ cwl1 wl1 vss 16f
 .ic v(xw1.x14.d1)={vdd} v(xw1.x14.d1b)=0 v(xw1.x14.d2)=0 v(xw1.x14.d2b)={vdd}
 .ic v(xw1.x15.d1)=0 v(xw1.x15.d1b)={vdd} v(xw1.x15.d2)={vdd} v(xw1.x15.d2b)=0
 
-.tran 20p 12n
+* controllers idle and lines discharged, as MLP holds them; latches hold the wrong decision
+.ic v(xw0.ml)=0 v(xw0.xctrl.inv)={vdd} v(xw0.xctrl.g)={vdd} v(xw0.xsa.sense)={vdd} v(xw0.xsa.le_b)={vdd}
+.ic v(xw1.ml)=0 v(xw1.xctrl.inv)={vdd} v(xw1.xctrl.g)={vdd} v(xw1.xsa.sense)={vdd} v(xw1.xsa.le_b)={vdd}
+.ic v(xw0.xsa.latch)={vdd} v(mlso0)=0 v(xw1.xsa.latch)=0 v(mlso1)={vdd}
+.ic v(mld2)=0 v(xctrl2.inv)={vdd} v(xctrl2.g)={vdd} v(xsa2.sense)={vdd} v(xsa2.le_b)={vdd} v(xsa2.latch)={vdd}
+.ic v(mld3)=0 v(xctrl3.inv)={vdd} v(xctrl3.g)={vdd} v(xsa3.sense)={vdd} v(xsa3.le_b)={vdd} v(xsa3.latch)={vdd}
+.ic v(mld4)=0 v(xctrl4.inv)={vdd} v(xctrl4.g)={vdd} v(xsa4.sense)={vdd} v(xsa4.le_b)={vdd} v(xsa4.latch)={vdd}
+.ic v(mld5)=0 v(xctrl5.inv)={vdd} v(xctrl5.g)={vdd} v(xsa5.sense)={vdd} v(xsa5.le_b)={vdd} v(xsa5.latch)={vdd}
+.ic v(mld6)=0 v(xctrl6.inv)={vdd} v(xctrl6.g)={vdd} v(xsa6.sense)={vdd} v(xsa6.le_b)={vdd} v(xsa6.latch)={vdd}
+.ic v(mld7)=0 v(xctrl7.inv)={vdd} v(xctrl7.g)={vdd} v(xsa7.sense)={vdd} v(xsa7.le_b)={vdd} v(xsa7.latch)={vdd}
+.ic v(mld8)=0 v(xctrl8.inv)={vdd} v(xctrl8.g)={vdd} v(xsa8.sense)={vdd} v(xsa8.le_b)={vdd} v(xsa8.latch)={vdd}
+.ic v(mld9)=0 v(xctrl9.inv)={vdd} v(xctrl9.g)={vdd} v(xsa9.sense)={vdd} v(xsa9.le_b)={vdd} v(xsa9.latch)={vdd}
+.ic v(mld10)=0 v(xctrl10.inv)={vdd} v(xctrl10.g)={vdd} v(xsa10.sense)={vdd} v(xsa10.le_b)={vdd} v(xsa10.latch)={vdd}
+.ic v(mld11)=0 v(xctrl11.inv)={vdd} v(xctrl11.g)={vdd} v(xsa11.sense)={vdd} v(xsa11.le_b)={vdd} v(xsa11.latch)={vdd}
+.ic v(mld12)=0 v(xctrl12.inv)={vdd} v(xctrl12.g)={vdd} v(xsa12.sense)={vdd} v(xsa12.le_b)={vdd} v(xsa12.latch)={vdd}
+.ic v(mld13)=0 v(xctrl13.inv)={vdd} v(xctrl13.g)={vdd} v(xsa13.sense)={vdd} v(xsa13.le_b)={vdd} v(xsa13.latch)={vdd}
+.ic v(mld14)=0 v(xctrl14.inv)={vdd} v(xctrl14.g)={vdd} v(xsa14.sense)={vdd} v(xsa14.le_b)={vdd} v(xsa14.latch)={vdd}
+.ic v(mld15)=0 v(xctrl15.inv)={vdd} v(xctrl15.g)={vdd} v(xsa15.sense)={vdd} v(xsa15.le_b)={vdd} v(xsa15.latch)={vdd}
+.ic v(mlp)={vdd} v(mlpi)={vdd}
+
+* Every storage node is set above, so the run starts from it without an operating point.
+* A 50 ps step moves the margin by less than 0.5 mV against 20 ps.
+.tran 50p 12n uic
 
 .control
 save vdd_array mlc xw0.ml xw1.ml mlso0 mlso1

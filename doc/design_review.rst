@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding of that first round (R1 to R8) was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet. Findings R9 to R14 come from a second round, held after the first cut had been measured with block benches at the typical, slow and fast corners, and they lead to the power-gated revision of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,33 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - medium
      - The array netlist is generated from one loop, and the search deck presets the valid bits of the preset words instead of resetting them. A short deck that writes a different word to each of the sixteen addresses through the sequencer is still to be built.
      - Pending; listed in ``signoff/pending``.
+   * - R9
+     - At ff, 1.32 V and 85 C a kit flop leaks about 23.5 nA, so the first cut's 78 flops and 224 other cells draw about 2.8 uA against a standby limit of 2 uA for the whole macro.
+     - high
+     - The valid state moves into the array (an invalidate writes the never-match state), the logic is power-gated behind a SLEEP pin, and idle bitlines float.
+     - ``standby_current``; not built yet, listed as ``power_gating`` in ``signoff/pending``. The ``standby`` run at ff_hot gives 4.27 uA for the first cut.
+   * - R10
+     - With the array clamp held by SLEEP alone, flops that wake up in a write state raise a word line onto floating bitlines and corrupt the table.
+     - critical
+     - The clamp holds while SLEEP is high or RST_N is low, and the host releases the reset after the wake.
+     - A ``standby`` wake with the worst flop states preset; not built yet.
+   * - R11
+     - Clamps on the 48 driver inputs add about 0.3 uA of leakage, and write codes that follow the key cost search energy.
+     - high
+     - The drivers gate their own input stages with SE and WE, and the write codes stay low outside write slots.
+     - ``standby_current`` and ``search_energy``; not built yet.
+   * - R12
+     - A header sized for leakage drops far more than 2% under the logic's current at 400 MHz, and a wake at ff_hot pulls tens of mA into the empty rail.
+     - high
+     - Budgets for the rail's drop and droop and the wake's peak current, a MIM decap on the switched rail, and a trickle device switched on first.
+     - A run at ss_cold with the gate netlist behind the header, and the wake in ``standby``; not built yet.
+   * - R13
+     - A reset in the middle of a write leaves a word that holds part of the old rule and part of the new one.
+     - medium
+     - The host rewrites or invalidates any word whose write a reset interrupted.
+     - A reset-during-write case in the logic bench; not built yet.
+   * - R14
+     - The critical row could pass a failing design: its latches started at the right values, its phase edges did not follow the sequencer, its key never toggled and it never ran at 1.32 V.
+     - medium
+     - The latches now start holding the wrong decision. The other fixes (sequencer edge order, a toggling key, each line's distance from the controller's threshold, a run at ff_hot and 1.32 V) are still to be made.
+     - ``margin_1v08`` and ``mismatch_1v08``.

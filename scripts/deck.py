@@ -12,9 +12,11 @@ A case file lists the initial table and the commands, one slot each:
     idle
 
 Patterns are written bit 15 first with 0, 1 and x. Slot 0 is idle and
-each command runs one slot after the one before. `--deck` writes the
-ngspice deck, `--state` the initial conditions of the sequencer's flops,
-which depend on the gate netlist and so are made at build time.
+each command runs one slot after the one before. The run starts in the
+last cycle of slot 0, with the sequencer's phase preset to P3. `--deck`
+writes the ngspice deck, `--state` the initial conditions of the
+sequencer's flops, which depend on the gate netlist and so are made at
+build time.
 """
 import argparse
 import re
@@ -26,6 +28,11 @@ import tcam_ref  # noqa: E402
 
 SLOT_NS = 10.0
 CYCLE_NS = 2.5
+LEAD_NS = SLOT_NS - CYCLE_NS
+SETTLE_NS = 2.0
+TAIL_NS = 2.5
+STANDBY_NS = 40.0
+STEP_PS = 100
 EDGE_PS = 100
 CLOCK_EDGE_PS = 80
 INPUT_OHMS = 1000
@@ -108,22 +115,27 @@ def inputs_of(command):
     return levels
 
 
+def slot_start(slot):
+    """Start of a slot in ns; slot 0 has only its last cycle in the run."""
+    return slot * SLOT_NS - LEAD_NS
+
+
 def pwl(values):
-    """PWL text of a level per slot; the level for slot s+1 is set up in the middle of slot s."""
+    """PWL text of a level per slot from slot 1 on; the level for slot s+1 is set up in the middle of slot s."""
     points = [(0.0, values[0])]
-    for slot in range(1, len(values)):
-        if values[slot] != values[slot - 1]:
-            start = (slot - 0.5) * SLOT_NS
-            points += [(start, values[slot - 1]), (start + EDGE_PS / 1000, values[slot])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            start = slot_start(index + 1) - SLOT_NS / 2
+            points += [(start, values[index - 1]), (start + EDGE_PS / 1000, values[index])]
     return " ".join(f"{time:g}n {'{vdd}' if level else 0}" for time, level in points)
 
 
-def sources(case, slots):
-    commands = case.commands[1:] + [("idle",)] * (slots - len(case.commands) + 1)
+def sources(case):
+    commands = case.commands[1:] + [("idle",)]
     per_slot = [inputs_of(command) for command in commands]
     out = ["* inputs, each through a source resistance"]
     for pin in per_slot[0]:
-        values = [0] + [levels[pin] for levels in per_slot][: slots - 1]
+        values = [levels[pin] for levels in per_slot]
         out.append(f"v{pin.lower()} s_{pin.lower()} 0 pwl({pwl(values)})")
         out.append(f"r{pin.lower()} s_{pin.lower()} {pin} {INPUT_OHMS}")
     return out
@@ -132,7 +144,7 @@ def sources(case, slots):
 def clock(stop_ns=None):
     high = CYCLE_NS / 2 - CLOCK_EDGE_PS / 1000
     delay = CYCLE_NS - CLOCK_EDGE_PS / 2000
-    out = ["* clock, first rising edge at the end of P0 of slot 0"]
+    out = ["* clock, first rising edge at the end of slot 0"]
     if stop_ns is None:
         out.append(f"vclk s_clk 0 pulse(0 {{vdd}} {delay:g}n {CLOCK_EDGE_PS}p {CLOCK_EDGE_PS}p {high:g}n {CYCLE_NS:g}n)")
     else:
@@ -149,10 +161,10 @@ def clock(stop_ns=None):
 
 
 def macro_pins():
-    pins = ["CLK", "RST_N", "OP_1", "OP_0"] + [f"DATA_{bit}" for bit in reversed(range(16))]
+    pins = ["vdd_array", "vdd_logic", "vss", "CLK", "RST_N", "OP_1", "OP_0"] + [f"DATA_{bit}" for bit in reversed(range(16))]
     pins += [f"CARE_{bit}" for bit in reversed(range(16))] + [f"WORD_{bit}" for bit in reversed(range(4))]
     pins += ["READY"] + [f"MATCH_{bit}" for bit in reversed(range(16))] + ["HIT"]
-    return pins + [f"ADDR_{bit}" for bit in reversed(range(4))] + ["vdd_array", "vdd_logic", "vss"]
+    return pins + [f"ADDR_{bit}" for bit in reversed(range(4))]
 
 
 def cell_node(word, bit, node):
@@ -177,8 +189,8 @@ def initial_cells(case):
     return out
 
 
-def checks(case, slots):
-    """Control lines that count wrong bits and find the worst margin; returns (lines, end time)."""
+def checks(case, end):
+    """Control lines that count wrong bits and find the worst margin."""
     table = tcam_ref.Table()
     table.words, table.valid = list(case.table.words), list(case.table.valid)
     out, margins, number = [], [], 0
@@ -192,7 +204,7 @@ def checks(case, slots):
             continue
         number += 1
         vector, hit, address = table.search(command[1])
-        start = slot * SLOT_NS
+        start = slot_start(slot)
         # margin at the MLC fall at the controllers
         out.append(f"meas tran t_mlc{number} when v({DUT}.xarray.mlc)=$&half fall=1 "
                    f"from={start + 4:g}n to={start + 8:g}n")
@@ -206,21 +218,20 @@ def checks(case, slots):
             out.append(f"let margin{number} = 1000*(vecmin(kept{number}) - vecmax(lost{number}))")
             margins.append(f"$&margin{number}")
         # outputs after the edge that ends the search slot
-        at = (slot + 1) * SLOT_NS + 6
+        at = slot_start(slot + 1) + SETTLE_NS
         expected = {f"MATCH_{word}": vector[word] for word in range(16)} | {"HIT": hit}
         expected |= {f"ADDR_{bit}": address >> bit & 1 for bit in range(4)}
         for pin, level in expected.items():
             name = f"o{number}_{pin.lower()}"
             out.append(f"meas tran {name} find v({pin}) at={at:g}n")
             out.append(f"let errors = errors + ({name} {'lt' if level else 'gt'} half)")
-    end = slots * SLOT_NS - 2
     out.append("* stored bits at the end")
     for word in range(tcam_ref.WORDS):
         for bit in range(16):
             d1, d2 = tcam_ref.cell_nodes(tcam_ref.bit(table.words[word], bit))
             for node, level in (("d1", d1), ("d2", d2)):
                 name = f"s{word}_{bit}_{node}"
-                out.append(f"meas tran {name} find {cell_node(word, bit, node)} at={end:g}n")
+                out.append(f"meas tran {name} find {cell_node(word, bit, node)} at={end - TAIL_NS + SETTLE_NS:g}n")
                 out.append(f"let errors = errors + ({name} {'lt' if level else 'gt'} half)")
     out.append("print errors")
     if margins:
@@ -233,11 +244,10 @@ def checks(case, slots):
 def deck(case):
     title = {"search": "Whole-macro search", "energy": "Search energy", "standby": "Standby current"}[case.kind]
     searches = sum(command[0] == "search" for command in case.commands)
-    slots = len(case.commands) + (1 if case.kind == "search" else 2 if case.kind == "energy" else 0)
-    stop = None
+    last = slot_start(len(case.commands))
+    stop, end = None, last + TAIL_NS
     if case.kind == "standby":
-        stop = len(case.commands) * SLOT_NS
-        slots = len(case.commands) + 4
+        stop, end = last, last + STANDBY_NS
     out = [title, "", f"* generated by scripts/deck.py from {case.path.as_posix()}; edit those", ""]
     out += [".include ../spice/tcam_word.spice", ".include ../build/netlists/tcam_array.spice",
             ".include ../build/netlists/tcam16x16.spice", f".include ../build/benches/{case.kind}_state.spice", ""]
@@ -247,22 +257,23 @@ def deck(case):
     out += ["* outputs into the next stage's pins, 10 fF each"]
     for pin in ["READY"] + [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]:
         out.append(f"cl_{pin.lower()} {pin} vss 10f")
-    out += ["", *clock(stop), "", "* reset held off; the state is set by initial condition",
-            "vrst s_rst_n 0 {vdd}", f"rrst s_rst_n RST_N {INPUT_OHMS}", ""]
-    out += sources(case, slots) + [""]
+    out += ["", *clock(stop), "", "* reset held off, and the state set by initial condition",
+            "* The pin is driven straight from its source. Behind a resistor, the first step of the",
+            "* uic run pulls it to about half the supply, which clears the flops' initial state.",
+            "vrst RST_N 0 {vdd}", ""]
+    out += sources(case) + [""]
     out += initial_cells(case) + [""]
-    end = slots * SLOT_NS
     # The whole state is set above, so the run starts from it without an operating point,
     # which takes longer than the run itself on this many latches.
-    out += [f".tran 50p {end:g}n uic", "", ".control", *saves(case), "run",
+    out += [f".tran {STEP_PS}p {end:g}n uic", "", ".control", *saves(case), "run",
             "meas tran vdd_level find v(vdd_array) at=1n", "let half = vdd_level/2"]
     # every deck checks the stored table and the search results; a figure of a run
     # that got them wrong is not printed, so its row fails
-    out += checks(case, slots)
+    out += checks(case, end)
     if case.kind == "energy":
         first = next(slot for slot, command in enumerate(case.commands) if command[0] == "search")
         counted = searches - 1
-        out.append(f"meas tran charge integ i(vvdd) from={(first + 1) * SLOT_NS:g}n to={(first + 1 + counted) * SLOT_NS:g}n")
+        out.append(f"meas tran charge integ i(vvdd) from={slot_start(first + 1):g}n to={slot_start(first + 1 + counted):g}n")
         out.append(f"let per_search = -1e12*charge*vdd_level/{counted}")
         out += ["if errors eq 0", "  print per_search", "else",
                 "  echo energy: wrong bits in the run, so per_search is not given", "end"]
@@ -301,26 +312,38 @@ def tcam_ref_wrap(words, first):
 
 
 def state(case, netlist):
-    """Initial conditions of the sequencer's flops: reset levels, with the valid bits of preset words set."""
+    """Initial conditions of the sequencer's flops: reset levels in P3 of an idle slot, with the valid bits of preset words set."""
     text = Path(netlist).read_text().replace("\n+", " ")
     flops = re.findall(r"(?im)^(x\S+)\s.*\ssg13g2_dfrbpq_1\s*$", text)
     if not flops:
         sys.exit(f"{netlist}: no sg13g2_dfrbpq_1 flops found")
+    missing = [flop for flop in P3_FLOPS if flop not in {name.lower() for name in flops}]
+    if missing:
+        sys.exit(f"{netlist}: no phase flops {missing}")
     out = [f"* sequencer state for {case.path.as_posix()} (generated by scripts/deck.py)"]
     for flop in flops:
         found = re.fullmatch(r"(?i)xvalid_(\d+)", flop)
-        level = bool(found) and case.table.valid[int(found[1])]
-        out.append(f".ic v({DUT}.xseq.{flop}.{STATE_NODE})={'{vdd}' if level else 0} "
-                   f"v({DUT}.xseq.{flop}.{STATE_NODE_B})={0 if level else '{vdd}'}")
+        level = bool(found) and case.table.valid[int(found[1])] or flop.lower() in P3_FLOPS
+        high, low = ("{vdd}", 0) if level else (0, "{vdd}")
+        # set the clock phases and the master as well, so that every latch node starts consistent
+        out.append(f".ic v({DUT}.xseq.{flop}.{STATE_NODE})={high} v({DUT}.xseq.{flop}.{STATE_NODE_B})={low} "
+                   f"v({DUT}.xseq.{flop}.{MASTER_NODE})={high} v({DUT}.xseq.{flop}.{MASTER_NODE_B})={low} "
+                   f"v({DUT}.xseq.{flop}.clkneg)={{vdd}} v({DUT}.xseq.{flop}.clkpos)=0")
     valid = sum(bool(re.fullmatch(r"(?i)xvalid_\d+", flop)) for flop in flops)
     if valid != tcam_ref.WORDS:
         sys.exit(f"{netlist}: found {valid} valid flops, not {tcam_ref.WORDS}")
     return "\n".join(out) + "\n"
 
 
+# flops that are high in P3 (phase is Gray-coded, P3 = 10) and READY with it
+P3_FLOPS = ("xphase_1", "xready")
+
 # slave latch of sg13g2_dfrbpq_1: net5 holds the level of Q, net2 its complement
 STATE_NODE = "net5"
 STATE_NODE_B = "net2"
+# master latch: net4 drives the slave, net6 is its complement
+MASTER_NODE = "net4"
+MASTER_NODE_B = "net6"
 
 
 def main():

@@ -35,18 +35,18 @@ def wrap(words, first):
 
 
 def word_ports(word):
-    nets = []
+    nets = ["VDD", "VSS"]
     for bit in range(BITS):
         nets += [f"sl_{bit}", f"slb_{bit}"]
     for bit in range(BITS):
         nets += [f"bl1_{bit}", f"bl1b_{bit}", f"bl2_{bit}", f"bl2b_{bit}"]
-    return nets + [f"wl_{word}", "mlp", "mlc", "le", f"MLSO_{word}", "VDD", "VSS"]
+    return nets + [f"wl_{word}", "mlp", "mlc", "le", f"MLSO_{word}"]
 
 
 def array():
-    ports = [f"KEY_{bit}" for bit in range(BITS)] + [f"KCARE_{bit}" for bit in range(BITS)]
+    ports = ["VDD", "VSS"] + [f"KEY_{bit}" for bit in range(BITS)] + [f"KCARE_{bit}" for bit in range(BITS)]
     ports += [f"WLI_{word}" for word in range(WORDS)] + ["SEI", "WEI", "MLPI", "MLCI", "LEI"]
-    ports += [f"MLSO_{word}" for word in range(WORDS)] + ["VDD", "VSS"]
+    ports += [f"MLSO_{word}" for word in range(WORDS)]
     out = ["* TCAM array", "", wrap(ports, ".subckt tcam_array"), ""]
 
     out.append("* edge buffers on VDD")
@@ -95,11 +95,11 @@ def sequencer_ports(path):
 
 def macro(seq_ports):
     buses = {"OP": 2, "DATA": BITS, "CARE": BITS, "WORD": 4, "MATCH": WORDS, "ADDR": 4}
-    pins = ["CLK", "RST_N"]
+    pins = ["VDD", "VDDL", "VSS", "CLK", "RST_N"]
     for name in ("OP", "DATA", "CARE", "WORD"):
         pins += [f"{name}_{bit}" for bit in reversed(range(buses[name]))]
     pins += ["READY"] + [f"MATCH_{bit}" for bit in reversed(range(WORDS))] + ["HIT"]
-    pins += [f"ADDR_{bit}" for bit in reversed(range(4))] + ["VDD", "VDDL", "VSS"]
+    pins += [f"ADDR_{bit}" for bit in reversed(range(4))]
 
     inner = {"WE": "wei", "SE": "sei", "MLP": "mlpi", "MLC": "mlci", "LE": "lei", "VDD": "VDDL", "VSS": "VSS"}
     for bit in range(BITS):
@@ -120,9 +120,9 @@ def macro(seq_ports):
     if missing:
         sys.exit(f"tcam_seq lacks the macro pins {sorted(missing)}")
 
-    array_nets = [f"key_{bit}" for bit in range(BITS)] + [f"kcare_{bit}" for bit in range(BITS)]
+    array_nets = ["VDD", "VSS"] + [f"key_{bit}" for bit in range(BITS)] + [f"kcare_{bit}" for bit in range(BITS)]
     array_nets += [f"wli_{word}" for word in range(WORDS)] + ["sei", "wei", "mlpi", "mlci", "lei"]
-    array_nets += [f"mlso_{word}" for word in range(WORDS)] + ["VDD", "VSS"]
+    array_nets += [f"mlso_{word}" for word in range(WORDS)]
 
     out = ["* TCAM macro", "", wrap(pins, ".subckt tcam16x16"), ""]
     out += ["* sequencer on VDDL", wrap(nets + ["tcam_seq"], "xseq"), ""]

@@ -368,11 +368,12 @@ def convert(verilog_path, cells_path, top=None):
                 if node(bit) not in used_nodes:
                     raise NetlistError(f"output {bit} is connected to no cell")
 
-    # Wrap the port list
-    header = [f".subckt {module.name}"]
+    # Wrap the port list, supplies first
+    # ngspice reads a node past the 99th of an instance line as a parameter when the names
+    # match, so the supplies must never sit at the end of a long port list.
+    header = [f".subckt {module.name} " + " ".join(SUPPLIES)]
     for start in range(0, len(port_nodes), 12):
         header.append("+ " + " ".join(port_nodes[start:start + 12]))
-    header[-1] += " " + " ".join(SUPPLIES)
 
     text = "\n".join(
         [f"* {module.name} gate netlist on sg13g2_stdcell", ""]

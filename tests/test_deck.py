@@ -18,8 +18,26 @@ def case(tmp_path, text):
 
 
 def test_levels_change_in_the_slot_before():
-    # slot 0 low, slot 1 high: the edge starts 5 ns into slot 0 and lasts 100 ps
-    assert deck.pwl([0, 1, 1, 0]) == "0n 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0"
+    # slots 1 to 4 low, high, high, low; slot 1 starts at 2.5 ns, so slot 2's level
+    # is set up at 7.5 ns and slot 4's at 27.5 ns, each with a 100 ps edge
+    assert deck.pwl([0, 1, 1, 0]) == "0n 0 7.5n 0 7.6n {vdd} 27.5n {vdd} 27.6n 0"
+
+
+def test_slots_start_after_the_last_cycle_of_slot_0():
+    assert [deck.slot_start(slot) for slot in range(3)] == [-7.5, 2.5, 12.5]
+
+
+def test_state_presets_phase_three(tmp_path):
+    netlist = tmp_path / "seq.spice"
+    flops = [f"xvalid_{word} Q CLK D R VDD VSS sg13g2_dfrbpq_1" for word in range(16)]
+    flops += ["xphase_0 Q CLK D R VDD VSS sg13g2_dfrbpq_1", "xphase_1 Q CLK D R VDD VSS sg13g2_dfrbpq_1",
+              "xready Q CLK D R VDD VSS sg13g2_dfrbpq_1"]
+    netlist.write_text(".subckt tcam_seq VDD VSS A\n" + "\n".join(flops) + "\n.ends\n")
+    text = deck.state(case(tmp_path, "kind search\npreset 3 " + "0" * 16 + "\n"), netlist)
+    level = {found[0]: found[1] for found in re.findall(r"xseq\.(\w+)\.net5\)=(\S+)", text)}
+    assert level["xphase_1"] == "{vdd}" and level["xready"] == "{vdd}" and level["xphase_0"] == "0"
+    assert level["xvalid_3"] == "{vdd}" and level["xvalid_2"] == "0"
+    assert "xready.clkneg)={vdd}" in text and "xready.clkpos)=0" in text
 
 
 def test_search_inputs():
@@ -86,12 +104,18 @@ def test_garbled_case_fails(tmp_path, text):
     assert not (tmp_path / "x.sp").exists()
 
 
-def test_state_needs_the_valid_flops(tmp_path):
+@pytest.mark.parametrize("flops, message", [
+    (["xfoo", "xphase_1", "xready"], "valid flops"),
+    ([f"xvalid_{word}" for word in range(16)] + ["xphase_1"], "phase flops"),
+])
+def test_state_needs_the_valid_and_phase_flops(tmp_path, flops, message):
     netlist = tmp_path / "seq.spice"
-    netlist.write_text(".subckt tcam_seq A VDD VSS\nxfoo Q CLK D R VDD VSS sg13g2_dfrbpq_1\n.ends\n")
+    lines = [f"{flop} Q CLK D R VDD VSS sg13g2_dfrbpq_1" for flop in flops]
+    netlist.write_text(".subckt tcam_seq VDD VSS A\n" + "\n".join(lines) + "\n.ends\n")
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(ROOT / "tests/cases/search.txt"),
                            "--state", str(tmp_path / "s.spice"), "--seq", str(netlist)], capture_output=True, text=True)
     assert done.returncode != 0
+    assert message in done.stderr
 
 
 @pytest.mark.parametrize("name", ["search", "energy", "standby"])

@@ -28,18 +28,31 @@ The match lines use selective charging. Every line is pre-discharged, then test-
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff`. None comes from an extracted layout yet.
+Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff` in one run of `signoff run signoff/tcam.toml`, 2026-12-22. None comes from an extracted layout yet, and the rows that the specification holds to the extracted word are listed as open for it.
 
-| Row of the specification | Limit | Figure | Corner | Source and run |
+| Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Correct address at 100 MHz, whole array (`search_typical`) | 0 wrong bits | 235 wrong bits, not met | tt | schematic; `signoff sim signoff/tcam.toml search --corner tt`, 2026-12-21 |
-| Sensing margin at the end of test-charge, 1.08 V (`margin_1v08`) | at least 200 mV | 868 mV at -20 C, 751 mV at 85 C | ss_cold | schematic words; `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0`, 2026-12-21 |
-| Wrong decisions of the critical row (`mismatch_1v08`) | 0 in 100 samples | 0 in the two nominal runs above; the 100-sample run is made by CI | ss_cold | schematic |
-| Standby current (`standby_current`) | at most 2 uA | no figure: the deck found 208 wrong stored bits. An earlier run that did not check the stored bits gave 3.55 uA (VDD 0.72, VDDL 2.83 uA), not met | ff_hot | schematic; `signoff sim signoff/tcam.toml standby --corner ff_hot --samples 0` and `.ci/run`, 2026-12-21 |
-| Search energy (`search_energy`) | at most 4 pJ | not measured: the whole-macro run that gave it had wrong searches | tt | schematic |
+| Correct address at 100 MHz, whole array (`search_typical`) | 0 wrong bits | 0 wrong bits, worst margin 1040 mV | tt | schematic |
+| Correct address at 100 MHz, every corner (`search_corners`) | 0 wrong bits | 0 wrong bits at every corner; worst margin 860 mV (ss_cold), 902 mV (sf_cold), 798 mV (fs_hot), 1141 mV (ff_hot) | all five | schematic; the drawn word is not in the array yet |
+| Sensing margin at the end of test-charge, 1.08 V (`margin_1v08`) | at least 200 mV | 749 mV at ss_cold, 85 C (the lowest of the ten corner and temperature runs) | all five, -20 and 85 C | schematic words; the specification asks for the extracted row |
+| Wrong decisions of the critical row (`mismatch_1v08`) | 0 in 100 samples | 0 in 100 samples at -20 C and 0 in 100 at 85 C; lowest margin 828 and 700 mV, spread (one sigma) 14.5 and 20.6 mV | ss_cold | schematic |
+| Search energy (`search_energy`) | at most 4 pJ | 2.14 pJ | tt | schematic |
+| Search energy, stretch (`search_energy_stretch`) | at most 2.5 pJ | 2.14 pJ | tt | schematic |
+| Correct function at 1.0 V, stretch (`search_1v0`) | 0 wrong bits | 0 wrong bits, worst margin 742 mV | tt, 1.0 V | schematic |
+| Standby current (`standby_current`) | at most 2 uA | 4.36 uA (VDD 1.42, VDDL 2.93 uA), not met | ff_hot | schematic |
 | Sense failure rate, model agreement | 1e-6, 25 mV | not built | | |
 
-The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
+The critical-row margins at 1.08 V, in mV, from the same run:
+
+| Corner | -20 C | 85 C |
+|---|---|---|
+| tt | 911.8 | 837.8 |
+| ss_cold | 865.9 | 748.8 |
+| sf_cold | 903.8 | 856.5 |
+| fs_hot | 906.0 | 803.1 |
+| ff_hot | 931.6 | 889.5 |
+
+The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints. The standby row needs the power-gated logic of the revised plan, since the sequencer's kit cells alone leak about 2.8 uA at ff, 1.32 V and 85 C.
 
 ## Pins
 
@@ -90,15 +103,17 @@ Pass the project's own tests, as CI does:
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| `search` | The whole macro with the sequencer's gate netlist. Four writes through the write drivers, twelve words preset, then seven back-to-back searches at 100 MHz. The table and commands are in `tests/cases/search.txt` | `errors` (wrong stored bits, match, hit and address bits) and `margin`, the worst matched-minus-missed match-line voltage at the MLC fall |
-| `critical` | One all-care matched word and one word missing by one bit, their search-line and write drivers, edge buffers and the phase-line load of fourteen more controllers, one slot | `margin` (mV) and `wrong` decisions |
-| `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD) |
+| `search` | The whole macro with the sequencer's gate netlist. Three writes of one word through the write drivers, so that every column is written 0, 1 and x, fifteen words preset, then five back-to-back searches at 100 MHz. The table and commands are in `tests/cases/search.txt` | `errors` (wrong stored bits, match, hit and address bits) and `margin`, the worst matched-minus-missed match-line voltage at the MLC fall |
+| `critical` | One all-care matched word and one word missing by one bit, their search-line drivers, edge buffers and the phase-line load of fourteen more controllers and sense amplifiers, one slot. The latches start holding the wrong decision | `margin` (mV) and `wrong` decisions |
+| `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first) |
 | `standby` | The whole macro after an idle slot with the clock stopped (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA) |
 
-The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Their runs start from initial conditions on every storage node, without an operating point.
+The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A whole-macro run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). The reset pin of those decks is driven straight from its source, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply, which would reset the preset state. The bitlines of `critical` are tied high, as the idle write drivers hold them, and the write drivers are left out.
 
-## Run time and open problems
+Instance lines with more than 99 nodes carry their supplies first. ngspice 45 can read a later node as a parameter of the same name (`VDD` against `vdd`), which left the first cut's word supply floating. `scripts/netlist_nodes.py` finds such nodes, and `make test` runs it on every netlist and deck.
 
-Every bench runs ngspice on one thread. The `search` run of 130 ns takes about 20 minutes at tt on this machine's cores (the tt run above, with three other runs beside it), so `minutes` is 45 for the slower corners. A `critical` run takes about 45 seconds, of which about 20 seconds load the models.
+## Run time
 
-The whole-macro transients are not trusted yet. The tt run of `search` reported 235 wrong bits, with the storage nodes near 0.2 V and every match line below 0.2 V in the first search. The waveform of one whole-macro netlist depends on the measure lines that follow `run` in its deck: with two measures the matched line charges to 1.11 V in P1 and the one-bit-miss line stays at 0.12 V, and with the deck's own checks both stay near 0.03 V. The cause has not been found (see Design failures, section Benches). The critical row, with two words, agrees within a few millivolts with the word benches that were used to size the cells (scratch decks that are not part of the project), and its figures are the ones in the table. The energy and standby decks check the stored table and their searches, and give no figure when a bit is wrong.
+Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings move the `critical` margin at tt by less than 1 mV (911.84 against 912.47 mV at -20 C, 837.79 against 838.16 mV at 85 C). In 20 ns trials of the search deck at tt (2026-12-22, outside CI), the looser tolerances with a 100 ps print step cut a run from 526 s to 404 s, and KLU cut it to 204 s. The whole-macro decks print at 100 ps and `critical` at 50 ps, which moves its margin by 0.3 mV against 20 ps.
+
+In the run above, on eight cores, the simulations took 127 core-minutes in all: 71 for the six `search` runs (10 to 12 minutes each, 85 ns), 46 for the 210 `critical` runs (13 s each), 6 for `energy` and 3 for `standby`. The whole run took 25 minutes. The `minutes` of each bench in `signoff/tcam.toml` leave room for a slower machine.

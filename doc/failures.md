@@ -19,7 +19,9 @@ Each entry is a failure met while the first cut was designed, with its cause and
 ## Benches
 
 - Critical-row runs took two minutes each, mostly in a 5 ps step limit. The step limit is 20 ps, which moves the margin by less than 0.1 mV.
-- The first critical-row run gave 350 mV of margin where the word bench had given 750 mV, and the latch outputs sat near 0.6 V. The storage nodes of both words decayed once the match lines started charging, because the words' supply was a floating node. ngspice had read the net `VDD` of the two word instances as the parameter `vdd`, and made it a node of its own named `{vdd}`; it did so only once a second parameter was defined in the deck. No net of a bench is now named after a parameter: the supplies are `vdd_array`, `vdd_logic` and `vss`.
+- The first critical-row run gave 350 mV of margin where the word bench had given 750 mV, and the latch outputs sat near 0.6 V. The storage nodes of both words decayed once the match lines started charging, because the words' supply was a floating node. ngspice had read the net `VDD` of the two word instances as the parameter `vdd`, and made it a node of its own named `{vdd}`; it did so only once a second parameter was defined in the deck. No net of a bench is now named after a parameter: the supplies are `vdd_array`, `vdd_logic` and `vss`. That fixed the bench but not the array, as the next entries show.
 - Whole-macro runs spent more than 30 minutes in dynamic gmin stepping before the transient started, with 16 sense-amplifier latches, the compare-stack inner nodes and 78 flops to settle. The runs now start with `uic` from initial conditions on every storage node: the SRAM halves, both nodes of each flop's slave latch, each sense-amplifier latch, and each controller.
 - The sequencer's standby current came out at 2.8 uA at ff, 1.32 V, 85 C, against 0.8 uA in the budget, in a run whose stored bits were not checked. The budget was scaled from the slow Liberty with a factor of 2.4, but the kit's cells leak about four times more than that at the fast corner and 1.32 V. Not fixed yet: the standby row is open.
-- Open: the tt run of `search` reported 235 wrong bits, with every storage node near 0.2 V at the end and every match line below 0.2 V at the first search. The energy deck shows the same fault at its first search: with MLC high and MLP low the match lines stay at 0 V. The waveform depends on the text of the control section that follows `run`. The energy netlist run to 16 ns with two measures after `run` charges the matched line to 1.11 V and leaves the one-bit-miss line at 0.12 V, as it must. The same netlist with the deck's own 1,350 measure and check lines after `run` leaves both lines near 0.03 V. Either half of those lines gives the fault, while 700 added `echo` lines or 700 added measures of the supply do not. The cause is not known. A memory fault in ngspice or in the compiled device model is suspected, since the dependence is on commands that are executed only after the simulation has finished. Until it is found, the whole-macro rows stay open, and the energy and standby decks give no figure from a run whose stored table or searches are wrong.
+- The tt run of `search` reported 235 wrong bits, with every storage node near 0.2 V at the end and every match line below 0.2 V at the first search. The word subcircuit had 103 ports with `VDD` at node 102, and ngspice 45 protects only the first 99 nodes of an instance line from parameter substitution. Under `signoff`, which defines `vdd` and many more parameters, the word's supply became a floating node named `{vdd}`. Renaming the bench's supply nets had fixed the critical row only, because there the word's supply net was `vdd_array`. An earlier note blamed the measure lines after `run`. The whole-macro decks now pass with all of their check lines, so those lines were not the cause. The supplies now come first on every long port list (word, array, macro and the sequencer's gate netlist), and a test fails on any instance line of the project's netlists and decks with a node past the 99th that is named like a parameter.
+- With the supplies fixed, the tt search still reported 26 to 33 wrong bits, every one a preset word that no longer matched or an address bit that followed from it. The reset pin was fed through 1 kOhm and held high. The first step of a `uic` run pulled it to about 0.5 V (the coupling of 78 reset gates against a node that starts from its initial condition), and it took about 0.3 ns to recover, long enough to clear the preset valid bits. An initial condition on the pin did not help. The pin is now driven straight from its source, since these decks never use the reset.
+- The first cut's `signoff run` took about 330 core-minutes against a budget of 150: six `search` runs of 27 to 29 minutes and 210 `critical` runs of about 41 s. In 20 ns trials of the search deck at tt, most of the time went into loading the devices and into the sparse solver's reorder and factor steps. The KLU solver halved a trial (404 s to 204 s), and `reltol=3e-3`, `vntol=1e-5` and a 100 ps print step cut it from 526 s to 404 s before that. The search case went from eleven commands to eight and starts in the last cycle of slot 0 (130 ns to 85 ns). The critical row lost its write drivers, which add devices but no decision, and starts from initial conditions without an operating point (about 41 s to 13 s a run). The margin moved by less than 1 mV at each step.
