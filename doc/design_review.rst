@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding of that first round (R1 to R8) was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet. Findings R9 to R14 come from a second round, held after the first cut had been measured with block benches at the typical, slow and fast corners, and they lead to the power-gated revision of the plan.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding of that first round (R1 to R8) was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet. Findings R9 to R14 come from a second round, held after the first cut had been measured with block benches at the typical, slow and fast corners, and they gave rise to the power-gated revision of the plan.
 
 .. list-table::
    :header-rows: 1
