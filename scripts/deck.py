@@ -25,6 +25,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_ref  # noqa: E402
+from netlist_macro import wrap  # noqa: E402
 
 SLOT_NS = 10.0
 CYCLE_NS = 2.5
@@ -253,7 +254,7 @@ def deck(case):
             ".include ../build/netlists/tcam16x16.spice", f".include ../build/benches/{case.kind}_state.spice", ""]
     out += [".param vdd=1.2", "", "* supplies; no net is named after a parameter, or ngspice may read it as one"]
     out += ["vvdd vdd_array 0 {vdd}", "vvddl vdd_logic 0 {vdd}", "vvss vss 0 0", ""]
-    out += ["* macro", tcam_ref_wrap(macro_pins(), f"{DUT}") + " tcam16x16", ""]
+    out += ["* macro", wrap(macro_pins(), DUT) + " tcam16x16", ""]
     out += ["* outputs into the next stage's pins, 10 fF each"]
     for pin in ["READY"] + [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]:
         out.append(f"cl_{pin.lower()} {pin} vss 10f")
@@ -298,17 +299,6 @@ def saves(case):
     for start in range(0, len(nodes + cells), 8):
         lines.append("save " + " ".join((nodes + cells)[start:start + 8]))
     return lines
-
-
-def tcam_ref_wrap(words, first):
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def state(case, netlist):
