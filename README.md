@@ -116,4 +116,4 @@ Instance lines with more than 99 nodes carry their supplies first. ngspice 45 ca
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings move the `critical` margin at tt by less than 1 mV (911.84 against 912.47 mV at -20 C, 837.79 against 838.16 mV at 85 C). In 20 ns trials of the search deck at tt (2026-12-22, outside CI), the looser tolerances with a 100 ps print step cut a run from 526 s to 404 s, and KLU cut it to 204 s. The whole-macro decks print at 100 ps and `critical` at 50 ps, which moves its margin by 0.3 mV against 20 ps.
 
-In the run above, on eight cores, the simulations took 127 core-minutes in all: 71 for the six `search` runs (10 to 12 minutes each, 85 ns), 46 for the 210 `critical` runs (13 s each), 6 for `energy` and 3 for `standby`, and the whole run took 25 minutes. Two `.ci/run`s of the same design from clean clones printed the same figures and took 142 and 168 core-minutes (search runs of up to 14 and 15 minutes, `critical` runs of 14 and 19 s), and 29 and 32 minutes in all. The same work took up to a third longer from one run to the next on this machine, and the slowest run is over the budget of 150 core-minutes, and the budget is listed as open in `signoff/pending`. On two cores, 168 core-minutes is about 90 minutes. The `minutes` of each bench in `signoff/tcam.toml` leave room for a slower machine.
+In the run above, on eight cores, the simulations took 127 core-minutes in all: 71 for the six `search` runs (10 to 12 minutes each, 85 ns), 46 for the 210 `critical` runs (13 s each), 6 for `energy` and 3 for `standby`, and the whole run took 25 minutes. Three `.ci/run`s of the same design from clean clones printed the same figures and took 142, 168 and 170 core-minutes (search runs of up to 14, 15 and 17 minutes, `critical` runs of 14, 19 and 18 s), and 29, 32 and 30 minutes in all. The same work took up to a third longer from one run to the next on this machine. The last two runs are over the budget of 150 core-minutes, which is listed as open in `signoff/pending`. On two cores, 170 core-minutes is about 90 minutes. The `minutes` of each bench in `signoff/tcam.toml` leave room for a slower machine.
