@@ -7,12 +7,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv
-NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice \
-	build/netlists/tcam_array.spice build/netlists/tcam16x16.spice
+CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep
+NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
 STATES := build/benches/search_state.spice build/benches/energy_state.spice build/benches/standby_state.spice
 
-.PHONY: all netlists test search clean
+.PHONY: all netlists test search clean crossings
 
 all: netlists $(STATES)
 
@@ -39,10 +38,13 @@ build/netlists/tcam_seq.spice: build/syn/tcam_seq.v scripts/verilog_to_spice.py
 build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scripts/deck.py scripts/tcam_ref.py
 	$(PYTHON) scripts/deck.py $< --state $@ --seq build/netlists/tcam_seq.spice
 
-build/netlists/tcam_array.spice build/netlists/tcam16x16.spice &: scripts/netlist_macro.py build/netlists/tcam_seq.spice
-	$(PYTHON) scripts/netlist_macro.py --seq build/netlists/tcam_seq.spice --out build/netlists
+# Python packages of the tests
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
-test: netlists
+test: netlists build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole macro searched on transistors at the typical corner
@@ -51,3 +53,7 @@ search: all
 
 clean:
 	rm -rf build
+
+# block benches at the corner crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py

@@ -8,63 +8,79 @@ Critical row
 
 * supplies; no net is named after a parameter, or ngspice may read it as one
 vvdd vdd_array 0 {vdd}
+vvddl vdd_logic 0 {vdd}
 vvss vss 0 0
 
-* sequencer timing of one search slot, flop outputs with 100 ps edges
-* SE rises at the start of P0; MLP falls and MLC rises at the end of P0 (2.5 ns), MLC falls
-* and LE rises at the end of P1 (5 ns), LE falls at the end of P2 (7.5 ns), and MLP rises
-* again at the start of the next slot (10 ns). Each edge lags its clock edge by 150 ps.
-vse s_se 0 pwl(0 0 0.15n 0 0.25n {vdd})
-vmlp s_mlp 0 pwl(0 {vdd} 2.65n {vdd} 2.75n 0 10.15n 0 10.25n {vdd})
-vmlc s_mlc 0 pwl(0 0 2.65n 0 2.75n {vdd} 5.15n {vdd} 5.25n 0)
-vle s_le 0 pwl(0 0 5.15n 0 5.25n {vdd} 7.65n {vdd} 7.75n 0)
-vwl s_wl 0 0
-rse s_se sei 1k
-rmlp s_mlp mlpi 1k
-rmlc s_mlc mlci 1k
-rle s_le lei 1k
-rwl s_wl wli 1k
+* clock, 400 MHz
+* The run starts just after the edge that begins P0, so the clock starts high and the
+* phase flops start in their P0 state.
+vclk s_clk 0 pulse({vdd} 0 1.21n 80p 80p 1.17n 2.5n)
+rclk s_clk clk 50
 
-* edge buffers, as in the array
-xbmlp mlp mlpi vdd_array vss sg13g2_buf_8
-xbmlc mlc mlci vdd_array vss sg13g2_buf_8
-xble le lei vdd_array vss sg13g2_buf_4
-xbse se sei vdd_array vss sg13g2_buf_4
-xbwl0 wl0 wli vdd_array vss sg13g2_buf_2
-xbwl1 wl1 wli vdd_array vss sg13g2_buf_2
+* next-state inputs of the phase flops, changing mid-cycle
+vmlp s_mlp 0 pwl(0 0 1.2n 0 1.3n {vdd} 8.7n {vdd} 8.8n 0)
+vmlc s_mlc 0 pwl(0 0 1.2n 0 1.3n {vdd} 3.7n {vdd} 3.8n 0)
+vle s_le 0 pwl(0 0 3.7n 0 3.8n {vdd} 6.2n {vdd} 6.3n 0)
+rmlp s_mlp mlp_d 1k
+rmlc s_mlc mlc_d 1k
+rle s_le le_d 1k
 
-* key 1010010111000011 from the key register, through a source resistance
+* phase flops and the MLP inverter of the sequencer, on the logic supply
+* All three flops take the same edge, so MLC can rise before MLP has fallen, as on the chip.
+xmlp_n mlp_n clk mlp_d vdd_logic vdd_logic vss sg13g2_dfrbpq_1
+xmlp_inv mlpi mlp_n vdd_logic vss sg13g2_inv_1
+xmlc mlci clk mlc_d vdd_logic vdd_logic vss sg13g2_dfrbpq_1
+xle lei clk le_d vdd_logic vdd_logic vss sg13g2_dfrbpq_1
+
+* logic-to-array wires
+* The MLP wire starts at the inverter, which sits beside its flop.
+cmlpi mlpi vss 10f
+cmlci mlci vss 10f
+clei lei vss 10f
+
+* edge gates of the array, clamp inputs released (iso at 0, isob at the array supply)
+* SE stays high for back-to-back searches, and the word lines stay low.
+xgmlp mlp mlpi vss vdd_array vss sg13g2_or2_2
+xgmlc mlc mlci vdd_array vdd_array vss sg13g2_and2_2
+xgle le lei vdd_array vdd_array vss sg13g2_and2_2
+xgse se vdd_logic vdd_array vdd_array vss sg13g2_and2_2
+xgwl0 wl0 vss vdd_array vdd_array vss sg13g2_and2_1
+xgwl1 wl1 vss vdd_array vdd_array vss sg13g2_and2_1
+
+* key register outputs, previous key 0011001101100101 to present key 1010010111000011
+* Eight bits change, bit 7 among them, so the miss stack of word 1 turns on only in this slot.
+* The bits change 0.3 ns after the P0 edge, about the clock-to-Q delay of the flops at ss_cold.
 vkey0 s_key0 0 {vdd}
 rkey0 s_key0 key0 1k
-vkey1 s_key1 0 {vdd}
+vkey1 s_key1 0 pwl(0 0 0.25n 0 0.35n {vdd})
 rkey1 s_key1 key1 1k
-vkey2 s_key2 0 0
+vkey2 s_key2 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
 rkey2 s_key2 key2 1k
 vkey3 s_key3 0 0
 rkey3 s_key3 key3 1k
 vkey4 s_key4 0 0
 rkey4 s_key4 key4 1k
-vkey5 s_key5 0 0
+vkey5 s_key5 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
 rkey5 s_key5 key5 1k
 vkey6 s_key6 0 {vdd}
 rkey6 s_key6 key6 1k
-vkey7 s_key7 0 {vdd}
+vkey7 s_key7 0 pwl(0 0 0.25n 0 0.35n {vdd})
 rkey7 s_key7 key7 1k
 vkey8 s_key8 0 {vdd}
 rkey8 s_key8 key8 1k
-vkey9 s_key9 0 0
+vkey9 s_key9 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
 rkey9 s_key9 key9 1k
-vkey10 s_key10 0 {vdd}
+vkey10 s_key10 0 pwl(0 0 0.25n 0 0.35n {vdd})
 rkey10 s_key10 key10 1k
 vkey11 s_key11 0 0
 rkey11 s_key11 key11 1k
-vkey12 s_key12 0 0
+vkey12 s_key12 0 pwl(0 {vdd} 0.25n {vdd} 0.35n 0)
 rkey12 s_key12 key12 1k
 vkey13 s_key13 0 {vdd}
 rkey13 s_key13 key13 1k
 vkey14 s_key14 0 0
 rkey14 s_key14 key14 1k
-vkey15 s_key15 0 {vdd}
+vkey15 s_key15 0 pwl(0 0 0.25n 0 0.35n {vdd})
 rkey15 s_key15 key15 1k
 
 * search-line drivers
@@ -86,8 +102,8 @@ xsl14 key14 se sl14 slb14 vdd_array vss tcam_sldrv
 xsl15 key15 se sl15 slb15 vdd_array vss tcam_sldrv
 
 * word 0 holds the key with every bit cared; word 1 misses in bit 7
-* Their bitlines are tied high, as the idle write drivers hold them. The drivers add
-* devices but no decision, so they are left out.
+* The bitlines are tied to the array supply in place of the floating ones of the array,
+* which no cell sees while its word line is low.
 xw0 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
 + sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
@@ -247,6 +263,24 @@ cwl1 wl1 vss 16f
 .ic v(xw1.x14.d1)={vdd} v(xw1.x14.d1b)=0 v(xw1.x14.d2)=0 v(xw1.x14.d2b)={vdd}
 .ic v(xw1.x15.d1)=0 v(xw1.x15.d1b)={vdd} v(xw1.x15.d2)={vdd} v(xw1.x15.d2b)=0
 
+* search lines at the previous key
+.ic v(key0)={vdd} v(sl0)={vdd} v(slb0)=0
+.ic v(key1)=0 v(sl1)=0 v(slb1)={vdd}
+.ic v(key2)={vdd} v(sl2)={vdd} v(slb2)=0
+.ic v(key3)=0 v(sl3)=0 v(slb3)={vdd}
+.ic v(key4)=0 v(sl4)=0 v(slb4)={vdd}
+.ic v(key5)={vdd} v(sl5)={vdd} v(slb5)=0
+.ic v(key6)={vdd} v(sl6)={vdd} v(slb6)=0
+.ic v(key7)=0 v(sl7)=0 v(slb7)={vdd}
+.ic v(key8)={vdd} v(sl8)={vdd} v(slb8)=0
+.ic v(key9)={vdd} v(sl9)={vdd} v(slb9)=0
+.ic v(key10)=0 v(sl10)=0 v(slb10)={vdd}
+.ic v(key11)=0 v(sl11)=0 v(slb11)={vdd}
+.ic v(key12)={vdd} v(sl12)={vdd} v(slb12)=0
+.ic v(key13)={vdd} v(sl13)={vdd} v(slb13)=0
+.ic v(key14)=0 v(sl14)=0 v(slb14)={vdd}
+.ic v(key15)=0 v(sl15)=0 v(slb15)={vdd}
+
 * controllers idle and lines discharged, as MLP holds them; latches hold the wrong decision
 .ic v(xw0.ml)=0 v(xw0.xctrl.inv)={vdd} v(xw0.xctrl.g)={vdd} v(xw0.xsa.sense)={vdd} v(xw0.xsa.le_b)={vdd}
 .ic v(xw1.ml)=0 v(xw1.xctrl.inv)={vdd} v(xw1.xctrl.g)={vdd} v(xw1.xsa.sense)={vdd} v(xw1.xsa.le_b)={vdd}
@@ -265,22 +299,55 @@ cwl1 wl1 vss 16f
 .ic v(mld13)=0 v(xctrl13.inv)={vdd} v(xctrl13.g)={vdd} v(xsa13.sense)={vdd} v(xsa13.le_b)={vdd} v(xsa13.latch)={vdd}
 .ic v(mld14)=0 v(xctrl14.inv)={vdd} v(xctrl14.g)={vdd} v(xsa14.sense)={vdd} v(xsa14.le_b)={vdd} v(xsa14.latch)={vdd}
 .ic v(mld15)=0 v(xctrl15.inv)={vdd} v(xctrl15.g)={vdd} v(xsa15.sense)={vdd} v(xsa15.le_b)={vdd} v(xsa15.latch)={vdd}
-.ic v(mlp)={vdd} v(mlpi)={vdd}
+
+* phase flops just after the P0 edge, with the clock high and every output low
+.ic v(xmlp_n.db)={vdd} v(xmlp_n.net6)={vdd} v(xmlp_n.net7)={vdd} v(xmlp_n.net9)={vdd} v(xmlp_n.net4)=0
+.ic v(xmlp_n.net5)=0 v(xmlp_n.net2)={vdd} v(xmlp_n.net1)={vdd} v(xmlp_n.clkneg)=0 v(xmlp_n.clkpos)={vdd}
+.ic v(xmlc.db)={vdd} v(xmlc.net6)={vdd} v(xmlc.net7)={vdd} v(xmlc.net9)={vdd} v(xmlc.net4)=0
+.ic v(xmlc.net5)=0 v(xmlc.net2)={vdd} v(xmlc.net1)={vdd} v(xmlc.clkneg)=0 v(xmlc.clkpos)={vdd}
+.ic v(xle.db)={vdd} v(xle.net6)={vdd} v(xle.net7)={vdd} v(xle.net9)={vdd} v(xle.net4)=0
+.ic v(xle.net5)=0 v(xle.net2)={vdd} v(xle.net1)={vdd} v(xle.clkneg)=0 v(xle.clkpos)={vdd}
+.ic v(clk)={vdd} v(mlp_n)=0 v(mlpi)={vdd} v(mlci)=0 v(lei)=0
+
+* edge gates in P0
+.ic v(mlp)={vdd} v(mlc)=0 v(le)=0 v(se)={vdd} v(wl0)=0 v(wl1)=0
+.ic v(xgmlc.net1)={vdd} v(xgle.net1)={vdd} v(xgwl0.net4)={vdd} v(xgwl1.net4)={vdd}
 
 * Every storage node is set above, so the run starts from it without an operating point.
-* A 50 ps step moves the margin by less than 0.5 mV against 20 ps.
-.tran 50p 12n uic
+* A 40 ps step moves the margin by 0.6 mV against 20 ps at ss_cold and 85 C, where 50 ps
+* moved it by 1.3 mV.
+.tran 40p 12n uic
 
 .control
-save vdd_array mlc xw0.ml xw1.ml mlso0 mlso1
+save vdd_array mlc xw0.ml xw1.ml xw0.xctrl.inv mlso0 mlso1
 run
 meas tran vdd_level find v(vdd_array) at=1n
 let half = vdd_level/2
+
 * margin at the MLC fall at the controllers' gates
 meas tran t_mlc when v(mlc)=$&half fall=1 from=4n to=8n
 meas tran v_match find v(xw0.ml) at=$&t_mlc
 meas tran v_miss find v(xw1.ml) at=$&t_mlc
 let margin = 1000*(v_match - v_miss)
+
+* threshold of the matched controller, where its inverter output meets the charging line
+* The crossing is a dynamic estimate of the inverter threshold. The miss line never reaches
+* its own controller's threshold, so both distances are taken from the matched controller's.
+* The crossing is measured only when it happened, because a failed measure would void the
+* margin and the decisions of a run whose matched line stays low.
+let gap = v(xw0.xctrl.inv) - v(xw0.ml)
+let outside = (time lt 2.5n) + (time gt 7.5n)
+if vecmin(gap + 10*outside) lt 0
+  meas tran t_cross when v(xw0.xctrl.inv)=v(xw0.ml) from=2.5n to=7.5n
+  meas tran v_cross find v(xw0.ml) at=$&t_cross
+  let threshold = 1000*v_cross
+  let match_above = 1000*v_match - threshold
+  let miss_below = threshold - 1000*v_miss
+  print threshold match_above miss_below
+else
+  echo the matched line never reached its controller threshold
+end
+
 * decisions held by the latches in P3 and after the next pre-discharge
 meas tran q_match find v(mlso0) at=9.5n
 meas tran q_miss find v(mlso1) at=9.5n

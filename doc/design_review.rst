@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R7
      - With the valid mask applied one edge after the match was registered, a write or invalidate in the slot after a search changed that search's result.
      - medium
-     - The latch outputs are registered ANDed with the valid bits that held during the search.
+     - The valid state now lives in the array, so no mask is applied. The match register takes the latch outputs at the edge that ends the search slot, before a write or invalidate in the next slot can change the word.
      - Back-to-back search-then-write and search-then-invalidate cases of the logic bench (pending).
    * - R8
      - The standby split put too little current in the logic and too much in the cells, and the lines added up to more than the limit.
@@ -60,35 +60,35 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S2
      - Twelve of the sixteen word lines are never driven in the array benches, so a swapped word line in the array netlist would pass every bench, and a reset at the start of a deck would mask the preset words.
      - medium
-     - The array netlist is generated from one loop, and the search deck presets the valid bits of the preset words instead of resetting them. A short deck that writes a different word to each of the sixteen addresses through the sequencer is still to be built.
+     - The array netlist is hand-written, and a test checks each word's word line and output, and each pin of the array and the sequencer, against its net. A short deck that writes a different word to each of the sixteen addresses through the sequencer is still to be built.
      - Pending; listed in ``signoff/pending``.
    * - R9
      - At ff, 1.32 V and 85 C a kit flop leaks about 23.5 nA, so the first cut's 78 flops and 224 other cells draw about 2.8 uA against a standby limit of 2 uA for the whole macro.
      - high
-     - The valid state moves into the array (an invalidate writes the never-match state), the logic is power-gated behind a SLEEP pin, and idle bitlines float.
-     - ``standby_current``; not built yet, listed as ``power_gating`` in ``signoff/pending``. The ``standby`` run at ff_hot gives 4.27 uA for the first cut.
+     - The valid state lives in the array (an invalidate writes the never-match state into all 16 cells of the word), the logic sits behind the ``tcam_sleep`` header on VDDL with a SLEEP pin, and idle bitlines float. The sequencer has 62 flops.
+     - ``standby_current`` at ff_hot. The invalidate, miss and rewrite of word 13 in ``search``.
    * - R10
      - With the array clamp held by SLEEP alone, flops that wake up in a write state raise a word line onto floating bitlines and corrupt the table.
      - critical
-     - The clamp holds while SLEEP is high or RST_N is low, and the host releases the reset after the wake.
-     - A ``standby`` wake with the worst flop states preset; not built yet.
+     - The clamp on VDD holds while SLEEP is high or RST_N is low (``ISOB`` in ``tcam_array``), and the host releases the reset after t_wake.
+     - ``standby``: the write window, WE, SE and MLC flops start set with the rail empty, the macro wakes with RST_N low, and any word line, WE, SE, MLC or LE above 10% of VDD, or MLP below 90%, before the reset is released counts as an error. A search and a check of all 512 stored bits follow.
    * - R11
      - Clamps on the 48 driver inputs add about 0.3 uA of leakage, and write codes that follow the key cost search energy.
      - high
-     - The drivers gate their own input stages with SE and WE, and the write codes stay low outside write slots.
-     - ``standby_current`` and ``search_energy``; not built yet.
+     - The search-line and write drivers gate their own input stages with SE and WE, so their data inputs may float, and the sequencer holds the write codes D1 and D2 low outside write slots.
+     - ``standby_current`` and ``search_energy``.
    * - R12
      - A header sized for leakage drops far more than 2% under the logic's current at 400 MHz, and a wake at ff_hot pulls tens of mA into the empty rail.
      - high
      - Budgets for the rail's drop and droop and the wake's peak current, a MIM decap on the switched rail, and a trickle device switched on first.
-     - A run at ss_cold with the gate netlist behind the header, and the wake in ``standby``; not built yet.
+     - ``search`` keeps the gate netlist on transistors behind the header at every corner and prints the rail's average drop and deepest droop, ss_cold included. The wake's peak current and t_wake are printed by ``standby`` at ff_hot and were recorded at ss_cold (see the README).
    * - R13
      - A reset in the middle of a write leaves a word that holds part of the old rule and part of the new one.
      - medium
      - The host rewrites or invalidates any word whose write a reset interrupted.
-     - A reset-during-write case in the logic bench; not built yet.
+     - The host rule in the README. A reset-during-write case of the logic bench is not built yet.
    * - R14
      - The critical row could pass a failing design: its latches started at the right values, its phase edges did not follow the sequencer, its key never toggled and it never ran at 1.32 V.
      - medium
-     - The latches now start holding the wrong decision. The other fixes (sequencer edge order, a toggling key, each line's distance from the controller's threshold, a run at ff_hot and 1.32 V) are still to be made.
-     - ``margin_1v08`` and ``mismatch_1v08``.
+     - The latches start holding the wrong decision, the phase lines come from the sequencer's own flop cells and edge gates (MLC rises about 100 ps before MLP falls at ss_cold), the key toggles eight bits from a previous search, and the deck prints each line's distance from the matched controller's threshold beside ``margin``.
+     - ``margin_1v08`` and ``mismatch_1v08``; ``critical`` at ff_hot and 1.32 V among the crossing runs.

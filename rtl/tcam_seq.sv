@@ -13,7 +13,8 @@ module tcam_seq (
   output logic        HIT,
   output logic [3:0]  ADDR,
   output logic [15:0] KEY,
-  output logic [15:0] KCARE,
+  output logic [15:0] D1,
+  output logic [15:0] D2,
   output logic [15:0] WL,
   output logic        WE,
   output logic        SE,
@@ -34,8 +35,8 @@ module tcam_seq (
 
   logic [1:0]  phase;
   logic        invalidate;
+  logic [15:0] cared;
   logic [3:0]  address;
-  logic [15:0] valid;
   logic        mlp_n;
   logic        write_window;
 
@@ -61,6 +62,7 @@ module tcam_seq (
 
   // Register the command
   // SE and WE are the search and write flags themselves and stay high for the whole slot.
+  // An invalidate is a write of the never-match state, so it raises WE too.
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       SE         <= 1'b0;
@@ -68,7 +70,7 @@ module tcam_seq (
       invalidate <= 1'b0;
     end else if (READY) begin
       SE         <= OP == OP_SEARCH;
-      WE         <= OP == OP_WRITE;
+      WE         <= OP[1];
       invalidate <= OP == OP_INVALIDATE;
     end
 
@@ -76,11 +78,17 @@ module tcam_seq (
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) begin
       KEY   <= '0;
-      KCARE <= '0;
+      cared <= '0;
     end else if (READY && (OP == OP_SEARCH || OP == OP_WRITE)) begin
       KEY   <= DATA;
-      KCARE <= CARE;
+      cared <= CARE;
     end
+
+  // Encode the write codes
+  // D1 stores a 0, D2 a 1, neither an X and both the never-match state. The codes stay
+  // low outside write slots, so they never follow the search key.
+  assign D1 = {16{WE}} & ({16{invalidate}} | (cared & ~KEY));
+  assign D2 = {16{WE}} & ({16{invalidate}} | (cared & KEY));
 
   // Register the word address
   always_ff @(posedge CLK or negedge RST_N)
@@ -117,21 +125,15 @@ module tcam_seq (
     );
   end
 
-  // Update the valid bits and the match register
-  // The match is taken with the valid bits that held during the search, before a
-  // following write or invalidate changes them.
+  // Register the match
+  // The latches are taken at the edge that ends the search slot, before a write or an
+  // invalidate in the next slot can change the word. An invalid word never matches, so
+  // no mask is needed.
   always_ff @(posedge CLK or negedge RST_N)
-    if (!RST_N) begin
-      valid <= '0;
+    if (!RST_N)
       MATCH <= '0;
-    end else if (READY) begin
-      if (WE)
-        valid[address] <= 1'b1;
-      if (invalidate)
-        valid[address] <= 1'b0;
-      if (SE)
-        MATCH <= MLSO & valid;
-    end
+    else if (READY && SE)
+      MATCH <= MLSO;
 
   // Encode the lowest match
   assign HIT = |MATCH;

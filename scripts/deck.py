@@ -4,19 +4,20 @@
 A case file lists the initial table and the commands, one slot each:
 
     kind search | energy | standby
-    preset WORD PATTERN      valid word, set by initial condition
-    state WORD PATTERN       cell contents of a word that is not valid yet
+    preset WORD PATTERN      word set by initial condition
     write WORD PATTERN
     invalidate WORD
     search KEY
     idle
 
-Patterns are written bit 15 first with 0, 1 and x. Slot 0 is idle and
-each command runs one slot after the one before. The run starts in the
-last cycle of slot 0, with the sequencer's phase preset to P3. `--deck`
-writes the ngspice deck, `--state` the initial conditions of the
-sequencer's flops, which depend on the gate netlist and so are made at
-build time.
+Patterns are written bit 15 first with 0, 1 and x. A word that is not
+preset holds the never-match state. Slot 0 is idle and each command runs
+one slot after the one before. A search or energy run starts in the last
+cycle of slot 0, with the sequencer's phase preset to P3. A standby run
+starts asleep with the logic's rail empty, wakes, and releases the reset
+at the start of slot 0. `--deck` writes the ngspice deck, `--state` the
+initial conditions of the sequencer's flops, which depend on the gate
+netlist and so are made at build time.
 """
 import argparse
 import re
@@ -25,14 +26,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import tcam_ref  # noqa: E402
-from netlist_macro import wrap  # noqa: E402
 
 SLOT_NS = 10.0
 CYCLE_NS = 2.5
 LEAD_NS = SLOT_NS - CYCLE_NS
 SETTLE_NS = 2.0
 TAIL_NS = 2.5
-STANDBY_NS = 40.0
+SLEEP_NS = 40.0
+WAKE_NS = 20.0
 STEP_PS = 100
 EDGE_PS = 100
 CLOCK_EDGE_PS = 80
@@ -41,12 +42,23 @@ CLOCK_OHMS = 50
 DUT = "xdut"
 
 
+def wrap(words, first):
+    """SPICE line of words from `first` on, continued with + under 100 characters a line."""
+    lines, line = [], first
+    for word in words:
+        if len(line) + len(word) + 1 > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
 class Case:
     def __init__(self, path):
         self.path = Path(path)
         self.kind = None
         self.table = tcam_ref.Table()
-        self.states = {}
         self.commands = [("idle",)]
         for number, line in enumerate(self.path.read_text().splitlines(), 1):
             words = line.split("#")[0].split()
@@ -61,7 +73,7 @@ class Case:
 
     def _read(self, words):
         verb, rest = words[0], words[1:]
-        expect = {"kind": 1, "preset": 2, "state": 2, "write": 2, "invalidate": 1, "search": 1, "idle": 0}
+        expect = {"kind": 1, "preset": 2, "write": 2, "invalidate": 1, "search": 1, "idle": 0}
         if verb not in expect:
             raise ValueError(f"unknown word {verb}")
         if len(rest) != expect[verb]:
@@ -70,13 +82,10 @@ class Case:
             if rest[0] not in ("search", "energy", "standby"):
                 raise ValueError(f"unknown kind {rest[0]}")
             self.kind = rest[0]
-        elif verb in ("preset", "state"):
+        elif verb == "preset":
             if len(self.commands) > 1:
-                raise ValueError(f"{verb} must come before the commands")
-            word = word_number(rest[0])
-            if verb == "preset":
-                self.table.preset(word, rest[1])
-            self.states[word] = tcam_ref.parse_pattern(rest[1])
+                raise ValueError("preset must come before the commands")
+            self.table.write(word_number(rest[0]), rest[1])
         elif verb == "write":
             self.commands.append(("write", word_number(rest[0]), tcam_ref.parse_pattern(rest[1])))
         elif verb == "invalidate":
@@ -116,17 +125,22 @@ def inputs_of(command):
     return levels
 
 
-def slot_start(slot):
-    """Start of a slot in ns; slot 0 has only its last cycle in the run."""
-    return slot * SLOT_NS - LEAD_NS
+def origin(kind):
+    """Start of slot 0 in ns: before the run for a search, after the wake for standby."""
+    return SLEEP_NS + WAKE_NS if kind == "standby" else -LEAD_NS
 
 
-def pwl(values):
+def slot_start(slot, kind="search"):
+    """Start of a slot in ns."""
+    return origin(kind) + slot * SLOT_NS
+
+
+def pwl(values, kind="search"):
     """PWL text of a level per slot from slot 1 on; the level for slot s+1 is set up in the middle of slot s."""
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            start = slot_start(index + 1) - SLOT_NS / 2
+            start = slot_start(index + 1, kind) - SLOT_NS / 2
             points += [(start, values[index - 1]), (start + EDGE_PS / 1000, values[index])]
     return " ".join(f"{time:g}n {'{vdd}' if level else 0}" for time, level in points)
 
@@ -137,32 +151,39 @@ def sources(case):
     out = ["* inputs, each through a source resistance"]
     for pin in per_slot[0]:
         values = [levels[pin] for levels in per_slot]
-        out.append(f"v{pin.lower()} s_{pin.lower()} 0 pwl({pwl(values)})")
+        out.append(f"v{pin.lower()} s_{pin.lower()} 0 pwl({pwl(values, case.kind)})")
         out.append(f"r{pin.lower()} s_{pin.lower()} {pin} {INPUT_OHMS}")
     return out
 
 
-def clock(stop_ns=None):
+def clock(kind, end):
+    """Clock with its first rising edge at the end of the first cycle of slot 0, or of the run."""
+    first = max(slot_start(0, kind), 0.0) + CYCLE_NS
     high = CYCLE_NS / 2 - CLOCK_EDGE_PS / 1000
-    delay = CYCLE_NS - CLOCK_EDGE_PS / 2000
-    out = ["* clock, first rising edge at the end of slot 0"]
-    if stop_ns is None:
-        out.append(f"vclk s_clk 0 pulse(0 {{vdd}} {delay:g}n {CLOCK_EDGE_PS}p {CLOCK_EDGE_PS}p {high:g}n {CYCLE_NS:g}n)")
-    else:
-        cycles = round(stop_ns / CYCLE_NS) + 1
-        points = ["0 0"]
-        for cycle in range(1, cycles):
-            rise = cycle * CYCLE_NS - CLOCK_EDGE_PS / 2000
-            fall = rise + CYCLE_NS / 2
-            points += [f"{rise:g}n 0", f"{rise + CLOCK_EDGE_PS / 1000:g}n {{vdd}}",
-                       f"{fall:g}n {{vdd}}", f"{fall + CLOCK_EDGE_PS / 1000:g}n 0"]
-        out.append(f"vclk s_clk 0 pwl({' '.join(points)})")
+    delay = first - CLOCK_EDGE_PS / 2000
+    out = ["* clock, stopped until the first cycle of slot 0 ends"]
+    out.append(f"vclk s_clk 0 pulse(0 {{vdd}} {delay:g}n {CLOCK_EDGE_PS}p {CLOCK_EDGE_PS}p {high:g}n {CYCLE_NS:g}n)")
     out.append(f"rclk s_clk CLK {CLOCK_OHMS}")
     return out
 
 
+def power_pins(kind):
+    """SLEEP and RST_N, each driven straight from its source."""
+    out = ["* sleep and reset",
+           "* Both pins are driven straight from their sources. Behind a resistor, the first step of",
+           "* the uic run pulls a pin to about half the supply, which would clear the flops' state."]
+    if kind != "standby":
+        return out + ["vsleep SLEEP 0 0", "vrst RST_N 0 {vdd}"]
+    wake, release = SLEEP_NS, slot_start(0, kind)
+    edge = EDGE_PS / 1000
+    return out + [
+        "* The macro sleeps with RST_N low, wakes when SLEEP falls, and leaves reset after t_wake.",
+        f"vsleep SLEEP 0 pwl(0 {{vdd}} {wake:g}n {{vdd}} {wake + edge:g}n 0)",
+        f"vrst RST_N 0 pwl(0 0 {release - edge:g}n 0 {release:g}n {{vdd}})"]
+
+
 def macro_pins():
-    pins = ["vdd_array", "vdd_logic", "vss", "CLK", "RST_N", "OP_1", "OP_0"] + [f"DATA_{bit}" for bit in reversed(range(16))]
+    pins = ["vdd_array", "vdd_logic", "vss", "CLK", "RST_N", "SLEEP", "OP_1", "OP_0"] + [f"DATA_{bit}" for bit in reversed(range(16))]
     pins += [f"CARE_{bit}" for bit in reversed(range(16))] + [f"WORD_{bit}" for bit in reversed(range(4))]
     pins += ["READY"] + [f"MATCH_{bit}" for bit in reversed(range(16))] + ["HIT"]
     return pins + [f"ADDR_{bit}" for bit in reversed(range(4))]
@@ -175,13 +196,13 @@ def cell_node(word, bit, node):
 def initial_cells(case):
     out = ["* stored table"]
     for word in range(tcam_ref.WORDS):
-        pattern = case.states.get(word, "x" * 16)
+        pattern = case.table.words[word]
         lines = []
         for bit in range(16):
             d1, d2 = tcam_ref.cell_nodes(tcam_ref.bit(pattern, bit))
             for node, level in (("d1", d1), ("d1b", 1 - d1), ("d2", d2), ("d2b", 1 - d2)):
                 lines.append(f"{cell_node(word, bit, node)}={'{vdd}' if level else 0}")
-        out.append(f"* word {word}: {pattern}" + (" (valid)" if case.table.valid[word] else ""))
+        out.append(f"* word {word}: {pattern if case.table.valid(word) else 'invalid'}")
         # match line discharged, controller idle, latch holding a miss
         out.append(f".ic v({DUT}.xarray.xw{word}.ml)=0 v({DUT}.xarray.xw{word}.xctrl.inv)={{vdd}} "
                    f"v({DUT}.xarray.xw{word}.xctrl.g)={{vdd}} v({DUT}.xarray.xw{word}.xsa.latch)={{vdd}}")
@@ -193,7 +214,7 @@ def initial_cells(case):
 def checks(case, end):
     """Control lines that count wrong bits and find the worst margin."""
     table = tcam_ref.Table()
-    table.words, table.valid = list(case.table.words), list(case.table.valid)
+    table.words = list(case.table.words)
     out, margins, number = [], [], 0
     out.append("let errors = 0")
     for slot, command in enumerate(case.commands):
@@ -205,7 +226,7 @@ def checks(case, end):
             continue
         number += 1
         vector, hit, address = table.search(command[1])
-        start = slot_start(slot)
+        start = slot_start(slot, case.kind)
         # margin at the MLC fall at the controllers
         out.append(f"meas tran t_mlc{number} when v({DUT}.xarray.mlc)=$&half fall=1 "
                    f"from={start + 4:g}n to={start + 8:g}n")
@@ -219,7 +240,7 @@ def checks(case, end):
             out.append(f"let margin{number} = 1000*(vecmin(kept{number}) - vecmax(lost{number}))")
             margins.append(f"$&margin{number}")
         # outputs after the edge that ends the search slot
-        at = slot_start(slot + 1) + SETTLE_NS
+        at = slot_start(slot + 1, case.kind) + SETTLE_NS
         expected = {f"MATCH_{word}": vector[word] for word in range(16)} | {"HIT": hit}
         expected |= {f"ADDR_{bit}": address >> bit & 1 for bit in range(4)}
         for pin, level in expected.items():
@@ -244,26 +265,25 @@ def checks(case, end):
 
 def deck(case):
     title = {"search": "Whole-macro search", "energy": "Search energy", "standby": "Standby current"}[case.kind]
-    searches = sum(command[0] == "search" for command in case.commands)
-    last = slot_start(len(case.commands))
-    stop, end = None, last + TAIL_NS
-    if case.kind == "standby":
-        stop, end = last, last + STANDBY_NS
+    end = slot_start(len(case.commands), case.kind) + TAIL_NS
     out = [title, "", f"* generated by scripts/deck.py from {case.path.as_posix()}; edit those", ""]
-    out += [".include ../spice/tcam_word.spice", ".include ../build/netlists/tcam_array.spice",
-            ".include ../build/netlists/tcam16x16.spice", f".include ../build/benches/{case.kind}_state.spice", ""]
+    out += [".include ../spice/tcam_word.spice", ".include ../spice/tcam_array.spice",
+            ".include ../spice/tcam16x16.spice", f".include ../build/benches/{case.kind}_state.spice", ""]
     out += [".param vdd=1.2", "", "* supplies; no net is named after a parameter, or ngspice may read it as one"]
     out += ["vvdd vdd_array 0 {vdd}", "vvddl vdd_logic 0 {vdd}", "vvss vss 0 0", ""]
     out += ["* macro", wrap(macro_pins(), DUT) + " tcam16x16", ""]
     out += ["* outputs into the next stage's pins, 10 fF each"]
     for pin in ["READY"] + [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]:
         out.append(f"cl_{pin.lower()} {pin} vss 10f")
-    out += ["", *clock(stop), "", "* reset held off, and the state set by initial condition",
-            "* The pin is driven straight from its source. Behind a resistor, the first step of the",
-            "* uic run pulls it to about half the supply, which clears the flops' initial state.",
-            "vrst RST_N 0 {vdd}", ""]
+    out += ["", *clock(case.kind, end), "", *power_pins(case.kind), ""]
     out += sources(case) + [""]
     out += initial_cells(case) + [""]
+    if case.kind == "standby":
+        out += ["* logic rail empty, as after a long sleep, and the array isolated", f".ic v({DUT}.vdds)=0",
+                f".ic v({DUT}.xarray.iso)={{vdd}} v({DUT}.isob)=0 v({DUT}.xarray.mlp)={{vdd}}", ""]
+    else:
+        out += ["* logic rail up, and the array idle", f".ic v({DUT}.vdds)={{vdd}}",
+                f".ic v({DUT}.xarray.iso)=0 v({DUT}.isob)={{vdd}} v({DUT}.xarray.mlp)={{vdd}}", ""]
     # The whole state is set above, so the run starts from it without an operating point,
     # which takes longer than the run itself on this many latches.
     out += [f".tran {STEP_PS}p {end:g}n uic", "", ".control", *saves(case), "run",
@@ -272,26 +292,81 @@ def deck(case):
     # that got them wrong is not printed, so its row fails
     out += checks(case, end)
     if case.kind == "energy":
-        first = next(slot for slot, command in enumerate(case.commands) if command[0] == "search")
-        counted = searches - 1
-        out.append(f"meas tran charge integ i(vvdd) from={slot_start(first + 1):g}n to={slot_start(first + 1 + counted):g}n")
-        out.append(f"let per_search = -1e12*charge*vdd_level/{counted}")
-        out += ["if errors eq 0", "  print per_search", "else",
-                "  echo energy: wrong bits in the run, so per_search is not given", "end"]
+        out += energy(case)
     if case.kind == "standby":
-        out.append(f"meas tran i_vdd avg i(vvdd) from={end - 20:g}n to={end:g}n")
-        out.append(f"meas tran i_vddl avg i(vvddl) from={end - 20:g}n to={end:g}n")
-        out.append("let idd_vdd = -1e6*i_vdd")
-        out.append("let idd_vddl = -1e6*i_vddl")
-        out.append("let idd = idd_vdd + idd_vddl")
-        out += ["if errors eq 0", "  print idd_vdd idd_vddl idd", "else",
-                "  echo standby: wrong stored bits in the run, so idd is not given", "end"]
+        out += standby()
+    if case.kind == "search":
+        out += rail(case)
     out += [".endc", "", ".end", ""]
     return "\n".join(out)
 
 
+def energy(case):
+    """Energy from VDD per counted search, whole and by phase."""
+    slots = [slot for slot, command in enumerate(case.commands) if command[0] == "search"][1:]
+    if not slots or slots != list(range(slots[0], slots[0] + len(slots))):
+        sys.exit(f"{case.path}: energy needs back-to-back searches after the first")
+    out = ["* search energy from VDD; the first search starts from idle and is left out"]
+    # phase parts: P0 holds the search-line swing, P1 the test charge of every line
+    parts = {"p0": (0, 1), "p1": (1, 2), "p23": (2, 4)}
+    for name, (first, last) in parts.items():
+        terms = []
+        for slot in slots:
+            begin = slot_start(slot) + first * CYCLE_NS
+            out.append(f"meas tran q_{name}_{slot} integ i(vvdd) from={begin:g}n to={begin + (last - first) * CYCLE_NS:g}n")
+            terms.append(f"q_{name}_{slot}")
+        out.append(f"let per_search_{name} = -1e12*({' + '.join(terms)})*vdd_level/{len(slots)}")
+    out.append("let per_search = per_search_p0 + per_search_p1 + per_search_p23")
+    out += ["if errors eq 0", "  print per_search per_search_p0 per_search_p1 per_search_p23", "else",
+            "  echo energy: wrong bits in the run, so per_search is not given", "end"]
+    return out
+
+
+def rail(case):
+    """Drop of the logic's switched rail while the sequencer runs at 400 MHz."""
+    begin, end = slot_start(1, case.kind), slot_start(len(case.commands), case.kind)
+    return ["* switched rail: average drop and deepest droop, in % of VDDL",
+            f"meas tran rail_avg avg v({DUT}.vdds) from={begin:g}n to={end:g}n",
+            f"meas tran rail_min min v({DUT}.vdds) from={begin:g}n to={end:g}n",
+            "let rail_drop = 100*(1 - rail_avg/vdd_level)",
+            "let rail_droop = 100*(1 - rail_min/vdd_level)",
+            "print rail_drop rail_droop"]
+
+
+def standby():
+    """Sleep current, the wake and the clamp that holds the array through it."""
+    wake, release = SLEEP_NS, slot_start(0, "standby")
+    out = ["* sleep current, settled over the last 20 ns of the sleep",
+           "* The logic's rail starts empty, so the header holds off the whole supply and the VDDL",
+           "* figure is an upper bound of the settled one.",
+           f"meas tran i_vdd avg i(vvdd) from={wake - 20:g}n to={wake:g}n",
+           f"meas tran i_vddl avg i(vvddl) from={wake - 20:g}n to={wake:g}n",
+           "let idd_vdd = -1e6*i_vdd", "let idd_vddl = -1e6*i_vddl", "let idd = idd_vdd + idd_vddl",
+           "* wake: peak current from VDDL, and the rail within 2% of VDDL before RST_N rises",
+           f"meas tran i_wake min i(vvddl) from={wake:g}n to={release:g}n",
+           "let wake_peak = -1e3*i_wake",
+           "let rail_good = 0.98*vdd_level",
+           f"meas tran t_rail when v({DUT}.vdds)=$&rail_good cross=1 from={wake:g}n",
+           f"let t_wake = 1e9*t_rail - {wake:g}",
+           f"let errors = errors + (t_wake gt {WAKE_NS:g})",
+           "* clamp: no array line may leave its idle level before the reset is released"]
+    lines = [f"wl_{word}" for word in range(tcam_ref.WORDS)] + ["we", "se", "mlc", "le"]
+    for line in lines:
+        out.append(f"meas tran top_{line} max v({DUT}.xarray.{line}) from=1n to={release:g}n")
+        out.append(f"let errors = errors + (top_{line} gt 0.1*vdd_level)")
+    out.append(f"meas tran bottom_mlp min v({DUT}.xarray.mlp) from=1n to={release:g}n")
+    out.append("let errors = errors + (bottom_mlp lt 0.9*vdd_level)")
+    out += ["if errors eq 0", "  print idd_vdd idd_vddl idd t_wake wake_peak", "else",
+            "  echo standby: wrong bits or a released clamp in the run, so idd is not given", "end"]
+    return out
+
+
 def saves(case):
     nodes = {"energy": ["vvdd#branch"], "standby": ["vvdd#branch", "vvddl#branch"]}.get(case.kind, [])
+    nodes.append(f"{DUT}.vdds")
+    if case.kind == "standby":
+        nodes += [f"{DUT}.xarray.{line}" for line in ["we", "se", "mlc", "le", "mlp"]]
+        nodes += [f"{DUT}.xarray.wl_{word}" for word in range(tcam_ref.WORDS)]
     nodes += ["vdd_array", f"{DUT}.xarray.mlc"] + [f"{DUT}.xarray.xw{word}.ml" for word in range(16)]
     nodes += [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]
     cells = [f"{DUT}.xarray.xw{word}.x{bit}.{node}" for word in range(16) for bit in range(16) for node in ("d1", "d2")]
@@ -302,31 +377,42 @@ def saves(case):
 
 
 def state(case, netlist):
-    """Initial conditions of the sequencer's flops: reset levels in P3 of an idle slot, with the valid bits of preset words set."""
+    """Initial conditions of the sequencer's flops.
+
+    A search or energy run starts in P3 of an idle slot. A standby run starts
+    asleep, with the flops that reach the array set to their worst level.
+    """
     text = Path(netlist).read_text().replace("\n+", " ")
     flops = re.findall(r"(?im)^(x\S+)\s.*\ssg13g2_dfrbpq_1\s*$", text)
     if not flops:
         sys.exit(f"{netlist}: no sg13g2_dfrbpq_1 flops found")
-    missing = [flop for flop in P3_FLOPS if flop not in {name.lower() for name in flops}]
+    high_flops = WORST_FLOPS if case.kind == "standby" else P3_FLOPS
+    missing = [flop for flop in high_flops if flop not in {name.lower() for name in flops}]
     if missing:
-        sys.exit(f"{netlist}: no phase flops {missing}")
+        sys.exit(f"{netlist}: no flops {missing}")
     out = [f"* sequencer state for {case.path.as_posix()} (generated by scripts/deck.py)"]
+    if case.kind == "standby":
+        out.append("* Set the flops that reach the array, so that any state they keep through the sleep is")
+        out.append("* the worst one. The clamp must hold the array idle however they come up.")
     for flop in flops:
-        found = re.fullmatch(r"(?i)xvalid_(\d+)", flop)
-        level = bool(found) and case.table.valid[int(found[1])] or flop.lower() in P3_FLOPS
+        level = flop.lower() in high_flops
         high, low = ("{vdd}", 0) if level else (0, "{vdd}")
+        if case.kind == "standby":
+            low = 0
         # set the clock phases and the master as well, so that every latch node starts consistent
-        out.append(f".ic v({DUT}.xseq.{flop}.{STATE_NODE})={high} v({DUT}.xseq.{flop}.{STATE_NODE_B})={low} "
-                   f"v({DUT}.xseq.{flop}.{MASTER_NODE})={high} v({DUT}.xseq.{flop}.{MASTER_NODE_B})={low} "
-                   f"v({DUT}.xseq.{flop}.clkneg)={{vdd}} v({DUT}.xseq.{flop}.clkpos)=0")
-    valid = sum(bool(re.fullmatch(r"(?i)xvalid_\d+", flop)) for flop in flops)
-    if valid != tcam_ref.WORDS:
-        sys.exit(f"{netlist}: found {valid} valid flops, not {tcam_ref.WORDS}")
+        nodes = f"v({DUT}.xseq.{flop}.{STATE_NODE})={high} v({DUT}.xseq.{flop}.{STATE_NODE_B})={low} "
+        nodes += f"v({DUT}.xseq.{flop}.{MASTER_NODE})={high} v({DUT}.xseq.{flop}.{MASTER_NODE_B})={low}"
+        if case.kind != "standby":
+            nodes += f" v({DUT}.xseq.{flop}.clkneg)={{vdd}} v({DUT}.xseq.{flop}.clkpos)=0"
+        out.append(".ic " + nodes)
     return "\n".join(out) + "\n"
 
 
 # flops that are high in P3 (phase is Gray-coded, P3 = 10) and READY with it
 P3_FLOPS = ("xphase_1", "xready")
+
+# flops whose level reaches the array: the write window opens a word line
+WORST_FLOPS = ("xwrite_window", "xwe", "xse", "xmlc")
 
 # slave latch of sg13g2_dfrbpq_1: net5 holds the level of Q, net2 its complement
 STATE_NODE = "net5"

@@ -1,4 +1,8 @@
-"""Functional reference of the Davlo TCAM: stored table, valid bits, searches."""
+"""Functional reference of the Davlo TCAM: stored table and searches.
+
+A word is valid unless it holds the never-match state, written here as n in every bit.
+The table comes up invalid, as the host leaves it after power-up.
+"""
 
 BITS = 16
 WORDS = 16
@@ -24,9 +28,13 @@ def bit(text, index):
     return text[BITS - 1 - index]
 
 
+NEVER = "n"
+INVALID = NEVER * BITS
+
+
 def cell_nodes(value):
-    """Levels of d1 and d2 (1 = high) that store a ternary value."""
-    return {"0": (1, 0), "1": (0, 1), "x": (0, 0)}[value]
+    """Levels of d1 and d2 (1 = high) that store a ternary value, or the never-match state."""
+    return {"0": (1, 0), "1": (0, 1), "x": (0, 0), NEVER: (1, 1)}[value]
 
 
 def matches(pattern, key):
@@ -48,22 +56,19 @@ def encode(vector):
 
 class Table:
     def __init__(self):
-        self.words = ["x" * BITS] * WORDS
-        self.valid = [0] * WORDS
-
-    def preset(self, word, pattern):
-        self.words[word] = parse_pattern(pattern)
-        self.valid[word] = 1
+        self.words = [INVALID] * WORDS
 
     def write(self, word, pattern):
         self.words[word] = parse_pattern(pattern)
-        self.valid[word] = 1
 
     def invalidate(self, word):
-        self.valid[word] = 0
+        self.words[word] = INVALID
+
+    def valid(self, word):
+        return self.words[word] != INVALID
 
     def search(self, key):
         """(match vector word 0 first, hit, address)."""
         key = parse_key(key)
-        vector = [int(self.valid[word] and matches(self.words[word], key)) for word in range(WORDS)]
+        vector = [int(matches(self.words[word], key)) for word in range(WORDS)]
         return (vector, *encode(vector))

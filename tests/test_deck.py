@@ -27,17 +27,49 @@ def test_slots_start_after_the_last_cycle_of_slot_0():
     assert [deck.slot_start(slot) for slot in range(3)] == [-7.5, 2.5, 12.5]
 
 
-def test_state_presets_phase_three(tmp_path):
+def test_standby_slots_start_after_the_wake():
+    # 40 ns asleep and 20 ns for the wake, then slot 0 starts as RST_N rises
+    assert [deck.slot_start(slot, "standby") for slot in range(2)] == [60.0, 70.0]
+    text = "\n".join(deck.power_pins("standby"))
+    assert "vsleep SLEEP 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)" in text
+    assert "vrst RST_N 0 pwl(0 0 59.9n 0 60n {vdd})" in text
+
+
+def test_clock_starts_with_slot_0():
+    assert "pulse(0 {vdd} 2.46n" in deck.clock("search", 50)[1]
+    assert "pulse(0 {vdd} 62.46n" in deck.clock("standby", 90)[1]
+
+
+FLOPS = ["xphase_0", "xphase_1", "xready", "xwrite_window", "xwe", "xse", "xmlc", "xle"]
+
+
+def sequencer(tmp_path, flops):
     netlist = tmp_path / "seq.spice"
-    flops = [f"xvalid_{word} Q CLK D R VDD VSS sg13g2_dfrbpq_1" for word in range(16)]
-    flops += ["xphase_0 Q CLK D R VDD VSS sg13g2_dfrbpq_1", "xphase_1 Q CLK D R VDD VSS sg13g2_dfrbpq_1",
-              "xready Q CLK D R VDD VSS sg13g2_dfrbpq_1"]
-    netlist.write_text(".subckt tcam_seq VDD VSS A\n" + "\n".join(flops) + "\n.ends\n")
-    text = deck.state(case(tmp_path, "kind search\npreset 3 " + "0" * 16 + "\n"), netlist)
-    level = {found[0]: found[1] for found in re.findall(r"xseq\.(\w+)\.net5\)=(\S+)", text)}
+    lines = [f"{flop} Q CLK D R VDD VSS sg13g2_dfrbpq_1" for flop in flops]
+    netlist.write_text(".subckt tcam_seq VDD VSS A\n" + "\n".join(lines) + "\n.ends\n")
+    return netlist
+
+
+def levels(text):
+    return {found[0]: found[1] for found in re.findall(r"xseq\.(\w+)\.net5\)=(\S+)", text)}
+
+
+def test_state_presets_phase_three(tmp_path):
+    text = deck.state(case(tmp_path, "kind search\npreset 3 " + "0" * 16 + "\n"), sequencer(tmp_path, FLOPS))
+    level = levels(text)
     assert level["xphase_1"] == "{vdd}" and level["xready"] == "{vdd}" and level["xphase_0"] == "0"
-    assert level["xvalid_3"] == "{vdd}" and level["xvalid_2"] == "0"
+    assert level["xwe"] == "0" and level["xmlc"] == "0"
     assert "xready.clkneg)={vdd}" in text and "xready.clkpos)=0" in text
+
+
+def test_standby_state_sets_the_worst_flops(tmp_path):
+    text = deck.state(case(tmp_path, "kind standby\nsearch " + "0" * 16 + "\n"), sequencer(tmp_path, FLOPS))
+    level = levels(text)
+    assert all(level[flop] == "{vdd}" for flop in ("xwrite_window", "xwe", "xse", "xmlc"))
+    assert level["xle"] == "0" and level["xready"] == "0" and level["xphase_1"] == "0"
+    # the rail is off, so no node is set high but those of the worst flops
+    assert "clkneg" not in text
+    assert "net2)={vdd}" not in text
 
 
 def test_search_inputs():
@@ -62,9 +94,9 @@ def test_margin_sets_follow_the_table(tmp_path):
     kept = next(line for line in lines if line.startswith("compose kept")).split()[3:]
     lost = next(line for line in lines if line.startswith("compose lost")).split()[3:]
     assert "$&ml1_0" in kept and "$&ml1_1" not in kept
-    assert lost == ["$&ml1_1"]
-    # the other words hold x and match too
-    assert "$&ml1_15" in kept
+    assert lost[0] == "$&ml1_1" and len(lost) == 15
+    # words that are not preset hold the never-match state
+    assert "$&ml1_15" not in kept
 
 
 def test_expected_outputs(tmp_path):
@@ -81,10 +113,19 @@ def test_expected_outputs(tmp_path):
 
 
 def test_written_word_is_checked_as_written(tmp_path):
-    text = "kind search\nstate 2 " + "1" * 16 + "\nwrite 2 " + "0" * 16 + "\n"
+    text = "kind search\npreset 2 " + "1" * 16 + "\nwrite 2 " + "0" * 16 + "\n"
     joined = "\n".join(deck.checks(case(tmp_path, text), 3))
     assert "errors + (s2_0_d1 lt half)" in joined
     assert "errors + (s2_0_d2 gt half)" in joined
+
+
+def test_invalidated_word_holds_both_codes(tmp_path):
+    text = "kind search\npreset 2 " + "1" * 16 + "\ninvalidate 2\nsearch " + "1" * 16 + "\n"
+    joined = "\n".join(deck.checks(case(tmp_path, text), 3))
+    assert "errors + (s2_7_d1 lt half)" in joined
+    assert "errors + (s2_7_d2 lt half)" in joined
+    assert "errors + (o1_match_2 gt half)" in joined
+    assert "errors + (o1_hit gt half)" in joined
 
 
 @pytest.mark.parametrize("text", [
@@ -104,18 +145,17 @@ def test_garbled_case_fails(tmp_path, text):
     assert not (tmp_path / "x.sp").exists()
 
 
-@pytest.mark.parametrize("flops, message", [
-    (["xfoo", "xphase_1", "xready"], "valid flops"),
-    ([f"xvalid_{word}" for word in range(16)] + ["xphase_1"], "phase flops"),
+@pytest.mark.parametrize("name, flops, missing", [
+    ("search", ["xfoo", "xphase_1"], "xready"),
+    ("standby", ["xwrite_window", "xwe", "xse"], "xmlc"),
+    ("search", [], "no sg13g2_dfrbpq_1"),
 ])
-def test_state_needs_the_valid_and_phase_flops(tmp_path, flops, message):
-    netlist = tmp_path / "seq.spice"
-    lines = [f"{flop} Q CLK D R VDD VSS sg13g2_dfrbpq_1" for flop in flops]
-    netlist.write_text(".subckt tcam_seq VDD VSS A\n" + "\n".join(lines) + "\n.ends\n")
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(ROOT / "tests/cases/search.txt"),
-                           "--state", str(tmp_path / "s.spice"), "--seq", str(netlist)], capture_output=True, text=True)
+def test_state_needs_its_flops(tmp_path, name, flops, missing):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(ROOT / f"tests/cases/{name}.txt"),
+                           "--state", str(tmp_path / "s.spice"), "--seq", str(sequencer(tmp_path, flops))],
+                          capture_output=True, text=True)
     assert done.returncode != 0
-    assert message in done.stderr
+    assert missing in done.stderr
 
 
 @pytest.mark.parametrize("name", ["search", "energy", "standby"])
@@ -126,9 +166,34 @@ def test_committed_decks_are_current(name, tmp_path):
     assert made.read_text() == (ROOT / "benches" / f"{name}.sp").read_text()
 
 
-@pytest.mark.parametrize("name, figure", [("energy", "print per_search"), ("standby", "print idd_vdd idd_vddl idd")])
+@pytest.mark.parametrize("name, figure", [("energy", "print per_search per_search_p0 per_search_p1 per_search_p23"),
+                                          ("standby", "print idd_vdd idd_vddl idd t_wake wake_peak")])
 def test_figure_only_after_a_clean_run(name, figure):
     lines = [line.strip() for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()]
     at = lines.index(figure)
     assert lines[at - 1] == "if errors eq 0"
     assert lines.index("print errors") < at
+
+
+def test_energy_parts_cover_the_counted_slots(tmp_path):
+    text = "kind energy\npreset 0 " + "x" * 16 + "\n" + ("search " + "0" * 16 + "\n") * 3
+    lines = deck.energy(case(tmp_path, text))
+    # searches in slots 2 and 3 are counted; slot 2 runs from 12.5 to 22.5 ns
+    assert "meas tran q_p0_2 integ i(vvdd) from=12.5n to=15n" in lines
+    assert "meas tran q_p1_2 integ i(vvdd) from=15n to=17.5n" in lines
+    assert "meas tran q_p23_3 integ i(vvdd) from=27.5n to=32.5n" in lines
+    assert "let per_search_p1 = -1e12*(q_p1_2 + q_p1_3)*vdd_level/2" in lines
+
+
+def test_energy_needs_back_to_back_searches(tmp_path):
+    text = "kind energy\npreset 0 " + "x" * 16 + "\n" + ("search " + "0" * 16 + "\n") * 2 + "idle\nsearch " + "1" * 16 + "\n"
+    with pytest.raises(SystemExit):
+        deck.energy(case(tmp_path, text))
+
+
+def test_standby_checks_the_clamp(tmp_path):
+    lines = deck.standby()
+    assert "meas tran top_wl_15 max v(xdut.xarray.wl_15) from=1n to=60n" in lines
+    assert "let errors = errors + (top_we gt 0.1*vdd_level)" in lines
+    assert "let errors = errors + (bottom_mlp lt 0.9*vdd_level)" in lines
+    assert "let errors = errors + (t_wake gt 20)" in lines

@@ -18,6 +18,7 @@ def test_cell_encoding():
     assert tcam_ref.cell_nodes("0") == (1, 0)
     assert tcam_ref.cell_nodes("1") == (0, 1)
     assert tcam_ref.cell_nodes("x") == (0, 0)
+    assert tcam_ref.cell_nodes("n") == (1, 1)
 
 
 def test_match_and_miss_count():
@@ -35,14 +36,19 @@ def test_lowest_word_wins_in_both_orders():
     assert tcam_ref.encode([0] * 16) == (0, 0)
 
 
-def test_valid_bits_mask_the_search():
+def test_invalid_words_never_match():
     table = tcam_ref.Table()
-    table.preset(3, "x" * 16)
-    table.preset(7, "x" * 16)
+    assert table.search("0" * 16) == ([0] * 16, 0, 0)
+    table.write(3, "x" * 16)
+    table.write(7, "x" * 16)
     table.invalidate(3)
     vector, hit, address = table.search("0" * 16)
     assert vector[3] == 0 and vector[7] == 1
     assert (hit, address) == (1, 7)
+    assert not table.valid(3) and table.valid(7)
+    table.write(3, "x" * 15 + "1")
+    assert table.search("0" * 15 + "1")[1:] == (1, 3)
+    assert table.search("0" * 16)[1:] == (1, 7)
 
 
 @pytest.mark.parametrize("text", ["", "01x", "0" * 15 + "2", "0" * 17])

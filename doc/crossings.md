@@ -1,0 +1,78 @@
+# Corner crossings
+
+The five locked corners pair slow transistors with the low supply and cold, and fast transistors with the high supply and heat. The supply and temperature ranges of the specification (1.08 to 1.32 V, -20 to 85 C) also allow crossings that those corners never reach. Fast transistors at 85 C and 1.08 V give the most leakage against the least drive, fast transistors at -20 C and 1.32 V give the fastest edges and the hardest fights between devices, and the MIM capacitor and the resistors can sit at the opposite end from the transistors. Before the corners count as closed, the shortest bench of each block is run once at these crossings. The runs are not part of CI.
+
+## Configuration
+
+The crossings are simulated from `signoff/crossings/tcam.toml`. It includes the project's own configuration, so the cells, netlists, simulator options and locked corners are exactly those of CI, and it adds the corners and block benches below. CI reads only `signoff/*.toml`, so this file is never run there.
+
+| Corner | Process | VDD (V) | Temperature (C) | Res, cap, hbt |
+|---|---|---|---|---|
+| `ff_hot_1v08` | ff | 1.08 | 85 | typ |
+| `ff_cold_1v32` | ff | 1.32 | -20 | typ |
+| `ss_cold_cap_bcs` | ss | 1.08 | -20 | bcs |
+| `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs |
+
+The locked `ss_cold` already takes the passives at wcs and `ff_hot` at bcs, so the last two corners turn the passives round against the same transistors.
+
+| Bench | Deck | Block |
+|---|---|---|
+| `write` | `benches/blocks/write.sp` | `tcam_wrdrv` with one column of `tcam_cell` |
+| `sleep_rail` | `benches/blocks/sleep_rail.sp` | `tcam_sleep` and the switched rail |
+| `sleep_wake` | `benches/blocks/sleep_wake.sp` | `tcam_sleep` at wake-up |
+| `critical` | `benches/critical.sp` | the critical row (controllers, sense amplifiers, search-line drivers) |
+
+## Running the crossings
+
+You start every run with `make crossings`, which builds the netlists first and then calls `scripts/crossings.py`. The script runs `signoff sim signoff/crossings/tcam.toml BENCH --corner CORNER --samples 0` for each pair below, two at a time and on one core each, and prints each run as it starts and ends. It writes `build/crossings/table.md` with every figure that each run printed, and keeps each run's output and folder under `build/crossings/runs/BENCH.CORNER/`. You can run a single bench with `python3 scripts/crossings.py --only write`.
+
+Note that `signoff sim` runs a bench at the `at` points of every row that uses it, in place of the corner's own supply and temperature. At `ff_cold_1v32`, for example, the `critical` bench would run at 1.08 V and at -20 and 85 C, because the row `margin_1v08` asks for those points. The script therefore passes `--at vdd=V --at temp=T` with the corner's own values, so that each run is exactly one simulation at its corner. The row verdict that `signoff sim` then prints for `margin_1v08` compares a 1.32 V margin with the 200 mV bar, which is only a reference.
+
+| Bench | Corners |
+|---|---|
+| `critical` | `ss_cold`, `ff_hot_1v08`, `ff_cold_1v32`, `ff_hot` |
+| `write` | `ss_cold`, `ff_hot_1v08`, `ff_cold_1v32`, `sf_cold`, `fs_hot` |
+| `sleep_rail`, `sleep_wake` | `ss_cold`, `ff_hot`, `ss_cold_cap_bcs`, `ff_hot_cap_wcs` |
+
+A run that exits with an error, prints an ngspice error, prints no figure or has no deck is counted as failed, and so is a row that it misses. The script exits non-zero when any run failed, so `make crossings` fails too.
+
+## Write-driver testbench
+
+The `write` bench contains one `tcam_wrdrv` and one column of 16 cells on its bitlines, with 11 fF of wire on each bitline. WE is driven by an `sg13g2_and2_2` and each word line by its own `sg13g2_and2_1`, as at the array edge. The loads that the bench leaves out are put in as capacitors: the WE gates of the 15 other drivers (4.4 um each) and the access gates of the 15 other cells of each word, both at 2 fF per um, on top of the array's wire estimates. The inputs are fed through 1 kOhm with 100 ps edges, 0.2 ns after each 2.5 ns clock edge.
+
+After one idle cycle, four write slots follow back to back, so WE stays high from the first P0 to the end of the last P3 and the bitlines are driven from P0 of each slot. The word line is high in P1 and P2. Cell 0 starts from a stored 1 and is written with 0, X, the never-match state and 1, so each write starts from a different value and each half of the cell is flipped both ways. Cells 1 to 15 hold 1, X, never-match and 0 in turn with their word lines low. The run starts from initial conditions with `uic` and takes about 17 s on one core.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `errors` | | Wrong storage nodes, all four of cell 0 at the end of each slot and all 60 of cells 1 to 15 at the end of the run |
+| `flip_ns` | ns | Longest time from the word line at VDD/2 to the flipped half crossing over, against a 5 ns window |
+| `write_margin` | mV | Least distance of a written storage node from VDD/2, on its written side, at the end of P2 |
+| `disturb_mv` | mV | Largest excursion of a storage node of cells 1 to 15 from its rail, after the first 2 ns |
+
+Note that `write_margin` only shows that every written node has reached its rail by the end of P2, so it reads VDD/2 whenever the write succeeds. The figure that shows how close a write came to failing is `flip_ns`. With D2 held low, the bench reports 4 errors and a `flip_ns` of 4.7 ns, the whole window.
+
+## Results
+
+The figures below were made by `make crossings` on 2026-12-22 at 15:05, on the schematic netlists with estimated wire loads. Run times are wall-clock seconds with two runs at once on a shared machine. The `critical` figures are in mV, and the full list of what each run printed is in `build/crossings/table.md`.
+
+| Bench | Corner | Process | VDD (V) | Temp (C) | Cap | Figures | Time (s) |
+|---|---|---|---|---|---|---|---|
+| `critical` | `ss_cold` | ss | 1.08 | -20 | wcs | margin 846.4, wrong 0 | 10 |
+| `critical` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | margin 885.0, wrong 0 | 9 |
+| `critical` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | margin 1160.9, wrong 0 | 9 |
+| `critical` | `ff_hot` | ff | 1.32 | 85 | bcs | margin 1140.3, wrong 0 | 9 |
+| `write` | `ss_cold` | ss | 1.08 | -20 | wcs | errors 0, flip 0.303 ns, write margin 540 mV, disturb 0.015 mV | 17 |
+| `write` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | errors 0, flip 0.166 ns, write margin 540 mV, disturb 0.020 mV | 17 |
+| `write` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | errors 0, flip 0.113 ns, write margin 660 mV, disturb 0.024 mV | 17 |
+| `write` | `sf_cold` | sf | 1.08 | -20 | typ | errors 0, flip 0.250 ns, write margin 540 mV, disturb 0.012 mV | 18 |
+| `write` | `fs_hot` | fs | 1.08 | 85 | typ | errors 0, flip 0.208 ns, write margin 540 mV, disturb 0.024 mV | 17 |
+| `sleep_rail` | all four | | | | | not run, the deck does not exist yet | |
+| `sleep_wake` | all four | | | | | not run, the deck does not exist yet | |
+
+In the `critical` runs the matched line stayed above the controller's threshold by at least 312 mV (`match_above` at `ss_cold`) and the miss line below it by at least 376 mV (`miss_below` at `ff_hot_1v08`).
+
+## Open items
+
+- No block that was run stopped working or missed a row at a crossing.
+- The sleep header has not been run at any crossing, because `benches/blocks/sleep_rail.sp` and `benches/blocks/sleep_wake.sp` do not exist yet (nor does the schematic `xschem/tcam_sleep.sch`). Its eight runs are reported as not run, and `make crossings` fails until they pass.
+- The controllers and sense amplifiers are covered only through the `critical` bench, and the search-line driver only as part of it. They have no shorter block bench of their own.
