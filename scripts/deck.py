@@ -33,8 +33,9 @@ LEAD_NS = SLOT_NS - CYCLE_NS
 SETTLE_NS = 2.0
 TAIL_NS = 2.5
 SLEEP_NS = 40.0
-WAKE_NS = 20.0
+WAKE_NS = 30.0
 STEP_PS = 100
+MAX_STEP_PS = 40
 EDGE_PS = 100
 CLOCK_EDGE_PS = 80
 INPUT_OHMS = 1000
@@ -286,7 +287,9 @@ def deck(case):
                 f".ic v({DUT}.xarray.iso)=0 v({DUT}.isob)={{vdd}} v({DUT}.xarray.mlp)={{vdd}}", ""]
     # The whole state is set above, so the run starts from it without an operating point,
     # which takes longer than the run itself on this many latches.
-    out += [f".tran {STEP_PS}p {end:g}n uic", "", ".control", *saves(case), "run",
+    # Cap the internal step at 40 ps. With 100 ps steps the solver can settle a word-line
+    # edge on the other stable state of idle cells, which flipped 45 cells at ff_hot.
+    out += [f".tran {STEP_PS}p {end:g}n 0 {MAX_STEP_PS}p uic", "", ".control", *saves(case), "run",
             "meas tran vdd_level find v(vdd_array) at=1n", "let half = vdd_level/2"]
     # every deck checks the stored table and the search results; a figure of a run
     # that got them wrong is not printed, so its row fails
@@ -299,6 +302,11 @@ def deck(case):
         out += rail(case)
     out += [".endc", "", ".end", ""]
     return "\n".join(out)
+
+
+def only_if_clean(figures, message):
+    """Print figures only from a run whose checks found no wrong bit."""
+    return ["if errors eq 0", f"  print {figures}", "else", f"  echo {message}", "end"]
 
 
 def energy(case):
@@ -317,9 +325,8 @@ def energy(case):
             terms.append(f"q_{name}_{slot}")
         out.append(f"let per_search_{name} = -1e12*({' + '.join(terms)})*vdd_level/{len(slots)}")
     out.append("let per_search = per_search_p0 + per_search_p1 + per_search_p23")
-    out += ["if errors eq 0", "  print per_search per_search_p0 per_search_p1 per_search_p23", "else",
-            "  echo energy: wrong bits in the run, so per_search is not given", "end"]
-    return out
+    return out + only_if_clean("per_search per_search_p0 per_search_p1 per_search_p23",
+                               "energy: wrong bits in the run, so per_search is not given")
 
 
 def rail(case):
@@ -356,9 +363,8 @@ def standby():
         out.append(f"let errors = errors + (top_{line} gt 0.1*vdd_level)")
     out.append(f"meas tran bottom_mlp min v({DUT}.xarray.mlp) from=1n to={release:g}n")
     out.append("let errors = errors + (bottom_mlp lt 0.9*vdd_level)")
-    out += ["if errors eq 0", "  print idd_vdd idd_vddl idd t_wake wake_peak", "else",
-            "  echo standby: wrong bits or a released clamp in the run, so idd is not given", "end"]
-    return out
+    return out + only_if_clean("idd_vdd idd_vddl idd t_wake wake_peak",
+                               "standby: wrong bits or a released clamp in the run, so idd is not given")
 
 
 def saves(case):

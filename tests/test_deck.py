@@ -28,16 +28,16 @@ def test_slots_start_after_the_last_cycle_of_slot_0():
 
 
 def test_standby_slots_start_after_the_wake():
-    # 40 ns asleep and 20 ns for the wake, then slot 0 starts as RST_N rises
-    assert [deck.slot_start(slot, "standby") for slot in range(2)] == [60.0, 70.0]
+    # 40 ns asleep and 30 ns for the wake, then slot 0 starts as RST_N rises
+    assert [deck.slot_start(slot, "standby") for slot in range(2)] == [70.0, 80.0]
     text = "\n".join(deck.power_pins("standby"))
     assert "vsleep SLEEP 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)" in text
-    assert "vrst RST_N 0 pwl(0 0 59.9n 0 60n {vdd})" in text
+    assert "vrst RST_N 0 pwl(0 0 69.9n 0 70n {vdd})" in text
 
 
 def test_clock_starts_with_slot_0():
     assert "pulse(0 {vdd} 2.46n" in deck.clock("search", 50)[1]
-    assert "pulse(0 {vdd} 62.46n" in deck.clock("standby", 90)[1]
+    assert "pulse(0 {vdd} 72.46n" in deck.clock("standby", 90)[1]
 
 
 FLOPS = ["xphase_0", "xphase_1", "xready", "xwrite_window", "xwe", "xse", "xmlc", "xle"]
@@ -193,7 +193,7 @@ def test_energy_needs_back_to_back_searches(tmp_path):
 
 def test_standby_checks_the_clamp(tmp_path):
     lines = deck.standby()
-    assert "meas tran top_wl_15 max v(xdut.xarray.wl_15) from=1n to=60n" in lines
+    assert "meas tran top_wl_15 max v(xdut.xarray.wl_15) from=1n to=70n" in lines
     assert "let errors = errors + (top_we gt 0.1*vdd_level)" in lines
     assert "let errors = errors + (bottom_mlp lt 0.9*vdd_level)" in lines
-    assert "let errors = errors + (t_wake gt 20)" in lines
+    assert "let errors = errors + (t_wake gt 30)" in lines

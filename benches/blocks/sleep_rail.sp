@@ -1,7 +1,5 @@
 Switched logic rail at 400 MHz
 
-* The load is the 78-flop gate netlist of the first cut, which is slightly heavier
-* than the revision's 62 flops.
 .include ../../build/netlists/tcam_sleep.spice
 .include ../../build/netlists/tcam_seq.spice
 
@@ -24,9 +22,10 @@ xseq rail vss clk_tree rst_n op_1 op_0 data_15 data_14 data_13 data_12 data_11 d
 + mlso_3 mlso_2 mlso_1 mlso_0 ready match_15 match_14 match_13 match_12 match_11 match_10 match_9
 + match_8 match_7 match_6 match_5 match_4 match_3 match_2 match_1 match_0 hit addr_3 addr_2 addr_1
 + addr_0 key_15 key_14 key_13 key_12 key_11 key_10 key_9 key_8 key_7 key_6 key_5 key_4 key_3 key_2
-+ key_1 key_0 kcare_15 kcare_14 kcare_13 kcare_12 kcare_11 kcare_10 kcare_9 kcare_8 kcare_7 kcare_6
-+ kcare_5 kcare_4 kcare_3 kcare_2 kcare_1 kcare_0 wli_15 wli_14 wli_13 wli_12 wli_11 wli_10 wli_9
-+ wli_8 wli_7 wli_6 wli_5 wli_4 wli_3 wli_2 wli_1 wli_0 wei sei mlpi mlci lei tcam_seq
++ key_1 key_0 d1_15 d1_14 d1_13 d1_12 d1_11 d1_10 d1_9 d1_8 d1_7 d1_6 d1_5 d1_4 d1_3 d1_2 d1_1 d1_0
++ d2_15 d2_14 d2_13 d2_12 d2_11 d2_10 d2_9 d2_8 d2_7 d2_6 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 wli_15
++ wli_14 wli_13 wli_12 wli_11 wli_10 wli_9 wli_8 wli_7 wli_6 wli_5 wli_4 wli_3 wli_2 wli_1 wli_0 wei
++ sei mlpi mlci lei tcam_seq
 
 * buffer the clock on the rail
 * One 8x buffer on the rail stands in for the tree that the flow inserts, so that the
@@ -210,22 +209,38 @@ cl_key_3 key_3 vss 15f
 cl_key_2 key_2 vss 15f
 cl_key_1 key_1 vss 15f
 cl_key_0 key_0 vss 15f
-cl_kcare_15 kcare_15 vss 15f
-cl_kcare_14 kcare_14 vss 15f
-cl_kcare_13 kcare_13 vss 15f
-cl_kcare_12 kcare_12 vss 15f
-cl_kcare_11 kcare_11 vss 15f
-cl_kcare_10 kcare_10 vss 15f
-cl_kcare_9 kcare_9 vss 15f
-cl_kcare_8 kcare_8 vss 15f
-cl_kcare_7 kcare_7 vss 15f
-cl_kcare_6 kcare_6 vss 15f
-cl_kcare_5 kcare_5 vss 15f
-cl_kcare_4 kcare_4 vss 15f
-cl_kcare_3 kcare_3 vss 15f
-cl_kcare_2 kcare_2 vss 15f
-cl_kcare_1 kcare_1 vss 15f
-cl_kcare_0 kcare_0 vss 15f
+cl_d1_15 d1_15 vss 15f
+cl_d2_15 d2_15 vss 15f
+cl_d1_14 d1_14 vss 15f
+cl_d2_14 d2_14 vss 15f
+cl_d1_13 d1_13 vss 15f
+cl_d2_13 d2_13 vss 15f
+cl_d1_12 d1_12 vss 15f
+cl_d2_12 d2_12 vss 15f
+cl_d1_11 d1_11 vss 15f
+cl_d2_11 d2_11 vss 15f
+cl_d1_10 d1_10 vss 15f
+cl_d2_10 d2_10 vss 15f
+cl_d1_9 d1_9 vss 15f
+cl_d2_9 d2_9 vss 15f
+cl_d1_8 d1_8 vss 15f
+cl_d2_8 d2_8 vss 15f
+cl_d1_7 d1_7 vss 15f
+cl_d2_7 d2_7 vss 15f
+cl_d1_6 d1_6 vss 15f
+cl_d2_6 d2_6 vss 15f
+cl_d1_5 d1_5 vss 15f
+cl_d2_5 d2_5 vss 15f
+cl_d1_4 d1_4 vss 15f
+cl_d2_4 d2_4 vss 15f
+cl_d1_3 d1_3 vss 15f
+cl_d2_3 d2_3 vss 15f
+cl_d1_2 d1_2 vss 15f
+cl_d2_2 d2_2 vss 15f
+cl_d1_1 d1_1 vss 15f
+cl_d2_1 d2_1 vss 15f
+cl_d1_0 d1_0 vss 15f
+cl_d2_0 d2_0 vss 15f
 cl_wli_15 wli_15 vss 15f
 cl_wli_14 wli_14 vss 15f
 cl_wli_13 wli_13 vss 15f

@@ -8,6 +8,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - Slow-corner setup slack was -1.0 ns. READY was a decode of the phase that fanned out to about 75 flop enables without a buffer. READY is now a flop of its own, and ABC is given a delay target and an output load so that it buffers the slot-end enable.
 - An input port and a register became one node in the transistor netlist. The register `word[2]` and the port `WORD[2]` differ only in case, and ngspice ignores case. The register was renamed, and the netlist converter now refuses node names that clash in any case.
 - `read_slang` numbered the ports out of their declared order, which would have scrambled the pins of the SPICE subcircuit. The flow reads the RTL with `read_verilog -sv`.
+- The register that holds CARE for the write codes was first named `care`, which is the port `CARE` to ngspice. The netlist converter refused it, and the register is now `cared`.
 - Sixteen buffers were added on the word lines after flattening, because the cells drove hierarchical names. Those names are hidden before `opt_clean -purge`.
 
 ## Search-line and write drivers
@@ -16,8 +17,18 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - Drivers drawn with every device at L = 0.13 um leaked 7 to 9 nA each at ff, 1.32 V, 85 C. The PMOS that are off in the idle state were lengthened (0.18 to 0.3 um). The NMOS stay at 0.13 um, because a longer NMOS of this kit leaks more.
 - A 20 ns leakage transient read about ten times high because the inner nodes of the stacks had not settled. Leakage is taken after 2 us in the driver benches.
 
+## Sleep header
+
+- The first pull-down of the header's gate NAND (two NMOS of 0.3 um by 1 um in series) was too weak, and the main header's gate still sat at 0.3 V 60 ns into a wake. A pair of 1 um by 0.3 um made the gate fall over about 10 ns.
+- With that pair, the whole-macro search at sf_cold stopped at 46.5 ns with "timestep too small" on the header's control node. At each clock edge the rail's droop couples through the 300 um header into its gate, and the weak pair let the gate dip about 8 mV below ground. Wire loads on the control nodes and a consistent initial state did not help. A tighter `reltol` did, but so did a firmer pull-down, which is also the better circuit, so the pair is now 2 um by 0.13 um. The wake's peak current stays far under 10 mA (see the README).
+- The whole-macro standby deck first released RST_N 20 ns after SLEEP fell. The header's wake bench at ss_cold gives 22.1 ns to bring the rail within 2% of VDDL and 25.7 ns until the main header is fully on, so the deck now waits 30 ns, and the host rule in the README is 30 ns.
+
 ## Benches
 
+- The first search run at ff_hot after the revision reported 46 wrong bits: 45 cells in columns 4, 6 and 7 of every word but one had flipped to the never-match state, and one match was lost with them. They all flipped at the same instant, as the word line of the rewritten word rose, with their own word lines and bitlines steady. A rerun with a 20 ps step kept every cell. With the 100 ps step that the print step set as the largest internal step, the solver had settled that edge on the other stable state of idle latches. The whole-macro decks now cap the internal step at 40 ps and keep the 100 ps print step. At ff_hot, caps of 20 and 40 ps both kept every cell, with margins of 1139.0 and 1139.8 mV, and 40 ps takes about half as long.
+
+- With the phase lines taken from the sequencer's flop cells and a toggling key, a 50 ps step moved the critical-row margin by 1.3 mV against 20 ps, over the 1 mV allowed. The step is now 40 ps (0.6 mV), at about 1 s more a run.
+- The critical row's threshold measure fails when the matched line never reaches the controller's threshold, and a failed measure voids the whole run. A planted fault would then count as a crash, not a catch. The deck now measures the crossing only when it happened, and says so otherwise.
 - Critical-row runs took two minutes each, mostly in a 5 ps step limit. The step limit is 20 ps, which moves the margin by less than 0.1 mV.
 - The first critical-row run gave 350 mV of margin where the word bench had given 750 mV, and the latch outputs sat near 0.6 V. The storage nodes of both words decayed once the match lines started charging, because the words' supply was a floating node. ngspice had read the net `VDD` of the two word instances as the parameter `vdd`, and made it a node of its own named `{vdd}`; it did so only once a second parameter was defined in the deck. No net of a bench is now named after a parameter: the supplies are `vdd_array`, `vdd_logic` and `vss`. That fixed the bench but not the array, as the next entries show.
 - Whole-macro runs spent more than 30 minutes in dynamic gmin stepping before the transient started, with 16 sense-amplifier latches, the compare-stack inner nodes and 78 flops to settle. The runs now start with `uic` from initial conditions on every storage node: the SRAM halves, both nodes of each flop's slave latch, each sense-amplifier latch, and each controller.
