@@ -14,6 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings/tcam.toml"
 OUT = ROOT / "build" / "crossings"
 
+# figures worth a place on the progress line
+SHOWN = ("errors", "flip_ns", "disturb_mv", "margin", "wrong", "drop_avg_pct", "droop_peak_pct",
+         "t_wake_ns", "t_on_ns", "i_peak_ma", "i_sleep_ua")
+
 RUNS = [
     ("critical", "ss_cold"),
     ("critical", "ff_hot_1v08"),
@@ -26,10 +30,14 @@ RUNS = [
     ("write", "fs_hot"),
     ("sleep_rail", "ss_cold"),
     ("sleep_rail", "ff_hot"),
+    ("sleep_rail", "ff_hot_1v08"),
+    ("sleep_rail", "ff_cold_1v32"),
     ("sleep_rail", "ss_cold_cap_bcs"),
     ("sleep_rail", "ff_hot_cap_wcs"),
     ("sleep_wake", "ss_cold"),
     ("sleep_wake", "ff_hot"),
+    ("sleep_wake", "ff_hot_1v08"),
+    ("sleep_wake", "ff_cold_1v32"),
     ("sleep_wake", "ss_cold_cap_bcs"),
     ("sleep_wake", "ff_hot_cap_wcs"),
 ]
@@ -133,8 +141,7 @@ def main():
                        "figures": [], "rows": [], "seconds": 0}
         else:
             outcome = simulate(bench, corners[corner_name], benches[bench].get("deck"))
-        shown = ", ".join(f"{name}={value}" for name, value in outcome["figures"]
-                          if name in ("errors", "write_margin", "flip_ns", "disturb_mv", "margin", "wrong"))
+        shown = ", ".join(f"{name}={value}" for name, value in outcome["figures"] if name in SHOWN)
         print(f"[{index + 1}/{len(runs)}] {bench} at {corner_name}: {outcome['status']} "
               f"in {outcome['seconds']:.0f} s {shown} {outcome['note'] if outcome['status'] != 'ran' else ''}",
               flush=True)

@@ -58,11 +58,11 @@ C {lab_pin.sym} 920 630 0 1 {name=l29 lab=VDDL}
 C {lab_pin.sym} 880 660 0 0 {name=l30 lab=gate}
 C {lab_pin.sym} 920 690 0 1 {name=l31 lab=VDDS}
 C {lab_pin.sym} 920 660 0 1 {name=l32 lab=VDDL}
-T {main header, 5 um fingers. 1.3% drop at 0.83 mA at ss_cold, 0.38 nA/um off at ff_hot} 1010 640 0 0 0.2 0.2 {}
+T {main header, 5 um fingers. 1.1% drop at 0.76 mA at ss_cold, 0.38 nA/um off at ff_hot} 1010 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 900 0 0 {name=C1 model=cap_cmim w=70.0e-6 l=70.0e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 100 870 0 1 {name=l33 lab=VDDS}
 C {lab_pin.sym} 100 930 0 1 {name=l34 lab=VSS}
-T {MIM decap, 7.35 pF each. Carries the clock-edge charge (droop 3.8% at ss_cold), leaks nothing} 210 880 0 0 0.2 0.2 {}
+T {MIM decap, 7.35 pF each. Carries the clock-edge charge (droop 4.0% at ss_cold), leaks nothing} 210 880 0 0 0.2 0.2 {}
 C {capa.sym} 1000 900 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 870 0 1 {name=l35 lab=gate}
 C {lab_pin.sym} 1000 930 0 1 {name=l36 lab=VSS}

@@ -263,7 +263,10 @@ cl_mlpi mlpi vss 15f
 cl_mlci mlci vss 15f
 cl_lei lei vss 15f
 
-.tran 10p 42.5n
+* start with the rail up and the header on, since the operating point of the whole
+* sequencer fails at ff, 1.32 V, -20 C; the reset clears the flops in the first ns
+.ic v(rail)={vdd} v(xsleep.gate)=0 v(xsleep.sleep_n)={vdd}
+.tran 10p 42.5n uic
 
 .control
 save rail ready vdd_logic vvddl#branch

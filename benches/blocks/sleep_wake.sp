@@ -267,7 +267,7 @@ let t_on_ns = 1e9*(t_gate - t_fall)
 * find the inrush peak and check the rail
 meas tran i_min min i(vvddl) from=4n to=100n
 let i_peak_ma = -1000*i_min
-meas tran rail_end find v(rail) at=100n
+meas tran rail_end find v(rail) at=99n
 if rail_end lt near
   echo Error: the rail did not come within 2% of the supply in 100 ns
 end

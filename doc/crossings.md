@@ -32,7 +32,7 @@ Note that `signoff sim` runs a bench at the `at` points of every row that uses i
 |---|---|
 | `critical` | `ss_cold`, `ff_hot_1v08`, `ff_cold_1v32`, `ff_hot` |
 | `write` | `ss_cold`, `ff_hot_1v08`, `ff_cold_1v32`, `sf_cold`, `fs_hot` |
-| `sleep_rail`, `sleep_wake` | `ss_cold`, `ff_hot`, `ss_cold_cap_bcs`, `ff_hot_cap_wcs` |
+| `sleep_rail`, `sleep_wake` | `ss_cold`, `ff_hot`, `ff_hot_1v08`, `ff_cold_1v32`, `ss_cold_cap_bcs`, `ff_hot_cap_wcs` |
 
 A run that exits with an error, prints an ngspice error, prints no figure or has no deck is counted as failed, and so is a row that it misses. The script exits non-zero when any run failed, so `make crossings` fails too.
 
@@ -53,26 +53,40 @@ Note that `write_margin` only shows that every written node has reached its rail
 
 ## Results
 
-The figures below were made by `make crossings` on 2026-12-22 at 15:05, on the schematic netlists with estimated wire loads. Run times are wall-clock seconds with two runs at once on a shared machine. The `critical` figures are in mV, and the full list of what each run printed is in `build/crossings/table.md`.
+The figures below were made on 2026-12-22 between 17:18 and 17:52, on the schematic netlists with estimated wire loads of commit 8e48eaf and the two bench corrections noted below. Most came from three invocations of `scripts/crossings.py` (`--only critical write sleep_wake`, `--only sleep_rail`, and `--only sleep_wake` again). The `ff_hot_1v08` and `ff_cold_1v32` runs of the sleep benches, which the script did not list then, were made with the same `signoff sim` command line that it uses. Run times are wall-clock seconds with up to five runs at once on a shared machine. The `critical` figures are in mV.
 
 | Bench | Corner | Process | VDD (V) | Temp (C) | Cap | Figures | Time (s) |
 |---|---|---|---|---|---|---|---|
-| `critical` | `ss_cold` | ss | 1.08 | -20 | wcs | margin 846.4, wrong 0 | 10 |
-| `critical` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | margin 885.0, wrong 0 | 9 |
-| `critical` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | margin 1160.9, wrong 0 | 9 |
-| `critical` | `ff_hot` | ff | 1.32 | 85 | bcs | margin 1140.3, wrong 0 | 9 |
-| `write` | `ss_cold` | ss | 1.08 | -20 | wcs | errors 0, flip 0.303 ns, write margin 540 mV, disturb 0.015 mV | 17 |
-| `write` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | errors 0, flip 0.166 ns, write margin 540 mV, disturb 0.020 mV | 17 |
-| `write` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | errors 0, flip 0.113 ns, write margin 660 mV, disturb 0.024 mV | 17 |
-| `write` | `sf_cold` | sf | 1.08 | -20 | typ | errors 0, flip 0.250 ns, write margin 540 mV, disturb 0.012 mV | 18 |
-| `write` | `fs_hot` | fs | 1.08 | 85 | typ | errors 0, flip 0.208 ns, write margin 540 mV, disturb 0.024 mV | 17 |
-| `sleep_rail` | all four | | | | | not run, the deck does not exist yet | |
-| `sleep_wake` | all four | | | | | not run, the deck does not exist yet | |
+| `critical` | `ss_cold` | ss | 1.08 | -20 | wcs | margin 846.4, wrong 0 | 11 |
+| `critical` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | margin 885.0, wrong 0 | 12 |
+| `critical` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | margin 1160.9, wrong 0 | 11 |
+| `critical` | `ff_hot` | ff | 1.32 | 85 | bcs | margin 1140.3, wrong 0 | 11 |
+| `write` | `ss_cold` | ss | 1.08 | -20 | wcs | errors 0, flip 0.303 ns, disturb 0.015 mV | 29 |
+| `write` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | errors 0, flip 0.166 ns, disturb 0.020 mV | 24 |
+| `write` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | errors 0, flip 0.113 ns, disturb 0.024 mV | 22 |
+| `write` | `sf_cold` | sf | 1.08 | -20 | typ | errors 0, flip 0.250 ns, disturb 0.012 mV | 23 |
+| `write` | `fs_hot` | fs | 1.08 | 85 | typ | errors 0, flip 0.208 ns, disturb 0.024 mV | 30 |
+| `sleep_rail` | `ss_cold` | ss | 1.08 | -20 | wcs | drop 1.14%, droop 4.02%, 0.75 mA average, 2.63 mA peak | 323 |
+| `sleep_rail` | `ff_hot` | ff | 1.32 | 85 | bcs | drop 1.03%, droop 6.10%, 1.01 mA average, 5.89 mA peak | 299 |
+| `sleep_rail` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | drop 1.23%, droop 5.68%, 0.81 mA average, 3.70 mA peak | 300 |
+| `sleep_rail` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | drop 0.81%, droop 5.35%, 0.96 mA average, 6.24 mA peak | 400 |
+| `sleep_rail` | `ss_cold_cap_bcs` | ss | 1.08 | -20 | bcs | drop 1.14%, droop 4.26%, 0.75 mA average, 2.80 mA peak | 297 |
+| `sleep_rail` | `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs | drop 1.03%, droop 5.66%, 1.01 mA average, 5.47 mA peak | 276 |
+| `sleep_wake` | `ss_cold` | ss | 1.08 | -20 | wcs | t_wake 20.3 ns, t_on 21.1 ns, peak 2.74 mA, sleep 0.00006 uA | 242 |
+| `sleep_wake` | `ff_hot` | ff | 1.32 | 85 | bcs | t_wake 9.3 ns, t_on 10.1 ns, peak 6.33 mA, sleep 0.130 uA | 236 |
+| `sleep_wake` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | t_wake 14.1 ns, t_on 15.0 ns, peak 3.74 mA, sleep 0.125 uA | 240 |
+| `sleep_wake` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | t_wake 9.0 ns, t_on 9.6 ns, peak 7.33 mA, sleep 0.0016 uA | 240 |
+| `sleep_wake` | `ss_cold_cap_bcs` | ss | 1.08 | -20 | bcs | t_wake 17.6 ns, t_on 18.6 ns, peak 2.46 mA, sleep 0.00006 uA | 239 |
+| `sleep_wake` | `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs | t_wake 10.7 ns, t_on 11.3 ns, peak 6.95 mA, sleep 0.131 uA | 230 |
 
 In the `critical` runs the matched line stayed above the controller's threshold by at least 312 mV (`match_above` at `ss_cold`) and the miss line below it by at least 376 mV (`miss_below` at `ff_hot_1v08`).
 
+The `sleep_rail` bench runs the sequencer's gate netlist at 400 MHz behind the header, with one `sg13g2_buf_8` on the rail standing in for a clock tree. `t_on` is the time from SLEEP falling until the main header's gate is below 10% of VDDL, and the wake's sleep current is taken with the rail held empty.
+
 ## Open items
 
-- No block that was run stopped working or missed a row at a crossing.
-- The sleep header has not been run at any crossing, because `benches/blocks/sleep_rail.sp` and `benches/blocks/sleep_wake.sp` do not exist yet (nor does the schematic `xschem/tcam_sleep.sch`). Its eight runs are reported as not run, and `make crossings` fails until they pass.
+- No block stopped working or missed a row of the specification at a crossing.
+- The clock-edge droop of the switched rail is 5.3% to 6.1% at the four fast corners in `sleep_rail`, against the 5% budget, which is set at ss_cold only (4.0% and 4.3% there). In the whole-macro `search` at ff_hot, with no clock-tree stand-in, the deepest droop is 3.9%. It is listed here and not mended.
+- The first `sleep_rail` run at `ff_cold_1v32` failed, because the operating point of the whole sequencer did not converge. The deck now starts from the rail up and the header on, with `uic`, and the reset clears the flops in the first nanosecond. The `ss_cold` run was repeated with this start and moved by under 0.01% (drop 1.136%, droop 4.015%). The other `sleep_rail` rows come from the deck before this change.
+- The first `sleep_wake` runs at `ss_cold` and `ss_cold_cap_bcs` failed: the deck read the rail at 100 ns, the last point of the run, and the measure found nothing. It now reads the rail at 99 ns, and both runs pass.
 - The controllers and sense amplifiers are covered only through the `critical` bench, and the search-line driver only as part of it. They have no shorter block bench of their own.
