@@ -90,5 +90,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R14
      - The critical row could pass a failing design: its latches started at the right values, its phase edges did not follow the sequencer, its key never toggled and it never ran at 1.32 V.
      - medium
-     - The latches start holding the wrong decision, the phase lines come from the sequencer's own flop cells and edge gates (MLC rises about 100 ps before MLP falls at ss_cold), the key toggles eight bits from a previous search, and the deck prints each line's distance from the matched controller's threshold beside ``margin``.
+     - The latches start holding the wrong decision, the phase lines come from the sequencer's own flop cells and edge gates (MLC rises 102 ps before MLP falls at ss_cold, -20 C), the key toggles eight bits from a previous search, and the deck prints each line's distance from the matched controller's threshold beside ``margin``.
      - ``margin_1v08`` and ``mismatch_1v08``; ``critical`` at ff_hot and 1.32 V among the crossing runs.

@@ -29,7 +29,7 @@ The match lines use selective charging. Every line is pre-discharged, then test-
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff run signoff/tcam.toml` within one `.ci/run` on a clean clone of commit 8e48eaf, 2026-12-22. The circuits and the benches that CI runs are the same in this tree. None comes from an extracted layout yet, and the rows that the specification holds to the extracted word are listed as open for it.
+Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff run signoff/tcam.toml` within one `.ci/run` on a clean clone of commit a9dfc0a, 2026-12-22. An earlier clean-clone run of 8e48eaf, whose circuits and CI benches are the same, printed the same figures. None comes from an extracted layout yet, and the rows that the specification holds to the extracted word are listed as open for it.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 | `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), and its parts in P0 (search lines), P1 (test charge) and P2 to P3 |
 | `standby` | The whole macro asleep after an idle slot, with the clock stopped, RST_N low and the logic's rail empty. It then wakes with the flops that reach the array preset high, leaves reset after 30 ns and searches once (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA), `t_wake` (ns), `wake_peak` (mA); any array line that leaves its idle level before the reset is released counts in `errors` |
 
-The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound.
+The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck), so the 20 to 40 ns average is above the settled value too.
 
 Block benches in `benches/blocks/` cover the sleep header at 400 MHz (`sleep_rail`) and through a wake (`sleep_wake`), and one column of write drivers and cells (`write`). They run through `make crossings`.
 
@@ -160,4 +160,4 @@ Milder slips in the controller were tried first and were not caught, because the
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
 
-In the `.ci/run` above, on eight cores, the simulations took 115 core-minutes in all: 61 for the six `search` runs (about 10 minutes each, 95 ns), 43 for the 210 `critical` runs (10 to 20 s each), 5 for `energy` and 6 for `standby`. The whole `.ci/run` took 22 minutes of wall time and 117 core-minutes. The same work has taken up to a third longer from one run to the next on this machine, which would still be about 155 core-minutes at worst, against the budget of 150. On two cores, 115 core-minutes is about an hour. The `minutes` of each bench in `signoff/tcam.toml` leave room for a slower machine.
+In the `.ci/run` of a9dfc0a above, on eight cores, the simulations took 106 core-minutes in all: 56 for the six `search` runs (9 to 10 minutes each, 95 ns), 39 for the 210 `critical` runs (9 to 15 s each), 5 for `energy` and 6 for `standby`. The whole `.ci/run` took 20 minutes of wall time and 107 core-minutes. The run of 8e48eaf took 115 core-minutes of simulation and 22 minutes. The same work has taken up to a third longer from one run to the next on this machine, which would be about 153 core-minutes at worst, against the budget of 150. On two cores, 110 core-minutes is about an hour. The `minutes` of each bench in `signoff/tcam.toml` leave room for a slower machine.

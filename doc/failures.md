@@ -20,12 +20,12 @@ Each entry is a failure met while the first cut was designed, with its cause and
 ## Sleep header
 
 - The first pull-down of the header's gate NAND (two NMOS of 0.3 um by 1 um in series) was too weak, and the main header's gate still sat at 0.3 V 60 ns into a wake. A pair of 1 um by 0.3 um made the gate fall over about 10 ns.
-- With that pair, the whole-macro search at sf_cold stopped at 46.5 ns with "timestep too small" on the header's control node. At each clock edge the rail's droop couples through the 300 um header into its gate, and the weak pair let the gate dip about 8 mV below ground. Wire loads on the control nodes and a consistent initial state did not help. A tighter `reltol` did, but so did a firmer pull-down, which is also the better circuit, so the pair is now 2 um by 0.13 um. The wake's peak current stays far under 10 mA (see the README).
+- With that pair, the whole-macro search at sf_cold stopped at 46.5 ns with "timestep too small" on the header's control node. At each clock edge the rail's droop couples through the 300 um header into its gate, and the weak pair let the gate dip about 8 mV below ground. Wire loads on the control nodes and a consistent initial state did not help. The expanded netlist (`listing e`) shows the header's devices on the intended nodes. A tighter `reltol` did help, but so did a firmer pull-down, which is also the better circuit, so the pair is now 2 um by 0.13 um. The wake's peak current stays far under 10 mA (see the README).
 - The whole-macro standby deck first released RST_N 20 ns after SLEEP fell. The header's wake bench at ss_cold gives 22.1 ns to bring the rail within 2% of VDDL and 25.7 ns until the main header is fully on, so the deck now waits 30 ns, and the host rule in the README is 30 ns.
 
 ## Benches
 
-- The first search run at ff_hot after the revision reported 46 wrong bits: 45 cells in columns 4, 6 and 7 of every word but one had flipped to the never-match state, and one match was lost with them. They all flipped at the same instant, as the word line of the rewritten word rose, with their own word lines and bitlines steady. A rerun with a 20 ps step kept every cell. With the 100 ps step that the print step set as the largest internal step, the solver had settled that edge on the other stable state of idle latches. The whole-macro decks now cap the internal step at 40 ps and keep the 100 ps print step. At ff_hot, caps of 20 and 40 ps both kept every cell, with margins of 1139.0 and 1139.8 mV, and 40 ps takes about half as long.
+- The first search run at ff_hot after the revision reported 46 wrong bits: 45 cells in columns 4, 6 and 7 of every word but one had flipped to the never-match state, and one match was lost with them. They all flipped at the same instant, as the word line of the rewritten word rose, with their own word lines and bitlines steady. A rerun with a 20 ps step kept every cell. With the 100 ps step that the print step set as the largest internal step, the solver had settled that edge on the other stable state of idle latches. The expanded netlist (`listing e`) of the ff_hot deck was read for the cell of word 0 in column 7: its access devices sit on `bl1_7`, `bl1b_7`, `bl2_7`, `bl2b_7` and `wl_0`, its latches on `vdd_array` and `vss`, and no node of the listing carries braces. The whole-macro decks now cap the internal step at 40 ps and keep the 100 ps print step. At ff_hot, caps of 20 and 40 ps both kept every cell, with margins of 1139.0 and 1139.8 mV, and 40 ps takes about half as long.
 
 - With the phase lines taken from the sequencer's flop cells and a toggling key, a 50 ps step moved the critical-row margin by 1.3 mV against 20 ps, over the 1 mV allowed. The step is now 40 ps (0.6 mV), at about 1 s more a run.
 - The critical row's threshold measure fails when the matched line never reaches the controller's threshold, and a failed measure voids the whole run. A planted fault would then count as a crash, not a catch. The deck now measures the crossing only when it happened, and says so otherwise.
