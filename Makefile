@@ -5,15 +5,18 @@ $(error PDK_ROOT must point at the process kits)
 endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 export TMPDIR ?= /tmp
 
 CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
 STATES := build/benches/search_state.spice build/benches/energy_state.spice build/benches/standby_state.spice
 
-.PHONY: all netlists test search clean crossings
+WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
 
-all: netlists $(STATES)
+.PHONY: all netlists word test search clean crossings
+
+all: netlists word $(STATES)
 
 netlists: $(NETLISTS)
 
@@ -24,6 +27,21 @@ build/netlists/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
 .NOTPARALLEL:
+
+# drawn word, its schematic for LVS, and the schematic word with its extracted match-line wiring
+word: $(WORD)
+
+build/layout/tcam_word.gds: layout/tcam_word.py
+	$(PYTHON_EXE) layout/tcam_word.py
+
+build/netlists/tcam_word.spice: spice/tcam_word.spice build/netlists/tcam_cell.spice build/netlists/tcam_mlctrl.spice build/netlists/tcam_mlsa.spice
+	cat build/netlists/tcam_cell.spice build/netlists/tcam_mlctrl.spice build/netlists/tcam_mlsa.spice spice/tcam_word.spice > $@
+
+build/extracted/tcam_word.spice: build/layout/tcam_word.gds build/netlists/tcam_word.spice signoff/tcam_word.toml
+	signoff extract signoff/tcam_word.toml tcam_word -j 2
+
+build/netlists/tcam_word_schematic.spice: spice/tcam_word.spice build/extracted/tcam_word.spice scripts/word_schematic.py
+	$(PYTHON) scripts/word_schematic.py spice/tcam_word.spice build/extracted/tcam_word.spice $@
 
 # sequencer: synthesis onto the kit's cells, then a SPICE subcircuit of them
 build/syn/tcam_seq.v: rtl/tcam_seq.sv syn/tcam_seq.tcl

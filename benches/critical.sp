@@ -1,9 +1,10 @@
 Critical row
 
 .include ../spice/tcam_word.spice
+.include ../build/netlists/tcam_word_schematic.spice
 
 .param vdd=1.2
-* gate load of one compare NMOS on a search line (w=0.4u, about 0.8 fF), and of 14 more words
+* gate load of one compare NMOS on a search line (w=0.4u, about 0.8 fF), and of 12 more words
 .param cg_stack=0.8f
 
 * supplies; no net is named after a parameter, or ngspice may read it as one
@@ -101,7 +102,7 @@ xsl13 key13 se sl13 slb13 vdd_array vss tcam_sldrv
 xsl14 key14 se sl14 slb14 vdd_array vss tcam_sldrv
 xsl15 key15 se sl15 slb15 vdd_array vss tcam_sldrv
 
-* word 0 holds the key with every bit cared; word 1 misses in bit 7
+* drawn words: word 0 holds the key with every bit cared, word 1 misses in bit 7
 * The bitlines are tied to the array supply in place of the floating ones of the array,
 * which no cell sees while its word line is low.
 xw0 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
@@ -125,102 +126,121 @@ xw1 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl1 mlp mlc le
 + mlso1 tcam_word
 
-* phase-line load of the other 14 words: their controllers and sense amplifiers
-xctrl2 mld2 mlp mlc vdd_array vss tcam_mlctrl
-xsa2 mld2 le mlsod2 vdd_array vss tcam_mlsa
-cmld2 mld2 vss 16f
-xctrl3 mld3 mlp mlc vdd_array vss tcam_mlctrl
-xsa3 mld3 le mlsod3 vdd_array vss tcam_mlsa
-cmld3 mld3 vss 16f
+* the same two words on schematic devices with the drawn word's match-line wiring, for the
+* decisions of the mismatch run
+xs0 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl0 mlp mlc le
++ smlso0 tcam_word_schematic
+xs1 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl1 mlp mlc le
++ smlso1 tcam_word_schematic
+
+* phase-line load of the other 12 words: their controllers and sense amplifiers
 xctrl4 mld4 mlp mlc vdd_array vss tcam_mlctrl
 xsa4 mld4 le mlsod4 vdd_array vss tcam_mlsa
-cmld4 mld4 vss 16f
+cmld4 mld4 vss {ml_wire}
 xctrl5 mld5 mlp mlc vdd_array vss tcam_mlctrl
 xsa5 mld5 le mlsod5 vdd_array vss tcam_mlsa
-cmld5 mld5 vss 16f
+cmld5 mld5 vss {ml_wire}
 xctrl6 mld6 mlp mlc vdd_array vss tcam_mlctrl
 xsa6 mld6 le mlsod6 vdd_array vss tcam_mlsa
-cmld6 mld6 vss 16f
+cmld6 mld6 vss {ml_wire}
 xctrl7 mld7 mlp mlc vdd_array vss tcam_mlctrl
 xsa7 mld7 le mlsod7 vdd_array vss tcam_mlsa
-cmld7 mld7 vss 16f
+cmld7 mld7 vss {ml_wire}
 xctrl8 mld8 mlp mlc vdd_array vss tcam_mlctrl
 xsa8 mld8 le mlsod8 vdd_array vss tcam_mlsa
-cmld8 mld8 vss 16f
+cmld8 mld8 vss {ml_wire}
 xctrl9 mld9 mlp mlc vdd_array vss tcam_mlctrl
 xsa9 mld9 le mlsod9 vdd_array vss tcam_mlsa
-cmld9 mld9 vss 16f
+cmld9 mld9 vss {ml_wire}
 xctrl10 mld10 mlp mlc vdd_array vss tcam_mlctrl
 xsa10 mld10 le mlsod10 vdd_array vss tcam_mlsa
-cmld10 mld10 vss 16f
+cmld10 mld10 vss {ml_wire}
 xctrl11 mld11 mlp mlc vdd_array vss tcam_mlctrl
 xsa11 mld11 le mlsod11 vdd_array vss tcam_mlsa
-cmld11 mld11 vss 16f
+cmld11 mld11 vss {ml_wire}
 xctrl12 mld12 mlp mlc vdd_array vss tcam_mlctrl
 xsa12 mld12 le mlsod12 vdd_array vss tcam_mlsa
-cmld12 mld12 vss 16f
+cmld12 mld12 vss {ml_wire}
 xctrl13 mld13 mlp mlc vdd_array vss tcam_mlctrl
 xsa13 mld13 le mlsod13 vdd_array vss tcam_mlsa
-cmld13 mld13 vss 16f
+cmld13 mld13 vss {ml_wire}
 xctrl14 mld14 mlp mlc vdd_array vss tcam_mlctrl
 xsa14 mld14 le mlsod14 vdd_array vss tcam_mlsa
-cmld14 mld14 vss 16f
+cmld14 mld14 vss {ml_wire}
 xctrl15 mld15 mlp mlc vdd_array vss tcam_mlctrl
 xsa15 mld15 le mlsod15 vdd_array vss tcam_mlsa
-cmld15 mld15 vss 16f
+cmld15 mld15 vss {ml_wire}
 
 * latch outputs into the sequencer's flop inputs, about 50 um of wire
 cmlso0 mlso0 vss 10f
 cmlso1 mlso1 vss 10f
+csmlso0 smlso0 vss 10f
+csmlso1 smlso1 vss 10f
 
-* wire loads as in the array, with the gates of 14 more words on each search line
-csl0 sl0 vss {11f + 14*cg_stack}
-cslb0 slb0 vss {11f + 14*cg_stack}
+* wire loads as in the array, with the gates of 12 more words on each search line
+csl0 sl0 vss {11f + 12*cg_stack}
+cslb0 slb0 vss {11f + 12*cg_stack}
 ckey0 key0 vss 10f
-csl1 sl1 vss {11f + 14*cg_stack}
-cslb1 slb1 vss {11f + 14*cg_stack}
+csl1 sl1 vss {11f + 12*cg_stack}
+cslb1 slb1 vss {11f + 12*cg_stack}
 ckey1 key1 vss 10f
-csl2 sl2 vss {11f + 14*cg_stack}
-cslb2 slb2 vss {11f + 14*cg_stack}
+csl2 sl2 vss {11f + 12*cg_stack}
+cslb2 slb2 vss {11f + 12*cg_stack}
 ckey2 key2 vss 10f
-csl3 sl3 vss {11f + 14*cg_stack}
-cslb3 slb3 vss {11f + 14*cg_stack}
+csl3 sl3 vss {11f + 12*cg_stack}
+cslb3 slb3 vss {11f + 12*cg_stack}
 ckey3 key3 vss 10f
-csl4 sl4 vss {11f + 14*cg_stack}
-cslb4 slb4 vss {11f + 14*cg_stack}
+csl4 sl4 vss {11f + 12*cg_stack}
+cslb4 slb4 vss {11f + 12*cg_stack}
 ckey4 key4 vss 10f
-csl5 sl5 vss {11f + 14*cg_stack}
-cslb5 slb5 vss {11f + 14*cg_stack}
+csl5 sl5 vss {11f + 12*cg_stack}
+cslb5 slb5 vss {11f + 12*cg_stack}
 ckey5 key5 vss 10f
-csl6 sl6 vss {11f + 14*cg_stack}
-cslb6 slb6 vss {11f + 14*cg_stack}
+csl6 sl6 vss {11f + 12*cg_stack}
+cslb6 slb6 vss {11f + 12*cg_stack}
 ckey6 key6 vss 10f
-csl7 sl7 vss {11f + 14*cg_stack}
-cslb7 slb7 vss {11f + 14*cg_stack}
+csl7 sl7 vss {11f + 12*cg_stack}
+cslb7 slb7 vss {11f + 12*cg_stack}
 ckey7 key7 vss 10f
-csl8 sl8 vss {11f + 14*cg_stack}
-cslb8 slb8 vss {11f + 14*cg_stack}
+csl8 sl8 vss {11f + 12*cg_stack}
+cslb8 slb8 vss {11f + 12*cg_stack}
 ckey8 key8 vss 10f
-csl9 sl9 vss {11f + 14*cg_stack}
-cslb9 slb9 vss {11f + 14*cg_stack}
+csl9 sl9 vss {11f + 12*cg_stack}
+cslb9 slb9 vss {11f + 12*cg_stack}
 ckey9 key9 vss 10f
-csl10 sl10 vss {11f + 14*cg_stack}
-cslb10 slb10 vss {11f + 14*cg_stack}
+csl10 sl10 vss {11f + 12*cg_stack}
+cslb10 slb10 vss {11f + 12*cg_stack}
 ckey10 key10 vss 10f
-csl11 sl11 vss {11f + 14*cg_stack}
-cslb11 slb11 vss {11f + 14*cg_stack}
+csl11 sl11 vss {11f + 12*cg_stack}
+cslb11 slb11 vss {11f + 12*cg_stack}
 ckey11 key11 vss 10f
-csl12 sl12 vss {11f + 14*cg_stack}
-cslb12 slb12 vss {11f + 14*cg_stack}
+csl12 sl12 vss {11f + 12*cg_stack}
+cslb12 slb12 vss {11f + 12*cg_stack}
 ckey12 key12 vss 10f
-csl13 sl13 vss {11f + 14*cg_stack}
-cslb13 slb13 vss {11f + 14*cg_stack}
+csl13 sl13 vss {11f + 12*cg_stack}
+cslb13 slb13 vss {11f + 12*cg_stack}
 ckey13 key13 vss 10f
-csl14 sl14 vss {11f + 14*cg_stack}
-cslb14 slb14 vss {11f + 14*cg_stack}
+csl14 sl14 vss {11f + 12*cg_stack}
+cslb14 slb14 vss {11f + 12*cg_stack}
 ckey14 key14 vss 10f
-csl15 sl15 vss {11f + 14*cg_stack}
-cslb15 slb15 vss {11f + 14*cg_stack}
+csl15 sl15 vss {11f + 12*cg_stack}
+cslb15 slb15 vss {11f + 12*cg_stack}
 ckey15 key15 vss 10f
 cmlp mlp vss 11f
 cmlc mlc vss 11f
@@ -262,6 +282,38 @@ cwl1 wl1 vss 16f
 .ic v(xw1.x13.d1)=0 v(xw1.x13.d1b)={vdd} v(xw1.x13.d2)={vdd} v(xw1.x13.d2b)=0
 .ic v(xw1.x14.d1)={vdd} v(xw1.x14.d1b)=0 v(xw1.x14.d2)=0 v(xw1.x14.d2b)={vdd}
 .ic v(xw1.x15.d1)=0 v(xw1.x15.d1b)={vdd} v(xw1.x15.d2)={vdd} v(xw1.x15.d2b)=0
+.ic v(xs0.x0.d1)=0 v(xs0.x0.d1b)={vdd} v(xs0.x0.d2)={vdd} v(xs0.x0.d2b)=0
+.ic v(xs0.x1.d1)=0 v(xs0.x1.d1b)={vdd} v(xs0.x1.d2)={vdd} v(xs0.x1.d2b)=0
+.ic v(xs0.x2.d1)={vdd} v(xs0.x2.d1b)=0 v(xs0.x2.d2)=0 v(xs0.x2.d2b)={vdd}
+.ic v(xs0.x3.d1)={vdd} v(xs0.x3.d1b)=0 v(xs0.x3.d2)=0 v(xs0.x3.d2b)={vdd}
+.ic v(xs0.x4.d1)={vdd} v(xs0.x4.d1b)=0 v(xs0.x4.d2)=0 v(xs0.x4.d2b)={vdd}
+.ic v(xs0.x5.d1)={vdd} v(xs0.x5.d1b)=0 v(xs0.x5.d2)=0 v(xs0.x5.d2b)={vdd}
+.ic v(xs0.x6.d1)=0 v(xs0.x6.d1b)={vdd} v(xs0.x6.d2)={vdd} v(xs0.x6.d2b)=0
+.ic v(xs0.x7.d1)=0 v(xs0.x7.d1b)={vdd} v(xs0.x7.d2)={vdd} v(xs0.x7.d2b)=0
+.ic v(xs0.x8.d1)=0 v(xs0.x8.d1b)={vdd} v(xs0.x8.d2)={vdd} v(xs0.x8.d2b)=0
+.ic v(xs0.x9.d1)={vdd} v(xs0.x9.d1b)=0 v(xs0.x9.d2)=0 v(xs0.x9.d2b)={vdd}
+.ic v(xs0.x10.d1)=0 v(xs0.x10.d1b)={vdd} v(xs0.x10.d2)={vdd} v(xs0.x10.d2b)=0
+.ic v(xs0.x11.d1)={vdd} v(xs0.x11.d1b)=0 v(xs0.x11.d2)=0 v(xs0.x11.d2b)={vdd}
+.ic v(xs0.x12.d1)={vdd} v(xs0.x12.d1b)=0 v(xs0.x12.d2)=0 v(xs0.x12.d2b)={vdd}
+.ic v(xs0.x13.d1)=0 v(xs0.x13.d1b)={vdd} v(xs0.x13.d2)={vdd} v(xs0.x13.d2b)=0
+.ic v(xs0.x14.d1)={vdd} v(xs0.x14.d1b)=0 v(xs0.x14.d2)=0 v(xs0.x14.d2b)={vdd}
+.ic v(xs0.x15.d1)=0 v(xs0.x15.d1b)={vdd} v(xs0.x15.d2)={vdd} v(xs0.x15.d2b)=0
+.ic v(xs1.x0.d1)=0 v(xs1.x0.d1b)={vdd} v(xs1.x0.d2)={vdd} v(xs1.x0.d2b)=0
+.ic v(xs1.x1.d1)=0 v(xs1.x1.d1b)={vdd} v(xs1.x1.d2)={vdd} v(xs1.x1.d2b)=0
+.ic v(xs1.x2.d1)={vdd} v(xs1.x2.d1b)=0 v(xs1.x2.d2)=0 v(xs1.x2.d2b)={vdd}
+.ic v(xs1.x3.d1)={vdd} v(xs1.x3.d1b)=0 v(xs1.x3.d2)=0 v(xs1.x3.d2b)={vdd}
+.ic v(xs1.x4.d1)={vdd} v(xs1.x4.d1b)=0 v(xs1.x4.d2)=0 v(xs1.x4.d2b)={vdd}
+.ic v(xs1.x5.d1)={vdd} v(xs1.x5.d1b)=0 v(xs1.x5.d2)=0 v(xs1.x5.d2b)={vdd}
+.ic v(xs1.x6.d1)=0 v(xs1.x6.d1b)={vdd} v(xs1.x6.d2)={vdd} v(xs1.x6.d2b)=0
+.ic v(xs1.x7.d1)={vdd} v(xs1.x7.d1b)=0 v(xs1.x7.d2)=0 v(xs1.x7.d2b)={vdd}
+.ic v(xs1.x8.d1)=0 v(xs1.x8.d1b)={vdd} v(xs1.x8.d2)={vdd} v(xs1.x8.d2b)=0
+.ic v(xs1.x9.d1)={vdd} v(xs1.x9.d1b)=0 v(xs1.x9.d2)=0 v(xs1.x9.d2b)={vdd}
+.ic v(xs1.x10.d1)=0 v(xs1.x10.d1b)={vdd} v(xs1.x10.d2)={vdd} v(xs1.x10.d2b)=0
+.ic v(xs1.x11.d1)={vdd} v(xs1.x11.d1b)=0 v(xs1.x11.d2)=0 v(xs1.x11.d2b)={vdd}
+.ic v(xs1.x12.d1)={vdd} v(xs1.x12.d1b)=0 v(xs1.x12.d2)=0 v(xs1.x12.d2b)={vdd}
+.ic v(xs1.x13.d1)=0 v(xs1.x13.d1b)={vdd} v(xs1.x13.d2)={vdd} v(xs1.x13.d2b)=0
+.ic v(xs1.x14.d1)={vdd} v(xs1.x14.d1b)=0 v(xs1.x14.d2)=0 v(xs1.x14.d2b)={vdd}
+.ic v(xs1.x15.d1)=0 v(xs1.x15.d1b)={vdd} v(xs1.x15.d2)={vdd} v(xs1.x15.d2b)=0
 
 * search lines at the previous key
 .ic v(key0)={vdd} v(sl0)={vdd} v(slb0)=0
@@ -285,8 +337,9 @@ cwl1 wl1 vss 16f
 .ic v(xw0.ml)=0 v(xw0.xctrl.inv)={vdd} v(xw0.xctrl.g)={vdd} v(xw0.xsa.sense)={vdd} v(xw0.xsa.le_b)={vdd}
 .ic v(xw1.ml)=0 v(xw1.xctrl.inv)={vdd} v(xw1.xctrl.g)={vdd} v(xw1.xsa.sense)={vdd} v(xw1.xsa.le_b)={vdd}
 .ic v(xw0.xsa.latch)={vdd} v(mlso0)=0 v(xw1.xsa.latch)=0 v(mlso1)={vdd}
-.ic v(mld2)=0 v(xctrl2.inv)={vdd} v(xctrl2.g)={vdd} v(xsa2.sense)={vdd} v(xsa2.le_b)={vdd} v(xsa2.latch)={vdd}
-.ic v(mld3)=0 v(xctrl3.inv)={vdd} v(xctrl3.g)={vdd} v(xsa3.sense)={vdd} v(xsa3.le_b)={vdd} v(xsa3.latch)={vdd}
+.ic v(xs0.ml)=0 v(xs0.xctrl.inv)={vdd} v(xs0.xctrl.g)={vdd} v(xs0.xsa.sense)={vdd} v(xs0.xsa.le_b)={vdd}
+.ic v(xs1.ml)=0 v(xs1.xctrl.inv)={vdd} v(xs1.xctrl.g)={vdd} v(xs1.xsa.sense)={vdd} v(xs1.xsa.le_b)={vdd}
+.ic v(xs0.xsa.latch)={vdd} v(smlso0)=0 v(xs1.xsa.latch)=0 v(smlso1)={vdd}
 .ic v(mld4)=0 v(xctrl4.inv)={vdd} v(xctrl4.g)={vdd} v(xsa4.sense)={vdd} v(xsa4.le_b)={vdd} v(xsa4.latch)={vdd}
 .ic v(mld5)=0 v(xctrl5.inv)={vdd} v(xctrl5.g)={vdd} v(xsa5.sense)={vdd} v(xsa5.le_b)={vdd} v(xsa5.latch)={vdd}
 .ic v(mld6)=0 v(xctrl6.inv)={vdd} v(xctrl6.g)={vdd} v(xsa6.sense)={vdd} v(xsa6.le_b)={vdd} v(xsa6.latch)={vdd}
@@ -319,16 +372,19 @@ cwl1 wl1 vss 16f
 .tran 40p 12n uic
 
 .control
-save vdd_array mlc xw0.ml xw1.ml xw0.xctrl.inv mlso0 mlso1
+save vdd_array mlc xw0.ml xw1.ml xw0.xctrl.inv mlso0 mlso1 xs0.ml xs1.ml smlso0 smlso1
 run
 meas tran vdd_level find v(vdd_array) at=1n
 let half = vdd_level/2
 
-* margin at the MLC fall at the controllers' gates
+* margin at the MLC fall at the controllers' gates, drawn words and schematic words
 meas tran t_mlc when v(mlc)=$&half fall=1 from=4n to=8n
 meas tran v_match find v(xw0.ml) at=$&t_mlc
 meas tran v_miss find v(xw1.ml) at=$&t_mlc
 let margin = 1000*(v_match - v_miss)
+meas tran vs_match find v(xs0.ml) at=$&t_mlc
+meas tran vs_miss find v(xs1.ml) at=$&t_mlc
+let margin_schematic = 1000*(vs_match - vs_miss)
 
 * threshold of the matched controller, where its inverter output meets the charging line
 * The crossing is a dynamic estimate of the inverter threshold. The miss line never reaches
@@ -349,12 +405,18 @@ else
 end
 
 * decisions held by the latches in P3 and after the next pre-discharge
-meas tran q_match find v(mlso0) at=9.5n
-meas tran q_miss find v(mlso1) at=9.5n
-meas tran h_match find v(mlso0) at=11.5n
-meas tran h_miss find v(mlso1) at=11.5n
+* The mismatch run judges the schematic words; the drawn words' decisions are printed beside.
+meas tran q_match find v(smlso0) at=9.5n
+meas tran q_miss find v(smlso1) at=9.5n
+meas tran h_match find v(smlso0) at=11.5n
+meas tran h_miss find v(smlso1) at=11.5n
 let wrong = (q_match lt half) + (q_miss gt half) + (h_match lt half) + (h_miss gt half)
-print margin wrong
+meas tran qd_match find v(mlso0) at=9.5n
+meas tran qd_miss find v(mlso1) at=9.5n
+meas tran hd_match find v(mlso0) at=11.5n
+meas tran hd_miss find v(mlso1) at=11.5n
+let wrong_drawn = (qd_match lt half) + (qd_miss gt half) + (hd_match lt half) + (hd_miss gt half)
+print margin margin_schematic wrong wrong_drawn
 .endc
 
 .end

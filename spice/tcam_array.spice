@@ -72,7 +72,7 @@ xwr13 D1_13 D2_13 we bl1_13 bl1b_13 bl2_13 bl2b_13 VDD VSS tcam_wrdrv
 xwr14 D1_14 D2_14 we bl1_14 bl1b_14 bl2_14 bl2b_14 VDD VSS tcam_wrdrv
 xwr15 D1_15 D2_15 we bl1_15 bl1b_15 bl2_15 bl2b_15 VDD VSS tcam_wrdrv
 
-* words
+* words: word 0 is the drawn word, the others its schematic with the extracted match-line wiring
 xw0 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
@@ -86,105 +86,105 @@ xw1 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_1 mlp mlc le MLSO_1 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_1 mlp mlc le MLSO_1 tcam_word_schematic
 xw2 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_2 mlp mlc le MLSO_2 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_2 mlp mlc le MLSO_2 tcam_word_schematic
 xw3 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_3 mlp mlc le MLSO_3 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_3 mlp mlc le MLSO_3 tcam_word_schematic
 xw4 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_4 mlp mlc le MLSO_4 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_4 mlp mlc le MLSO_4 tcam_word_schematic
 xw5 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_5 mlp mlc le MLSO_5 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_5 mlp mlc le MLSO_5 tcam_word_schematic
 xw6 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_6 mlp mlc le MLSO_6 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_6 mlp mlc le MLSO_6 tcam_word_schematic
 xw7 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_7 mlp mlc le MLSO_7 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_7 mlp mlc le MLSO_7 tcam_word_schematic
 xw8 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_8 mlp mlc le MLSO_8 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_8 mlp mlc le MLSO_8 tcam_word_schematic
 xw9 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_9 mlp mlc le MLSO_9 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_9 mlp mlc le MLSO_9 tcam_word_schematic
 xw10 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_10 mlp mlc le MLSO_10 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_10 mlp mlc le MLSO_10 tcam_word_schematic
 xw11 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_11 mlp mlc le MLSO_11 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_11 mlp mlc le MLSO_11 tcam_word_schematic
 xw12 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_12 mlp mlc le MLSO_12 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_12 mlp mlc le MLSO_12 tcam_word_schematic
 xw13 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_13 mlp mlc le MLSO_13 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_13 mlp mlc le MLSO_13 tcam_word_schematic
 xw14 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_14 mlp mlc le MLSO_14 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_14 mlp mlc le MLSO_14 tcam_word_schematic
 xw15 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_15 mlp mlc le MLSO_15 tcam_word
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_15 mlp mlc le MLSO_15 tcam_word_schematic
 
 * wire loads, 0.2 fF/um on a cell 5 um wide and 3.5 um high
 * SL, SLB and the bitlines, 16 rows of 56 um

@@ -31,7 +31,4 @@ x15 ml SL_15 SLB_15 BL1_15 BL1B_15 BL2_15 BL2B_15 WL VDD VSS tcam_cell
 * charging controller and sense amplifier at the end of the row
 xctrl ml MLP MLC VDD VSS tcam_mlctrl
 xsa ml LE MLSO VDD VSS tcam_mlsa
-
-* match-line wire: 16 cells at an estimated 5 um pitch, 80 um at 0.2 fF/um
-cml ml VSS 16f
 .ends tcam_word

@@ -73,7 +73,8 @@ def test_array_pins_meet_their_nets():
 
 def test_each_word_has_its_own_word_line_and_output():
     ports = subckt_ports(read(ROOT / "spice/tcam_word.spice"), "tcam_word")
-    words = instances(read(ROOT / "spice/tcam_array.spice"), "tcam_word")
+    array = read(ROOT / "spice/tcam_array.spice")
+    words = instances(array, "tcam_word") + instances(array, "tcam_word_schematic")
     assert [name for name, _ in words] == [f"xw{word}" for word in range(16)]
     for word, (name, nets) in enumerate(words):
         renamed = {"wl": f"wl_{word}", "mlso": f"mlso_{word}"}

@@ -21,12 +21,12 @@ C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=MLP}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=VSS}
 T {pre-discharge, holds ML below 30 mV against M2 in a 100 ps MLP and MLC overlap at ff} 210 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M2 w=0.30u l=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=M2 w=0.45u l=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -70 0 1 {name=l5 lab=ML}
 C {lab_pin.sym} 880 -100 0 0 {name=l6 lab=g}
 C {lab_pin.sym} 920 -130 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 920 -100 0 1 {name=l8 lab=VDD}
-T {charger, 16 uA at V_M at ss 85 C, long L for matching} 1010 -120 0 0 0.2 0.2 {}
+T {charger, wide enough for the drawn word to cross V_M within 1.7 ns at ss, long L for matching} 1010 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 120 0 0 {name=M3 w=0.30u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 90 0 1 {name=l9 lab=inv}
 C {lab_pin.sym} 80 120 0 0 {name=l10 lab=ML}

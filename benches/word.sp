@@ -1,0 +1,158 @@
+Drawn word, matched line
+
+.include ../spice/tcam_word.spice
+.include ../build/netlists/tcam_sldrv.spice
+
+.param vdd=1.2
+* gate load per um of width, as on the write bench
+.param cg_um=2f
+
+* supplies; no net is named after a parameter
+vvdd vdd_array 0 {vdd}
+vvss vss 0 0
+
+* sequencer phases: P0 pre-discharge to 1 ns, then test-charge to 3.5 ns and sense to 6 ns
+vmlp s_mlp 0 pwl(0 0 1.0n 0 1.1n {vdd} 6.0n {vdd} 6.1n 0)
+vmlc s_mlc 0 pwl(0 0 1.0n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0)
+vle s_le 0 pwl(0 0 3.5n 0 3.6n {vdd} 6.0n {vdd} 6.1n 0)
+rmlp s_mlp mlp_n 1k
+rmlc s_mlc mlci 1k
+rle s_le lei 1k
+
+* edge gates of the array, clamp inputs released
+xmlp_inv mlpi mlp_n vdd_array vss sg13g2_inv_1
+xgmlp mlp mlpi vss vdd_array vss sg13g2_or2_2
+xgmlc mlc mlci vdd_array vdd_array vss sg13g2_and2_2
+xgle le lei vdd_array vdd_array vss sg13g2_and2_2
+xgse se vdd_array vdd_array vdd_array vss sg13g2_and2_2
+
+* phase lines: wire and the gates of the 15 other words
+cmlp mlp vss {11f + 15*0.65*cg_um}
+cmlc mlc vss {11f + 15*0.45*cg_um}
+cle le vss {11f + 15*0.75*cg_um}
+cse se vss 16f
+
+* key 1011001101001101, held since the previous search
+vkey0 key0 0 {vdd}
+vkey1 key1 0 0
+vkey2 key2 0 {vdd}
+vkey3 key3 0 {vdd}
+vkey4 key4 0 0
+vkey5 key5 0 0
+vkey6 key6 0 {vdd}
+vkey7 key7 0 0
+vkey8 key8 0 {vdd}
+vkey9 key9 0 {vdd}
+vkey10 key10 0 0
+vkey11 key11 0 0
+vkey12 key12 0 {vdd}
+vkey13 key13 0 {vdd}
+vkey14 key14 0 0
+vkey15 key15 0 {vdd}
+xsl0 key0 se sl0 slb0 vdd_array vss tcam_sldrv
+xsl1 key1 se sl1 slb1 vdd_array vss tcam_sldrv
+xsl2 key2 se sl2 slb2 vdd_array vss tcam_sldrv
+xsl3 key3 se sl3 slb3 vdd_array vss tcam_sldrv
+xsl4 key4 se sl4 slb4 vdd_array vss tcam_sldrv
+xsl5 key5 se sl5 slb5 vdd_array vss tcam_sldrv
+xsl6 key6 se sl6 slb6 vdd_array vss tcam_sldrv
+xsl7 key7 se sl7 slb7 vdd_array vss tcam_sldrv
+xsl8 key8 se sl8 slb8 vdd_array vss tcam_sldrv
+xsl9 key9 se sl9 slb9 vdd_array vss tcam_sldrv
+xsl10 key10 se sl10 slb10 vdd_array vss tcam_sldrv
+xsl11 key11 se sl11 slb11 vdd_array vss tcam_sldrv
+xsl12 key12 se sl12 slb12 vdd_array vss tcam_sldrv
+xsl13 key13 se sl13 slb13 vdd_array vss tcam_sldrv
+xsl14 key14 se sl14 slb14 vdd_array vss tcam_sldrv
+xsl15 key15 se sl15 slb15 vdd_array vss tcam_sldrv
+
+* search-line wire and the compare gates of 15 more words
+csl0 sl0 vss {11f + 15*0.4*cg_um}
+cslb0 slb0 vss {11f + 15*0.4*cg_um}
+csl1 sl1 vss {11f + 15*0.4*cg_um}
+cslb1 slb1 vss {11f + 15*0.4*cg_um}
+csl2 sl2 vss {11f + 15*0.4*cg_um}
+cslb2 slb2 vss {11f + 15*0.4*cg_um}
+csl3 sl3 vss {11f + 15*0.4*cg_um}
+cslb3 slb3 vss {11f + 15*0.4*cg_um}
+csl4 sl4 vss {11f + 15*0.4*cg_um}
+cslb4 slb4 vss {11f + 15*0.4*cg_um}
+csl5 sl5 vss {11f + 15*0.4*cg_um}
+cslb5 slb5 vss {11f + 15*0.4*cg_um}
+csl6 sl6 vss {11f + 15*0.4*cg_um}
+cslb6 slb6 vss {11f + 15*0.4*cg_um}
+csl7 sl7 vss {11f + 15*0.4*cg_um}
+cslb7 slb7 vss {11f + 15*0.4*cg_um}
+csl8 sl8 vss {11f + 15*0.4*cg_um}
+cslb8 slb8 vss {11f + 15*0.4*cg_um}
+csl9 sl9 vss {11f + 15*0.4*cg_um}
+cslb9 slb9 vss {11f + 15*0.4*cg_um}
+csl10 sl10 vss {11f + 15*0.4*cg_um}
+cslb10 slb10 vss {11f + 15*0.4*cg_um}
+csl11 sl11 vss {11f + 15*0.4*cg_um}
+cslb11 slb11 vss {11f + 15*0.4*cg_um}
+csl12 sl12 vss {11f + 15*0.4*cg_um}
+cslb12 slb12 vss {11f + 15*0.4*cg_um}
+csl13 sl13 vss {11f + 15*0.4*cg_um}
+cslb13 slb13 vss {11f + 15*0.4*cg_um}
+csl14 sl14 vss {11f + 15*0.4*cg_um}
+cslb14 slb14 vss {11f + 15*0.4*cg_um}
+csl15 sl15 vss {11f + 15*0.4*cg_um}
+cslb15 slb15 vss {11f + 15*0.4*cg_um}
+
+* the word, every bit cared and matching; bitlines at the supply and the word line low
+xw vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vss mlp mlc le
++ mlso tcam_word
+cmlso mlso vss 10f
+
+* stored word and idle state
+.ic v(xw.x0.d1)=0 v(xw.x0.d1b)={vdd} v(xw.x0.d2)={vdd} v(xw.x0.d2b)=0
+.ic v(xw.x1.d1)={vdd} v(xw.x1.d1b)=0 v(xw.x1.d2)=0 v(xw.x1.d2b)={vdd}
+.ic v(xw.x2.d1)=0 v(xw.x2.d1b)={vdd} v(xw.x2.d2)={vdd} v(xw.x2.d2b)=0
+.ic v(xw.x3.d1)=0 v(xw.x3.d1b)={vdd} v(xw.x3.d2)={vdd} v(xw.x3.d2b)=0
+.ic v(xw.x4.d1)={vdd} v(xw.x4.d1b)=0 v(xw.x4.d2)=0 v(xw.x4.d2b)={vdd}
+.ic v(xw.x5.d1)={vdd} v(xw.x5.d1b)=0 v(xw.x5.d2)=0 v(xw.x5.d2b)={vdd}
+.ic v(xw.x6.d1)=0 v(xw.x6.d1b)={vdd} v(xw.x6.d2)={vdd} v(xw.x6.d2b)=0
+.ic v(xw.x7.d1)={vdd} v(xw.x7.d1b)=0 v(xw.x7.d2)=0 v(xw.x7.d2b)={vdd}
+.ic v(xw.x8.d1)=0 v(xw.x8.d1b)={vdd} v(xw.x8.d2)={vdd} v(xw.x8.d2b)=0
+.ic v(xw.x9.d1)=0 v(xw.x9.d1b)={vdd} v(xw.x9.d2)={vdd} v(xw.x9.d2b)=0
+.ic v(xw.x10.d1)={vdd} v(xw.x10.d1b)=0 v(xw.x10.d2)=0 v(xw.x10.d2b)={vdd}
+.ic v(xw.x11.d1)={vdd} v(xw.x11.d1b)=0 v(xw.x11.d2)=0 v(xw.x11.d2b)={vdd}
+.ic v(xw.x12.d1)=0 v(xw.x12.d1b)={vdd} v(xw.x12.d2)={vdd} v(xw.x12.d2b)=0
+.ic v(xw.x13.d1)=0 v(xw.x13.d1b)={vdd} v(xw.x13.d2)={vdd} v(xw.x13.d2b)=0
+.ic v(xw.x14.d1)={vdd} v(xw.x14.d1b)=0 v(xw.x14.d2)=0 v(xw.x14.d2b)={vdd}
+.ic v(xw.x15.d1)=0 v(xw.x15.d1b)={vdd} v(xw.x15.d2)={vdd} v(xw.x15.d2b)=0
+.ic v(sl0)={vdd} v(slb0)=0 v(sl1)=0 v(slb1)={vdd} v(sl2)={vdd} v(slb2)=0 v(sl3)={vdd} v(slb3)=0
+.ic v(sl4)=0 v(slb4)={vdd} v(sl5)=0 v(slb5)={vdd} v(sl6)={vdd} v(slb6)=0 v(sl7)=0 v(slb7)={vdd}
+.ic v(sl8)={vdd} v(slb8)=0 v(sl9)={vdd} v(slb9)=0 v(sl10)=0 v(slb10)={vdd} v(sl11)=0 v(slb11)={vdd}
+.ic v(sl12)={vdd} v(slb12)=0 v(sl13)={vdd} v(slb13)=0 v(sl14)=0 v(slb14)={vdd} v(sl15)={vdd} v(slb15)=0
+.ic v(xw.ml)=0 v(xw.xctrl.inv)={vdd} v(xw.xctrl.g)={vdd} v(mlp)={vdd} v(mlc)=0 v(le)=0 v(se)={vdd}
+
+.tran 20p 7n uic
+
+.control
+save vdd_array mlc xw.ml xw.xctrl.inv mlso
+run
+* time from MLC rising at the controllers to the matched line crossing its inverter threshold
+meas tran vdd_level find v(vdd_array) at=0.5n
+let half = vdd_level/2
+meas tran t_mlc when v(mlc)=$&half rise=1
+meas tran t_cross when v(xw.xctrl.inv)=v(xw.ml) from=$&t_mlc to=3.6n
+let cross_time = 1e9*(t_cross - t_mlc)
+
+* line level and decision at the end of the slot
+meas tran v_match find v(xw.ml) at=3.5n
+meas tran q_match find v(mlso) at=6n
+let wrong = q_match lt half
+print cross_time v_match wrong
+.endc
+
+.end

@@ -23,7 +23,16 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - With that pair, the whole-macro search at sf_cold stopped at 46.5 ns with "timestep too small" on the header's control node. At each clock edge the rail's droop couples through the 300 um header into its gate, and the weak pair let the gate dip about 8 mV below ground. Wire loads on the control nodes and a consistent initial state did not help. The expanded netlist (`listing e`) shows the header's devices on the intended nodes. A tighter `reltol` did help, but so did a firmer pull-down, which is also the better circuit, so the pair is now 2 um by 0.13 um. The wake's peak current stays far under 10 mA (see the README).
 - The whole-macro standby deck first released RST_N 20 ns after SLEEP fell. The header's wake bench at ss_cold gives 22.1 ns to bring the rail within 2% of VDDL and 25.7 ns until the main header is fully on, so the deck now waits 30 ns, and the host rule in the README is 30 ns.
 
+## Drawn word
+
+- The first DRC run of one drawn bit found five rule classes: pSD.a (the substrate tie's pSD strip 0.26 um tall), Cnt.c and Cnt.g2 (the tie's Activ 0.2 um tall around 0.16 um contacts, with too little pSD past them), and M1.d and M2.d (the via landings under the minimum areas of 0.09 and 0.144 um2). The ties are now 0.3 um of Activ inside 0.36 um of pSD, and each via gets landings of 0.26 by 0.36 um on Metal1 and 0.3 by 0.48 um on Metal2.
+- The second run found NW.e (the NWell 0.23 um past its tie, against 0.24), pSD.j (the substrate tie's pSD 0.125 um from the compare stacks' channels, against 0.3) and M2.b (the search line's Metal2 landing 0.06 um from the match-line via). The NWell grew, the substrate tie moved 0.05 um down into the rail, and the match-line via lands on the Metal2 match line itself with no landing of its own. LVS matched from the first run.
+- In the controller and sense amplifier, Metal1 tracks 0.16 um tall between two via landings of 0.21 um left a notch of 0.025 by 0.14 um (M1.b). Every track is now as tall as its landings.
+- With the charger M2 at 0.3 by 0.3 um, the matched all-care line of the extracted word took 2.23 ns to cross its controller's threshold after MLC rose, at ss, 1.08 V and 85 C, against the 1.7 ns budget. The drawn row is 102 um long against the 80 um of the estimate, and its match line carries 21.7 fF of wiring against 16 fF. The schematic word with the 16 fF estimate already took 1.82 ns there, which the critical row's margin had not shown. M2 is now 0.45 by 0.3 um, and the extracted word crosses in 1.62 ns.
+
 ## Benches
+
+- The whole-macro decks reach word 0, now the extracted word, three levels down (`xdut.xarray.xw0`). signoff renamed the inner nets of an extracted word named at the top of a deck (`v(xw.x0.d1)` became `v(xw.x0_d1)`), but not at that depth, so ngspice ignored the initial conditions of word 0's cells and stopped with ".ic syntax error". The deck generator now names word 0's inner nets as the extraction does (`xw0.x0_d1`, `xw0.xctrl_inv`).
 
 - The first search run at ff_hot after the revision reported 46 wrong bits: 45 cells in columns 4, 6 and 7 of every word but one had flipped to the never-match state, and one match was lost with them. They all flipped at the same instant, as the word line of the rewritten word rose, with their own word lines and bitlines steady. A rerun with a 20 ps step kept every cell. With the 100 ps step that the print step set as the largest internal step, the solver had settled that edge on the other stable state of idle latches. The expanded netlist (`listing e`) of the ff_hot deck was read for the cell of word 0 in column 7: its access devices sit on `bl1_7`, `bl1b_7`, `bl2_7`, `bl2b_7` and `wl_0`, its latches on `vdd_array` and `vss`, and no node of the listing carries braces. The whole-macro decks now cap the internal step at 40 ps and keep the 100 ps print step. At ff_hot, caps of 20 and 40 ps both kept every cell, with margins of 1139.0 and 1139.8 mV, and 40 ps takes about half as long.
 
