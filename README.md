@@ -29,42 +29,46 @@ The match lines use selective charging. Every line is pre-discharged, then test-
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, simulated in ngspice by `signoff run signoff/tcam.toml` within one `.ci/run` on a clean clone of commit a9dfc0a, 2026-12-22. An earlier clean-clone run of 8e48eaf, whose circuits and CI benches are the same, printed the same figures. None comes from an extracted layout yet, and the rows that the specification holds to the extracted word are listed as open for it.
+The figures below were simulated in ngspice by `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_word.toml` within one `.ci/run` on a clean clone of commit 1e7910a, 2026-12-22. That run failed only its planted-fault check, because the fault then sat in the drawn controller (see Planted faults). Word 0 of the array and the critical row's margin pair are the drawn word, extracted (capacitance only); the other words are schematic words that carry the drawn word's extracted match-line wiring (21.7 fF). Every other block is a schematic netlist with estimated wire loads.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Correct address at 100 MHz, whole array (`search_typical`) | 0 wrong bits | 0 wrong bits, worst margin 1034 mV | tt | schematic |
-| Correct address at 100 MHz, every corner (`search_corners`) | 0 wrong bits | 0 wrong bits at every corner, worst margin 848 mV (ss_cold), 899 mV (sf_cold), 781 mV (fs_hot), 1140 mV (ff_hot) | all five | schematic; the drawn word is not in the array yet |
-| Sensing margin at the end of test-charge, 1.08 V (`margin_1v08`) | at least 200 mV | 722 mV at ss_cold, 85 C, the lowest of the ten corner and temperature runs | all five, -20 and 85 C | schematic words; the specification asks for the extracted row |
-| Wrong decisions of the critical row (`mismatch_1v08`) | 0 in 100 samples | 0 in 100 samples at -20 C and 0 in 100 at 85 C | ss_cold | schematic |
-| Search energy (`search_energy`) | at most 4 pJ | 2.01 pJ | tt | schematic |
-| Search energy, stretch (`search_energy_stretch`) | at most 2.5 pJ | 2.01 pJ | tt | schematic |
-| Standby current (`standby_current`) | at most 2 uA | 1.24 uA (VDD 1.11 uA, VDDL 0.13 uA) | ff_hot | schematic |
-| Correct function at 1.0 V, stretch (`search_1v0`) | 0 wrong bits | 0 wrong bits, worst margin 728 mV | tt, 1.0 V | schematic |
+| Correct address at 100 MHz, whole array (`search_typical`) | 0 wrong bits | 0 wrong bits, worst margin 995 mV | tt | array with the extracted word 0 |
+| Correct address at 100 MHz, every corner (`search_corners`) | 0 wrong bits | 0 wrong bits at every corner, worst margin 852 mV (ss_cold), 817 mV (sf_cold), 857 mV (fs_hot), 1072 mV (ff_hot) | all five | array with the extracted word 0 |
+| Sensing margin at the end of test-charge, 1.08 V (`margin_1v08`) | at least 200 mV | 809.6 mV at ss_cold, 85 C, the lowest of the ten corner and temperature runs | all five, -20 and 85 C | two extracted words |
+| Wrong decisions of the critical row (`mismatch_1v08`) | 0 in 100 samples | 0 in 100 samples at -20 C and 0 in 100 at 85 C | ss_cold | schematic words |
+| Search energy (`search_energy`) | at most 4 pJ | 2.68 pJ | tt | array with the extracted word 0 |
+| Search energy, stretch (`search_energy_stretch`) | at most 2.5 pJ | 2.68 pJ, not met | tt | array with the extracted word 0 |
+| Standby current (`standby_current`) | at most 2 uA | 1.25 uA (VDD 1.12 uA, VDDL 0.13 uA) | ff_hot | array with the extracted word 0 |
+| Correct function at 1.0 V, stretch (`search_1v0`) | 0 wrong bits | 0 wrong bits, worst margin 770 mV | tt, 1.0 V | array with the extracted word 0 |
 | Sense failure rate, model agreement | 1e-6, 25 mV | not built | | |
 
-The critical row at 1.08 V, in mV. `threshold` is the matched controller's inverter threshold, taken in the same run where its output crosses the charging line, and the two distances are each line's from it at the MLC fall.
+The project's own row `margin_schematic_1v08` holds the schematic words of the critical row to the same 200 mV, since fifteen of the sixteen words in the array are schematic. Their lowest margin was 808.0 mV (ss_cold, 85 C).
 
-| Corner | Temperature | margin | threshold | matched line above it | miss line below it |
-|---|---|---|---|---|---|
-| tt | -20 C | 904.6 | 597.3 | 424.4 | 480.2 |
-| tt | 85 C | 823.8 | 538.9 | 398.7 | 425.1 |
-| ss_cold | -20 C | 846.4 | 649.0 | 311.9 | 534.5 |
-| ss_cold | 85 C | 722.0 | 586.8 | 243.4 | 478.7 |
-| sf_cold | -20 C | 900.4 | 636.5 | 408.3 | 492.1 |
-| sf_cold | 85 C | 849.2 | 578.7 | 408.0 | 441.2 |
-| fs_hot | -20 C | 892.6 | 559.1 | 432.4 | 460.2 |
-| fs_hot | 85 C | 781.7 | 502.7 | 376.7 | 405.0 |
-| ff_hot | -20 C | 929.9 | 555.1 | 499.9 | 430.0 |
-| ff_hot | 85 C | 885.0 | 501.6 | 509.3 | 375.7 |
+The critical row at 1.08 V, in mV, from the drawn words. `threshold` is the matched controller's inverter threshold, taken in the same run where its output crosses the charging line, and the two distances are each line's from it at the MLC fall.
 
-In the 100 mismatch samples at ss_cold, 1.08 V, the margin had a mean of 842.8 mV and a spread (one sigma) of 16.6 mV at -20 C, with a lowest sample of 778.4 mV, and 718.5, 21.2 and 637.7 mV at 85 C. The matched line's distance above the threshold is the tighter side: its lowest sample was 168.7 mV at 85 C (spread 25.7 mV), against 412.8 mV for the miss line below it (spread 18.8 mV).
+| Corner | Temperature | margin | threshold | matched line above it | miss line below it | margin, schematic words |
+|---|---|---|---|---|---|---|
+| tt | -20 C | 871.9 | 706.3 | 355.8 | 516.0 | 872.3 |
+| tt | 85 C | 854.6 | 645.3 | 389.0 | 465.6 | 851.2 |
+| ss_cold | -20 C | 850.3 | 754.7 | 288.8 | 561.5 | 850.6 |
+| ss_cold | 85 C | 809.6 | 697.4 | 287.6 | 522.0 | 808.0 |
+| sf_cold | -20 C | 815.8 | 741.7 | 325.7 | 490.0 | 818.4 |
+| sf_cold | 85 C | 823.2 | 685.7 | 364.2 | 459.0 | 822.5 |
+| fs_hot | -20 C | 900.3 | 669.1 | 386.1 | 514.3 | 898.7 |
+| fs_hot | 85 C | 863.2 | 606.8 | 407.2 | 456.0 | 856.9 |
+| ff_hot | -20 C | 872.6 | 658.4 | 411.7 | 460.9 | 874.2 |
+| ff_hot | 85 C | 863.2 | 601.4 | 457.1 | 406.1 | 861.8 |
 
-Search energy at tt, 1.2 V, is 0.42 pJ in P0 (the search lines), 1.22 pJ in P1 (the test charge of all sixteen lines) and 0.37 pJ in P2 and P3, per search. The switched logic rail dropped by 0.79% on average and 4.22% at its deepest at ss_cold, at 400 MHz with the sequencer's gate netlist on transistors behind the header (0.70% to 0.94% and 2.7% to 4.2% over the five corners). The budget is 2% and 5% at ss_cold.
+In the 100 mismatch samples at ss_cold, 1.08 V, the schematic words' margin had a mean of 847.6 mV and a spread (one sigma) of 13.8 mV at -20 C, with a lowest sample of 796.5 mV, and 805.7, 12.7 and 772.3 mV at 85 C. The drawn words, which carry the same mismatch draws in those runs but are not the row's subject, made no wrong decision either (lowest margin 776.7 mV at 85 C). The matched line's distance above the threshold is the tighter side: its lowest sample was 237.0 mV at 85 C (spread 17.6 mV), against 470.1 mV for the miss line below it.
+
+The drawn word alone (`word`, in `signoff/tcam_word.toml`) crosses its controller's threshold 1.47 ns after MLC rises at ss_cold, -20 C, and 1.62 ns at 85 C, against the plan's 1.7 ns, and 1.01 ns at tt, 1.2 V. Its match line carries 21.7 fF of wiring against the 16 fF that the schematic words carried before. The charger M2 was widened from 0.3 to 0.45 um to hold the crossing budget on the drawn line (see `doc/failures.md`), and this raised the search energy from 2.01 to 2.68 pJ, over the stretch bar of 2.5 pJ.
+
+Search energy at tt, 1.2 V, is 0.47 pJ in P0 (the search lines), 1.71 pJ in P1 (the test charge of all sixteen lines) and 0.51 pJ in P2 and P3, per search. The switched logic rail dropped by 0.79% on average and 4.22% at its deepest at ss_cold, at 400 MHz with the sequencer's gate netlist on transistors behind the header (0.70% to 0.94% and 2.7% to 4.2% over the five corners). The budget is 2% and 5% at ss_cold.
 
 The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
 
-The macro is not drawn yet, so no area is given. Note that the header's two MIM capacitors (70 by 70 um each) alone take about twice the estimated area of the cell array (80 by 56 um at a cell of 5 by 3.5 um).
+Only one word is drawn. Sixteen such words would make an array of about 116 by 82 um, so the header's two MIM capacitors (70 by 70 um each) would take about as much area again.
 
 ## Pins
 
@@ -115,6 +119,18 @@ The host must follow these rules:
 
 The 30 ns rule leaves about 9 ns of room after the main header is fully on at ss_cold (21.1 ns after SLEEP falls in the header's own wake bench, see `doc/crossings.md`). The ss_cold run drew 0.05 uA in sleep. Its VDDL current read -0.5 nA, a small current flowing back into the VDDL source.
 
+## Layout
+
+One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2`), of which each bit takes 6.4 um by 5.1 um.
+
+![The controller end of the drawn word: bits 1 and 0, the charging controller and the sense amplifier](doc/tcam_word.png)
+
+A bit is two halves, each one SRAM latch with its compare stack, the second mirrored onto the first, so the two stacks that SL and SLB drive are drawn alike and load the match line equally. Each half keeps its sources on its two sides, where the mirrored neighbour shares the supply strap, so plain tiling gives mirrored neighbours on both sides of every bit. The match line runs on Metal2 along the row and climbs to Metal3 at the gap before the controller. Bitlines and search lines cross the row on Metal3, as the array's columns will, and the word line is the access devices' gate poly, contacted on Metal1 past bit 15. It is not strapped, since it switches only in write slots. VDD and VSS are Metal1 rails with well ties along the top and bottom edges. The controller sits first past bit 0, with its inverter and charger next to the line's end and away from the cells, and the sense amplifier follows it.
+
+`signoff/tcam_word.toml` (kind analog) checks the drawn word at tt, ss_cold and ff_hot: the kit's DRC deck, LVS against `spice/tcam_word.spice` with its leaf cells, C-only extraction, and the `word` bench on the extraction. Its binding row holds the matched all-care line's crossing of its controller's threshold to the plan's 1.7 ns after MLC rises, at 1.08 V, -20 and 85 C.
+
+In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever a deck names `tcam_word`: word 0 of the array in `search`, `energy` and `standby`, and the margin pair of `critical`. The other fifteen words of the array, and the decision pair of `critical`, are `tcam_word_schematic`, the same schematic with the drawn word's extracted match-line wiring lumped on its line in place of the former 16 fF estimate. The extraction names an inner net of word 0 as `x3_d1`, so the deck generator writes word 0's initial conditions with those names.
+
 ## Using it
 
 You need the tools on the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog, KLayout), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -127,17 +143,18 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 
     make test
 
-`make all` netlists the six leaf cells from `xschem/`, synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, and writes the initial states of the whole-macro benches into `build/`. The word, array and macro netlists above the leaf cells are hand-written in `spice/`. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
+`make all` netlists the six leaf cells from `xschem/`, draws the word (`layout/tcam_word.py`, see Layout), synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, and writes the initial states of the whole-macro benches into `build/`. The word, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
 
-`make crossings` runs the shortest bench of each block at the corner crossings of the specification's ranges, outside CI, through `signoff/crossings/tcam.toml`. Its results are in `doc/crossings.md`.
+`make crossings` runs the shortest bench of each block at the corner crossings of the specification's ranges, outside CI, through `signoff/crossings/tcam.toml`. Its results are in `doc/crossings.md`. They were taken before the word was drawn and the charger widened, and have not been run again since.
 
 ## Benches
 
 | Bench | Circuit | Prints |
 |---|---|---|
 | `search` | The whole macro with the sequencer's gate netlist behind the sleep header. Two writes of word 5 and a rewrite of word 13 through the write drivers (every column is written 0, 1 and x), an invalidate of word 13 and a search that must miss it, five searches in all at 100 MHz (`tests/cases/search.txt`) | `errors` (wrong stored bits, match, hit and address bits), `margin` (worst matched minus missed match line at the MLC fall, mV), `rail_drop` and `rail_droop` (average and deepest drop of VDDS, % of VDDL) |
-| `critical` | One all-care matched word and one word missing by one bit, their search-line drivers, the sequencer's flop cells and inverter for MLP, MLC and LE, the array's edge gates, and the phase-line load of fourteen more controllers and sense amplifiers. One slot, with eight key bits toggling from the previous search and both latches starting on the wrong decision | `margin` (mV), `wrong` decisions, and `threshold`, `match_above` and `miss_below` (mV), each line's distance from the matched controller's threshold |
+| `critical` | Two copies of the drawn word, extracted: one all-care matched word and one missing by one bit. Beside them the same two words on schematic devices with the drawn word's match-line wiring, their search-line drivers, the sequencer's flop cells and inverter for MLP, MLC and LE, the array's edge gates, and the phase-line load of twelve more controllers and sense amplifiers. One slot, with eight key bits toggling from the previous search and every latch starting on the wrong decision | `margin` (drawn words, mV), `wrong` decisions (schematic words), `margin_schematic`, `wrong_drawn`, and `threshold`, `match_above` and `miss_below` (mV), each drawn line's distance from the matched controller's threshold |
 | `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), and its parts in P0 (search lines), P1 (test charge) and P2 to P3 |
+| `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold), `v_match`, `wrong` |
 | `standby` | The whole macro asleep after an idle slot, with the clock stopped, RST_N low and the logic's rail empty. It then wakes with the flops that reach the array preset high, leaves reset after 30 ns and searches once (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA), `t_wake` (ns), `wake_peak` (mA); any array line that leaves its idle level before the reset is released counts in `errors` |
 
 The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck), so the 20 to 40 ns average is above the settled value too.
@@ -148,16 +165,17 @@ Instance lines with more than 99 nodes carry their supplies first. ngspice 45 ca
 
 ## Planted faults
 
-`signoff run` applies each planted fault to a copy of the project and reruns the row that it names. A run counts the fault caught only when the row fails.
+`signoff run` applies each planted fault to a copy of the project and reruns the item that it names. A run counts the fault caught only when that item fails.
 
-| Fault | Patch | Row |
+| Fault | Patch | Configuration and item |
 |---|---|---|
-| The gate of the controller's pre-discharge NMOS is tied to MLC in place of MLP, so it holds the match line low through the test charge | `tests/faults/predischarge_gate_on_mlc.patch` | `margin_1v08` (16 to 25 mV at every corner with the fault) |
+| Both gates of the search-line driver's SLB output inverter are wired to N1, the node that drives SL, so SLB follows SL and a matched word that stores a 1 under a key bit of 1 misses | `tests/faults/slb_stage_on_sl_node.patch` | `tcam.toml`, `margin_1v08` (under 0.01 mV at tt with the fault, in a `signoff sim` of a patched copy) |
+| The Via2 that takes the match line from the cells' Metal2 up to the controller's Metal3 is left out of the layout script | `tests/faults/match_line_via_missing.patch` | `tcam_word.toml`, `lvs` |
 
-Milder slips in the controller were tried first and were not caught, because the margin stayed at 716 mV or more: the gate of M5 on MLP, and W and L swapped on M3, M4 or M6. The planted faults of the race model, the drawn word and the sequencer are not built yet.
+The circuit fault used to sit in the charging controller (the pre-discharge NMOS's gate on MLC in place of MLP). Now that the controller is drawn, a slip in its schematic alone no longer reaches the extracted word that the margin is taken from: the word's LVS fails, its extraction loses the schematic's net names, and the critical row's runs stop, which is no catch. The fault moved to the search-line driver, which is not drawn and feeds both word pairs of the critical row. Milder slips in the controller were tried in the earlier design and were not caught, because the margin stayed at 716 mV or more: the gate of M5 on MLP, and W and L swapped on M3, M4 or M6. The planted faults of the race model and the sequencer are not built yet.
 
 ## Run time
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
 
-In the `.ci/run` of a9dfc0a above, on eight cores, the simulations took 106 core-minutes in all: 56 for the six `search` runs (9 to 10 minutes each, 95 ns), 39 for the 210 `critical` runs (9 to 15 s each), 5 for `energy` and 6 for `standby`. The whole `.ci/run` took 20 minutes of wall time and 107 core-minutes. The run of 8e48eaf took 115 core-minutes of simulation and 22 minutes. The same work has taken up to a third longer from one run to the next on this machine, which would be about 153 core-minutes at worst, against the budget of 150. On two cores, 110 core-minutes is about an hour. The `minutes` of each bench in `signoff/tcam.toml` leave room for a slower machine.
+In the `.ci/run` of 1e7910a above, on eight cores, the simulations took about 130 core-minutes in all: 59 for the six `search` runs (9 to 10.5 minutes each, 95 ns), 61 for the 210 `critical` runs (up to 25 s each, with four words in place of two), 4 for `energy` and 6 for `standby`, plus under a minute for `tcam_word.toml`. The whole `.ci/run` took 23 minutes of wall time and 130 core-minutes. The planted circuit fault adds ten `critical` runs, about 3 core-minutes. This leaves about 15% of the budget of 150 core-minutes, which is less than the spread that the same work has shown from one run to the next on this machine (up to a third), so a slow run can go over the budget. On two cores, 133 core-minutes is a little over an hour.
