@@ -29,7 +29,7 @@ The match lines use selective charging. Every line is pre-discharged, then test-
 
 ## Results
 
-The figures below were simulated in ngspice by `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_word.toml` within one `.ci/run` on a clean clone of commit 1e7910a, 2026-12-22. That run failed only its planted-fault check, because the fault then sat in the drawn controller (see Planted faults). Word 0 of the array and the critical row's margin pair are the drawn word, extracted (capacitance only); the other words are schematic words that carry the drawn word's extracted match-line wiring (21.7 fF). Every other block is a schematic netlist with estimated wire loads.
+The figures below were simulated in ngspice by `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_word.toml` within one `.ci/run` on a clean clone of commit 93dbc53, 2026-12-22. An earlier clean-clone run of 1e7910a, whose circuits and benches are the same, printed the same figures and failed only its planted-fault check, because the fault then sat in the drawn controller (see Planted faults). Word 0 of the array and the critical row's margin pair are the drawn word, extracted (capacitance only); the other words are schematic words that carry the drawn word's extracted match-line wiring (21.7 fF). Every other block is a schematic netlist with estimated wire loads.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -121,13 +121,13 @@ The 30 ns rule leaves about 9 ns of room after the main header is fully on at ss
 
 ## Layout
 
-One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2`), of which each bit takes 6.4 um by 5.1 um.
+One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the run of 93dbc53 under Results), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
 
 ![The controller end of the drawn word: bits 1 and 0, the charging controller and the sense amplifier](doc/tcam_word.png)
 
 A bit is two halves, each one SRAM latch with its compare stack, the second mirrored onto the first, so the two stacks that SL and SLB drive are drawn alike and load the match line equally. Each half keeps its sources on its two sides, where the mirrored neighbour shares the supply strap, so plain tiling gives mirrored neighbours on both sides of every bit. The match line runs on Metal2 along the row and climbs to Metal3 at the gap before the controller. Bitlines and search lines cross the row on Metal3, as the array's columns will, and the word line is the access devices' gate poly, contacted on Metal1 past bit 15. It is not strapped, since it switches only in write slots. VDD and VSS are Metal1 rails with well ties along the top and bottom edges. The controller sits first past bit 0, with its inverter and charger next to the line's end and away from the cells, and the sense amplifier follows it.
 
-`signoff/tcam_word.toml` (kind analog) checks the drawn word at tt, ss_cold and ff_hot: the kit's DRC deck, LVS against `spice/tcam_word.spice` with its leaf cells, C-only extraction, and the `word` bench on the extraction. Its binding row holds the matched all-care line's crossing of its controller's threshold to the plan's 1.7 ns after MLC rises, at 1.08 V, -20 and 85 C.
+`signoff/tcam_word.toml` (kind analog) checks the drawn word at tt, ss_cold and ff_hot: the kit's DRC deck, LVS against `spice/tcam_word.spice` with its leaf cells, C-only extraction, and the `word` bench on the extraction. Its binding row holds the matched all-care line's crossing of its controller's threshold to the plan's 1.7 ns after MLC rises, at 1.08 V, -20 and 85 C, at each of the three corners. A second row requires the word's own sense amplifier to decide that line as a match.
 
 In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever a deck names `tcam_word`: word 0 of the array in `search`, `energy` and `standby`, and the margin pair of `critical`. The other fifteen words of the array, and the decision pair of `critical`, are `tcam_word_schematic`, the same schematic with the drawn word's extracted match-line wiring lumped on its line in place of the former 16 fF estimate. The extraction names an inner net of word 0 as `x3_d1`, so the deck generator writes word 0's initial conditions with those names.
 
@@ -169,7 +169,7 @@ Instance lines with more than 99 nodes carry their supplies first. ngspice 45 ca
 
 | Fault | Patch | Configuration and item |
 |---|---|---|
-| Both gates of the search-line driver's SLB output inverter are wired to N1, the node that drives SL, so SLB follows SL and a matched word that stores a 1 under a key bit of 1 misses | `tests/faults/slb_stage_on_sl_node.patch` | `tcam.toml`, `margin_1v08` (under 0.01 mV at tt with the fault, in a `signoff sim` of a patched copy) |
+| Both gates of the search-line driver's SLB output inverter are wired to N1, the node that drives SL, so SLB follows SL and a matched word that stores a 1 under a key bit of 1 misses | `tests/faults/slb_stage_on_sl_node.patch` | `tcam.toml`, `margin_1v08` (0.004 to 0.015 mV at every corner with the fault) |
 | The Via2 that takes the match line from the cells' Metal2 up to the controller's Metal3 is left out of the layout script | `tests/faults/match_line_via_missing.patch` | `tcam_word.toml`, `lvs` |
 
 The circuit fault used to sit in the charging controller (the pre-discharge NMOS's gate on MLC in place of MLP). Now that the controller is drawn, a slip in its schematic alone no longer reaches the extracted word that the margin is taken from: the word's LVS fails, its extraction loses the schematic's net names, and the critical row's runs stop, which is no catch. The fault moved to the search-line driver, which is not drawn and feeds both word pairs of the critical row. Milder slips in the controller were tried in the earlier design and were not caught, because the margin stayed at 716 mV or more: the gate of M5 on MLP, and W and L swapped on M3, M4 or M6. The planted faults of the race model and the sequencer are not built yet.
@@ -178,4 +178,4 @@ The circuit fault used to sit in the charging controller (the pre-discharge NMOS
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
 
-In the `.ci/run` of 1e7910a above, on eight cores, the simulations took about 130 core-minutes in all: 59 for the six `search` runs (9 to 10.5 minutes each, 95 ns), 61 for the 210 `critical` runs (up to 25 s each, with four words in place of two), 4 for `energy` and 6 for `standby`, plus under a minute for `tcam_word.toml`. The whole `.ci/run` took 23 minutes of wall time and 130 core-minutes. The planted circuit fault adds ten `critical` runs, about 3 core-minutes. This leaves about 15% of the budget of 150 core-minutes, which is less than the spread that the same work has shown from one run to the next on this machine (up to a third), so a slow run can go over the budget. On two cores, 133 core-minutes is a little over an hour.
+In the `.ci/run` of 93dbc53 above, on eight cores, the simulations took 133 core-minutes in all: 58 for the six `search` runs (9 to 10 minutes each, 95 ns), 64 for the 210 `critical` runs (up to 26 s each, with four words in place of two), 5 for `energy` and 6 for `standby`, plus about 3 for the planted circuit fault's ten `critical` runs and under a minute for `tcam_word.toml`. The whole `.ci/run` took 25 minutes of wall time and 137 core-minutes. The run of 1e7910a took 130 core-minutes of simulation. This leaves about 10% of the budget of 150 core-minutes, which is less than the spread that the same work has shown from one run to the next on this machine (up to a third), so a slow run can go over the budget. On two cores, 137 core-minutes is a little over an hour.
