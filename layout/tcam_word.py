@@ -10,6 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # Row frame, um
 # Every half bit is mirrored about both of its sides, so each side holds supply
 # contacts that the neighbour shares.
+BITS = 16
 HALF = 3.2
 BIT = 2 * HALF
 HEIGHT = 5.1
@@ -362,14 +363,13 @@ def label(top, layer, name, x, y):
 
 
 def main():
-    bits = int(os.environ.get("WORD_BITS", "16"))
     half, columns = draw_half()
     bit = draw_bit(half)
-    top = layout.create_cell(os.environ.get("WORD_TOP", "tcam_word"))
+    top = layout.create_cell("tcam_word")
 
     # Bit 0 next to the controller, on the right
-    for index in range(bits):
-        x = (bits - 1 - index) * BIT
+    for index in range(BITS):
+        x = (BITS - 1 - index) * BIT
         top.insert(pya.DCellInstArray(bit.cell_index(), pya.DTrans(x, 0)))
         label(top, METAL3, f"SL_{index}", x + columns["SL"], 2.6)
         label(top, METAL3, f"SLB_{index}", x + BIT - columns["SL"], 2.6)
@@ -377,10 +377,10 @@ def main():
         label(top, METAL3, f"BL1B_{index}", x + columns["BLB"], 2.6)
         label(top, METAL3, f"BL2_{index}", x + BIT - columns["BL"], 2.6)
         label(top, METAL3, f"BL2B_{index}", x + BIT - columns["BLB"], 2.6)
-    length = bits * BIT
+    length = BITS * BIT
     draw_row(top, length)
 
-    # Word line strapped to Metal1 past the last bit
+    # Word-line poly contacted to Metal1 past bit 15
     box(top, POLY, -0.6, WL_POLY[0], 0.0, WL_POLY[1])
     poly_contact(top, -0.45, 2.155)
     box(top, METAL1, -0.58, 1.97, -0.32, 2.34)
@@ -389,24 +389,20 @@ def main():
     label(top, METAL1, "VSS", 1.0, 0.16)
 
     # Controller and sense amplifier past bit 0, the match line climbing to Metal3 at the gap
-    if bits == 16:
-        start = length + 0.4
-        box(top, METAL1, length, VSS_RAIL[0], start, VSS_RAIL[1])
-        box(top, METAL1, length, VDD_RAIL[0], start, VDD_RAIL[1])
-        box(top, METAL2, length, ML_TRACK[0], start + 0.35, ML_TRACK[1])
-        via2(top, start + 0.2, sum(ML_TRACK) / 2)
-        _, ports = draw_periphery(layout, top, start)
-        for name in ("MLP", "MLC", "LE", "MLSO"):
-            layer, x, y = ports[name]
-            label(top, layer, name, x, y)
-    else:
-        label(top, METAL2, "ML", 1.6, 0.8)
+    start = length + 0.4
+    box(top, METAL1, length, VSS_RAIL[0], start, VSS_RAIL[1])
+    box(top, METAL1, length, VDD_RAIL[0], start, VDD_RAIL[1])
+    box(top, METAL2, length, ML_TRACK[0], start + 0.35, ML_TRACK[1])
+    via2(top, start + 0.2, sum(ML_TRACK) / 2)
+    _, ports = draw_periphery(layout, top, start)
+    for name in ("MLP", "MLC", "LE", "MLSO"):
+        layer, x, y = ports[name]
+        label(top, layer, name, x, y)
 
     os.makedirs("build/layout", exist_ok=True)
-    layout.write(f"build/layout/{top.name}.gds")
-    print(f"wrote build/layout/{top.name}.gds, {bits} bits")
-    if top.name == "tcam_word":
-        picture(f"build/layout/{top.name}.gds", "doc/tcam_word.png", top.dbbox())
+    layout.write("build/layout/tcam_word.gds")
+    print("wrote build/layout/tcam_word.gds")
+    picture("build/layout/tcam_word.gds", "doc/tcam_word.png", top.dbbox())
 
 
 def picture(gds, png, frame):
@@ -415,8 +411,7 @@ def picture(gds, png, frame):
     view.load_layout(gds, 0)
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
-    view.zoom_box(pya.DBox(frame.right - 2 * BIT - (frame.right - 16 * BIT), frame.bottom - 0.3,
-                           frame.right + 0.3, frame.top + 0.3))
+    view.zoom_box(pya.DBox((BITS - 2) * BIT, frame.bottom - 0.3, frame.right + 0.3, frame.top + 0.3))
     view.save_image(png, 1400, 420)
     print(f"wrote {png}")
 
