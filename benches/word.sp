@@ -32,23 +32,39 @@ cmlc mlc vss {11f + 15*0.45*cg_um}
 cle le vss {11f + 15*0.75*cg_um}
 cse se vss 16f
 
-* key 1011001101001101, held since the previous search
-vkey0 key0 0 {vdd}
-vkey1 key1 0 0
-vkey2 key2 0 {vdd}
-vkey3 key3 0 {vdd}
-vkey4 key4 0 0
-vkey5 key5 0 0
-vkey6 key6 0 {vdd}
-vkey7 key7 0 0
-vkey8 key8 0 {vdd}
-vkey9 key9 0 {vdd}
-vkey10 key10 0 0
-vkey11 key11 0 0
-vkey12 key12 0 {vdd}
-vkey13 key13 0 {vdd}
-vkey14 key14 0 0
-vkey15 key15 0 {vdd}
+* key register outputs, 1011001101001101, held since the previous search
+vkey0 s_key0 0 {vdd}
+rkey0 s_key0 key0 1k
+vkey1 s_key1 0 0
+rkey1 s_key1 key1 1k
+vkey2 s_key2 0 {vdd}
+rkey2 s_key2 key2 1k
+vkey3 s_key3 0 {vdd}
+rkey3 s_key3 key3 1k
+vkey4 s_key4 0 0
+rkey4 s_key4 key4 1k
+vkey5 s_key5 0 0
+rkey5 s_key5 key5 1k
+vkey6 s_key6 0 {vdd}
+rkey6 s_key6 key6 1k
+vkey7 s_key7 0 0
+rkey7 s_key7 key7 1k
+vkey8 s_key8 0 {vdd}
+rkey8 s_key8 key8 1k
+vkey9 s_key9 0 {vdd}
+rkey9 s_key9 key9 1k
+vkey10 s_key10 0 0
+rkey10 s_key10 key10 1k
+vkey11 s_key11 0 0
+rkey11 s_key11 key11 1k
+vkey12 s_key12 0 {vdd}
+rkey12 s_key12 key12 1k
+vkey13 s_key13 0 {vdd}
+rkey13 s_key13 key13 1k
+vkey14 s_key14 0 0
+rkey14 s_key14 key14 1k
+vkey15 s_key15 0 {vdd}
+rkey15 s_key15 key15 1k
 xsl0 key0 se sl0 slb0 vdd_array vss tcam_sldrv
 xsl1 key1 se sl1 slb1 vdd_array vss tcam_sldrv
 xsl2 key2 se sl2 slb2 vdd_array vss tcam_sldrv
@@ -134,6 +150,8 @@ cmlso mlso vss 10f
 .ic v(sl4)=0 v(slb4)={vdd} v(sl5)=0 v(slb5)={vdd} v(sl6)={vdd} v(slb6)=0 v(sl7)=0 v(slb7)={vdd}
 .ic v(sl8)={vdd} v(slb8)=0 v(sl9)={vdd} v(slb9)=0 v(sl10)=0 v(slb10)={vdd} v(sl11)=0 v(slb11)={vdd}
 .ic v(sl12)={vdd} v(slb12)=0 v(sl13)={vdd} v(slb13)=0 v(sl14)=0 v(slb14)={vdd} v(sl15)={vdd} v(slb15)=0
+.ic v(key0)={vdd} v(key1)=0 v(key2)={vdd} v(key3)={vdd} v(key4)=0 v(key5)=0 v(key6)={vdd} v(key7)=0
+.ic v(key8)={vdd} v(key9)={vdd} v(key10)=0 v(key11)=0 v(key12)={vdd} v(key13)={vdd} v(key14)=0 v(key15)={vdd}
 .ic v(xw.ml)=0 v(xw.xctrl.inv)={vdd} v(xw.xctrl.g)={vdd} v(mlp)={vdd} v(mlc)=0 v(le)=0 v(se)={vdd}
 
 .tran 20p 7n uic
@@ -148,9 +166,9 @@ meas tran t_mlc when v(mlc)=$&half rise=1
 meas tran t_cross when v(xw.xctrl.inv)=v(xw.ml) from=$&t_mlc to=3.6n
 let cross_time = 1e9*(t_cross - t_mlc)
 
-* line level and decision at the end of the slot
+* line level at the MLC fall, and the decision held after LE falls and ML is pre-discharged
 meas tran v_match find v(xw.ml) at=3.5n
-meas tran q_match find v(mlso) at=6n
+meas tran q_match find v(mlso) at=6.8n
 let wrong = q_match lt half
 print cross_time v_match wrong
 .endc

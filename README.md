@@ -29,7 +29,7 @@ The match lines use selective charging. Every line is pre-discharged, then test-
 
 ## Results
 
-The figures below were simulated in ngspice by `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_word.toml` within one `.ci/run` on a clean clone of commit 93dbc53, 2026-12-22. An earlier clean-clone run of 1e7910a, whose circuits and benches are the same, printed the same figures and failed only its planted-fault check, because the fault then sat in the drawn controller (see Planted faults). Word 0 of the array and the critical row's margin pair are the drawn word, extracted (capacitance only); the other words are schematic words that carry the drawn word's extracted match-line wiring (21.7 fF). Every other block is a schematic netlist with estimated wire loads.
+The figures below were simulated in ngspice by `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_word.toml` within one `.ci/run` on a clean clone of commit c1f5a43, 2026-12-22. Earlier clean-clone runs of 93dbc53 and 1e7910a, whose circuits and benches are the same, printed the same figures. The run of 1e7910a failed only its planted-fault check, because the fault then sat in the drawn controller (see Planted faults). Word 0 of the array and the critical row's margin pair are the drawn word, extracted (capacitance only); the other words are schematic words that carry the drawn word's extracted match-line wiring (21.7 fF). Every other block is a schematic netlist with estimated wire loads.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ The host must follow these rules:
 - After power-up the table is undefined, so invalidate all sixteen words before the first search.
 - A reset that interrupts a write leaves that word undefined, so rewrite or invalidate it.
 
-| Wake figure (`standby` bench, ff_hot in the `.ci/run` of the Results, ss_cold in one run of `signoff sim` at that corner) | ss_cold | ff_hot |
+| Wake figure (`standby` bench, ff_hot in the `.ci/run` of the Results, ss_cold in one `signoff sim` run at that corner on c1f5a43) | ss_cold | ff_hot |
 |---|---|---|
 | Rail within 2% of VDDL after SLEEP falls | 20.1 ns | 9.1 ns |
 | Peak current from VDDL | 2.73 mA | 6.30 mA |
@@ -121,7 +121,7 @@ The 30 ns rule leaves about 9 ns of room after the main header is fully on at ss
 
 ## Layout
 
-One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the run of 93dbc53 under Results), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
+One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the run of c1f5a43 under Results), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
 
 ![The controller end of the drawn word: bits 1 and 0, the charging controller and the sense amplifier](doc/tcam_word.png)
 
@@ -154,7 +154,7 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 | `search` | The whole macro with the sequencer's gate netlist behind the sleep header. Two writes of word 5 and a rewrite of word 13 through the write drivers (every column is written 0, 1 and x), an invalidate of word 13 and a search that must miss it, five searches in all at 100 MHz (`tests/cases/search.txt`) | `errors` (wrong stored bits, match, hit and address bits), `margin` (worst matched minus missed match line at the MLC fall, mV), `rail_drop` and `rail_droop` (average and deepest drop of VDDS, % of VDDL) |
 | `critical` | Two copies of the drawn word, extracted: one all-care matched word and one missing by one bit. Beside them the same two words on schematic devices with the drawn word's match-line wiring, their search-line drivers, the sequencer's flop cells and inverter for MLP, MLC and LE, the array's edge gates, and the phase-line load of twelve more controllers and sense amplifiers. One slot, with eight key bits toggling from the previous search and every latch starting on the wrong decision | `margin` (drawn words, mV), `wrong` decisions (schematic words), `margin_schematic`, `wrong_drawn`, and `threshold`, `match_above` and `miss_below` (mV), each drawn line's distance from the matched controller's threshold |
 | `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), and its parts in P0 (search lines), P1 (test charge) and P2 to P3 |
-| `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold), `v_match`, `wrong` |
+| `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold), `v_match` at the MLC fall, `wrong` (the latch's decision 0.7 ns after LE falls, with ML pre-discharged again) |
 | `standby` | The whole macro asleep after an idle slot, with the clock stopped, RST_N low and the logic's rail empty. It then wakes with the flops that reach the array preset high, leaves reset after 30 ns and searches once (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA), `t_wake` (ns), `wake_peak` (mA); any array line that leaves its idle level before the reset is released counts in `errors` |
 
 The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck), so the 20 to 40 ns average is above the settled value too.
@@ -178,4 +178,4 @@ The circuit fault used to sit in the charging controller (the pre-discharge NMOS
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
 
-In the `.ci/run` of 93dbc53 above, on eight cores, the simulations took 133 core-minutes in all: 58 for the six `search` runs (9 to 10 minutes each, 95 ns), 64 for the 210 `critical` runs (up to 26 s each, with four words in place of two), 5 for `energy` and 6 for `standby`, plus about 3 for the planted circuit fault's ten `critical` runs and under a minute for `tcam_word.toml`. The whole `.ci/run` took 25 minutes of wall time and 137 core-minutes. The run of 1e7910a took 130 core-minutes of simulation. This leaves about 10% of the budget of 150 core-minutes, which is less than the spread that the same work has shown from one run to the next on this machine (up to a third), so a slow run can go over the budget. On two cores, 137 core-minutes is a little over an hour.
+In the `.ci/run` of c1f5a43 above, on eight cores, the simulations took about 120 core-minutes in all: 52 for the six `search` runs (8.4 to 9.1 minutes each, 95 ns), 55 for the 210 `critical` runs (14 to 19 s each, with four words in place of two), 4 for `energy`, 6 for `standby`, about 3 for the planted circuit fault's ten `critical` runs and under a minute for `tcam_word.toml`. The whole `.ci/run` took 22 minutes of wall time and 120 core-minutes. The same work took 133 core-minutes of simulation and 25 minutes in the run of 93dbc53. At 133 core-minutes, about 10% of the budget of 150 is left, which is less than the spread that the same work has shown from one run to the next on this machine (up to a third), so a slow run can go over the budget. On two cores, 137 core-minutes is a little over an hour.

@@ -33,7 +33,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 ## Benches
 
 - The planted circuit fault (the controller's pre-discharge gate on MLC) stopped being caught once the controller was drawn. Its build failed first, because `signoff extract` refuses a word whose layout no longer matches the patched schematic. With the word left unbuilt, the critical row's runs stopped instead, since the extraction of a mismatched word keeps none of the schematic's inner net names. A crash is no catch, so the fault moved to the search-line driver, which is not drawn.
-- The whole-macro decks reach word 0, now the extracted word, three levels down (`xdut.xarray.xw0`). signoff renamed the inner nets of an extracted word named at the top of a deck (`v(xw.x0.d1)` became `v(xw.x0_d1)`), but not at that depth, so ngspice ignored the initial conditions of word 0's cells and stopped with ".ic syntax error". The deck generator now names word 0's inner nets as the extraction does (`xw0.x0_d1`, `xw0.xctrl_inv`).
+- The whole-macro decks reach word 0, now the extracted word, three levels down (`xdut.xarray.xw0`). signoff renamed the inner nets of an extracted word named at the top of a deck (`v(xw.x0.d1)` became `v(xw.x0_d1)`), but not at that depth, so ngspice warned of initial conditions on non-existent nodes and stopped with ".ic syntax error". A ten-line deck with the same nesting gives both: `listing e` names the flattened net `xdut.xw0.x0_d1`, the dotted name draws the warning, and an initial condition on such a node whose value comes from `{vdd}` stops ngspice 45 with that error. The deck generator now names word 0's inner nets as the extraction does (`xw0.x0_d1`, `xw0.xctrl_inv`), and no run of the last CI printed the warning.
 
 - The first search run at ff_hot after the revision reported 46 wrong bits: 45 cells in columns 4, 6 and 7 of every word but one had flipped to the never-match state, and one match was lost with them. They all flipped at the same instant, as the word line of the rewritten word rose, with their own word lines and bitlines steady. A rerun with a 20 ps step kept every cell. With the 100 ps step that the print step set as the largest internal step, the solver had settled that edge on the other stable state of idle latches. The expanded netlist (`listing e`) of the ff_hot deck was read for the cell of word 0 in column 7: its access devices sit on `bl1_7`, `bl1b_7`, `bl2_7`, `bl2b_7` and `wl_0`, its latches on `vdd_array` and `vss`, and no node of the listing carries braces. The whole-macro decks now cap the internal step at 40 ps and keep the 100 ps print step. At ff_hot, caps of 20 and 40 ps both kept every cell, with margins of 1139.0 and 1139.8 mV, and 40 ps takes about half as long.
 
