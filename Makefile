@@ -14,7 +14,7 @@ STATES := build/benches/search_state.spice build/benches/energy_state.spice buil
 
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
 
-.PHONY: all netlists word test search clean crossings
+.PHONY: all netlists word test search clean crossings logic
 
 all: netlists word $(STATES)
 
@@ -68,6 +68,10 @@ test: netlists build/python.stamp
 # the main job: the whole macro searched on transistors at the typical corner
 search: all
 	signoff sim signoff/tcam.toml search --corner tt
+
+# sequencer: cocotb bench and reset test, on the RTL and the gate netlist
+logic: build/syn/tcam_seq.v build/python.stamp
+	$(PYTHON) scripts/logic.py
 
 clean:
 	rm -rf build

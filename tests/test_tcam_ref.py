@@ -29,6 +29,13 @@ def test_match_and_miss_count():
     assert not tcam_ref.matches(pattern, "0000000000000000")
 
 
+def test_one_never_match_bit_misses_every_key():
+    pattern = "x" * 7 + "n" + "x" * 8
+    assert not tcam_ref.matches(pattern, "0" * 16)
+    assert not tcam_ref.matches(pattern, "1" * 16)
+    assert tcam_ref.misses(pattern, "0" * 16) == 1
+
+
 def test_lowest_word_wins_in_both_orders():
     assert tcam_ref.encode([0, 0, 1, 0, 1] + [0] * 11) == (1, 2)
     assert tcam_ref.encode([0, 0, 0, 0, 1] + [0] * 10 + [1]) == (1, 4)
