@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - With the valid mask applied one edge after the match was registered, a write or invalidate in the slot after a search changed that search's result.
      - medium
      - The valid state now lives in the array, so no mask is applied. The match register takes the latch outputs at the edge that ends the search slot, before a write or invalidate in the next slot can change the word.
-     - Back-to-back search-then-write and search-then-invalidate cases of the logic bench (pending).
+     - The ``back_to_back`` case of the logic bench, which follows a search at once with a write or an invalidate of each of the sixteen words.
    * - R8
      - The standby split put too little current in the logic and too much in the cells, and the lines added up to more than the limit.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A reset in the middle of a write leaves a word that holds part of the old rule and part of the new one.
      - medium
      - The host rewrites or invalidates any word whose write a reset interrupted.
-     - The host rule in the README. A reset-during-write case of the logic bench is not built yet.
+     - The host rule in the README, and the ``reset_in_write`` case of the logic bench, which resets in P0, P1 and P2 of a write and checks that the word line drops at once and that the rewrite works.
    * - R14
      - The critical row could pass a failing design: its latches started at the right values, its phase edges did not follow the sequencer, its key never toggled and it never ran at 1.32 V.
      - medium

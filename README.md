@@ -163,6 +163,35 @@ Block benches in `benches/blocks/` cover the sleep header at 400 MHz (`sleep_rai
 
 Instance lines with more than 99 nodes carry their supplies first. ngspice 45 can read a later node as a parameter of the same name (`VDD` against `vdd`), which left the first cut's word supply floating. `scripts/netlist_nodes.py` finds such nodes, and `make test` runs it on every netlist and deck, and checks every pin of the hand-written array and macro against its net.
 
+## Logic bench
+
+You run the sequencer's own bench with `make logic`. It is also the `logic` bench of `signoff/tcam.toml`, a command with no corner. It simulates `rtl/tcam_seq.sv` and the gate netlist that `make all` synthesises (with the kit's cell models) in Icarus Verilog, and prints two figures: `failures`, the failed checks of the cocotb bench, and `unknown_outputs`, the unknown output bits of the reset test. It works in `build/logic/`, or in `$SIGNOFF_DIR` under signoff. It needs Icarus 13 and refuses an older one, because under Icarus 12 every output of the gate netlist stayed unknown, in reset too. cocotb 2.1.0 is installed from `requirements.txt`.
+
+The cocotb bench (`benches/logic/tcam_seq_bench.py`) drives the inputs as the host would and closes the loop through a Python model of the array. The model writes a word from D1 and D2 while its word line is high (D1 alone stores 0, D2 alone 1, neither x, both the never-match state). While LE is high it drives MLSO with the decisions of the lines that MLC test-charged under the same key, and it holds MLSO otherwise. The expected results come from the functional reference in `scripts/tcam_ref.py`. A command is on the inputs only in the cycle in which READY is high, and the other three cycles carry random or unknown values. At every falling clock edge the bench checks the following:
+
+- MATCH, HIT and ADDR against the reference. They change only at the edge that ends a search slot and hold through the slots that follow.
+- READY high in P3 only, and SE or WE high for the whole slot of its command.
+- MLP, MLC and LE as in the Timing table. MLC is never high while MLP is high, and LE never with either of them.
+- At most one word line, high only in P1 and P2 of a write or invalidate, and D1 and D2 low outside those slots.
+- KEY equal to the key in a search slot. KEY, D1 and D2 change only at the edge that ends a slot.
+
+| Case | Commands |
+|---|---|
+| `whole_macro` | The case of the `search` bench (`tests/cases/search.txt`), with its presets written first |
+| `priority` | Sixteen words match one key. They are invalidated from word 0 up, so each position in turn is the lowest of several matches, and then written back from word 15 down |
+| `none_and_all` | A key that every word matches and one that no word matches |
+| `one_bit_misses` | Fifteen words miss the key by one bit, in each of the sixteen bit positions in turn |
+| `invalidate_and_rewrite` | Each word is the only match, is invalidated and searched, then written back and searched |
+| `back_to_back` | For each word, a search followed at once by a write or an invalidate of the matching word, and a search followed at once by a write that makes a missed word match. The search's result must not change |
+| `reset_in_write` | RST_N falls in P0, P1 or P2 of a write, and in P2 of a search. The word line must fall and MATCH, HIT and READY must clear at once, and the rewrite that follows must work |
+| `random_sequence` | 3,000 random commands from a fixed seed |
+
+The reset test (`benches/logic/tcam_seq_reset.sv`) drives RST_N from 1 to 0 with the clock stopped and every input unknown. It counts the unknown output bits in reset, after the release and at every falling edge of the five slots that follow (idle, write, search and invalidate). It then resets again in P1 of a write, makes the inputs unknown, and checks in reset and over four more slots. Each bit is tested with `^bit === 1'bx`, because `$isunknown` gives wrong answers in Icarus 13.
+
+`signoff sim signoff/tcam.toml logic --corner tt` on commit 96973f8 printed `failures = 0` (247,810 checks on the RTL and 250,085 on the gate netlist) and `unknown_outputs = 0` (42 checks on each). The command took 6.2 s on one core.
+
+Note that the RTL lowers MLP and raises MLC at the same clock edge, and the simulation has no delays, so this bench cannot show which of the two moves first on silicon.
+
 ## Planted faults
 
 `signoff run` applies each planted fault to a copy of the project and reruns the item that it names. A run counts the fault caught only when that item fails.
@@ -171,8 +200,9 @@ Instance lines with more than 99 nodes carry their supplies first. ngspice 45 ca
 |---|---|---|
 | Both gates of the search-line driver's SLB output inverter are wired to N1, the node that drives SL, so SLB follows SL and a matched word that stores a 1 under a key bit of 1 misses | `tests/faults/slb_stage_on_sl_node.patch` | `tcam.toml`, `margin_1v08` (0.004 to 0.015 mV at every corner with the fault) |
 | The Via2 that takes the match line from the cells' Metal2 up to the controller's Metal3 is left out of the layout script | `tests/faults/match_line_via_missing.patch` | `tcam_word.toml`, `lvs` |
+| The priority encoder's loop counts up, so ADDR gives the highest matching word | `tests/faults/priority_loop_counts_up.patch` | `tcam.toml`, `logic_bench` (`failures = 3736` with the fault, in a copy of 96973f8) |
 
-The circuit fault used to sit in the charging controller (the pre-discharge NMOS's gate on MLC in place of MLP). Now that the controller is drawn, a slip in its schematic alone no longer reaches the extracted word that the margin is taken from: the word's LVS fails, its extraction loses the schematic's net names, and the critical row's runs stop, which is no catch. The fault moved to the search-line driver, which is not drawn and feeds both word pairs of the critical row. Milder slips in the controller were tried in the earlier design and were not caught, because the margin stayed at 716 mV or more: the gate of M5 on MLP, and W and L swapped on M3, M4 or M6. The planted faults of the race model and the sequencer are not built yet.
+The circuit fault used to sit in the charging controller (the pre-discharge NMOS's gate on MLC in place of MLP). Now that the controller is drawn, a slip in its schematic alone no longer reaches the extracted word that the margin is taken from: the word's LVS fails, its extraction loses the schematic's net names, and the critical row's runs stop, which is no catch. The fault moved to the search-line driver, which is not drawn and feeds both word pairs of the critical row. Milder slips in the controller were tried in the earlier design and were not caught, because the margin stayed at 716 mV or more: the gate of M5 on MLP, and W and L swapped on M3, M4 or M6. The planted fault of the race model is not built yet.
 
 ## Run time
 
