@@ -75,3 +75,8 @@ clean:
 # block benches at the corner crossings, outside CI
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# sequencer through the kit's stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
