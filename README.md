@@ -179,3 +179,48 @@ The circuit fault used to sit in the charging controller (the pre-discharge NMOS
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
 
 In the `.ci/run` of c1f5a43 above, on eight cores, the simulations took about 120 core-minutes in all: 52 for the six `search` runs (8.4 to 9.1 minutes each, 95 ns), 55 for the 210 `critical` runs (14 to 19 s each, with four words in place of two), 4 for `energy`, 6 for `standby`, about 3 for the planted circuit fault's ten `critical` runs and under a minute for `tcam_word.toml`. The whole `.ci/run` took 22 minutes of wall time and 120 core-minutes. The same work took 133 core-minutes of simulation and 25 minutes in the run of 93dbc53. At 133 core-minutes, about 10% of the budget of 150 is left, which is less than the spread that the same work has shown from one run to the next on this machine (up to a third), so a slow run can go over the budget. On two cores, 137 core-minutes is a little over an hour.
+
+## Sequencer place and route
+
+The sequencer goes through the kit's stock OpenROAD flow (ORFS in `$FLOW_HOME`, platform `ihp-sg13g2`) from its RTL to a routed, filled and extracted layout. Run it with:
+
+    make flow
+
+`flow/run.py` runs the flow's `finish` target on two threads with `flow/config.mk` and `flow/tcam_seq.sdc`, and writes everything into `build/flow/`, or into `$SIGNOFF_DIR` when `signoff` runs it as the `flow` bench. It names each stage as it starts, reads the final reports and metrics, and prints three figures. It exits non-zero, with no figure, when the flow fails or a report is missing or unreadable.
+
+| Figure | Meaning |
+|---|---|
+| `violations` | Detailed-route DRC errors and antenna violators after the router's last pass, plus the max slew, capacitance and fanout violators of the final timing report |
+| `slack_slow` | Worst setup, hold, recovery or removal slack at the slow corner (1.08 V, 125 C), ns |
+| `slack_fast` | The same at the fast corner (1.32 V, -40 C), ns |
+
+Timing is taken after routing, on the flow's own extraction, with `set_timing_derate -early 0.95` and `-late 1.05` in force. The kit has typical RC only. The stock final report gives only the worst slack over both corners, so `flow/corner_slack.tcl` runs in the same session and reports each corner's setup and hold apart. The script checks that the worst of those matches the flow's own worst setup and hold slack, and that the final constraints still carry the derate.
+
+Note that the flow synthesises the RTL itself, onto the slow library with every drive strength. Its netlist is not the gate netlist from `syn/tcam_seq.tcl` that the whole-macro benches simulate on transistors. It keeps the sixteen word-line gates as submodules, as the RTL asks.
+
+### Constraints
+
+The clock is `CLK` at 400 MHz (2.5 ns). The host is taken to run on the same clock edge. No register in the array takes the sequencer's lines, so they get the same output budget as the host's.
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| Every input, `CLK` included | driven by `sg13g2_buf_1` | The host's registers and clock buffer and the sense latches' output stages are taken as unit-drive cells |
+| `RST_N`, `OP`, `DATA`, `CARE`, `WORD` | input delay 0.2 to 0.75 ns | The host launches commands on the same edge. `RST_N` is timed too, although the host releases it with the clock stopped |
+| `MLSO` | input delay 0.2 to 1.25 ns | The sense latches settle in P2 behind `LE` and its edge gate, and hold through P3. Half the period is budgeted for them |
+| `READY`, `MATCH`, `HIT`, `ADDR` | output delay 0.5 ns | A fifth of the period for the host's setup time and wire |
+| `KEY`, `D1`, `D2`, `WL`, `WE`, `SE`, `MLP`, `MLC`, `LE` | output delay 0.5 ns | A fifth of the period for the edge gates and the drivers behind them |
+| Every output | load 15 fF | 50 um of wire (10 fF, as in the macro netlist) and one kit gate input |
+
+Four settings differ from the platform's defaults. The platform's routing tracks miss the cells' grid, which has been seen to triple the routing time on this machine, so the tracks are put on it (0.48 um in x, 0.42 um in y on Metal1 to Metal5) and FastRoute reserves 30% of every layer. Detailed routing then converged in four passes. The clock tree uses clusters of at most 8 sinks and a buffer every 50 um, because the library limits every cell to a fanout of 8. With 100 um the root buffer drove all 16 leaf buffers. The fill uses no decap cells, since they break the Metal1 spacing rule M1.b.
+
+### Results
+
+`signoff sim signoff/tcam.toml flow --corner tt` on commit 8e4705a, with an empty `HOME`, printed the figures below. The run took 64 s of wall time and 85 s of CPU time on two threads. Earlier runs of the same configuration printed the same figures.
+
+| Row of the specification | Limit | Figure | Binding path |
+|---|---|---|---|
+| Routed with no violation (`flow_routed`) | 0 | 0 | |
+| Slack at the slow corner (`flow_slack_slow`) | at least 0 ns | 0.169 ns | removal of `RST_N` (setup 0.182 ns, `OP[1]` to `KEY[9]`) |
+| Slack at the fast corner (`flow_slack_fast`) | at least 0 ns | 0.114 ns | hold within the phase counter |
+
+The layout is 160.7 um square, with a core of 15,154 um2 at 54% utilisation. It holds 525 cells: 63 flops, 208 logic gates and inverters, 232 buffers from the flow's port buffering and repair, and 22 clock-tree cells.
