@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 export TMPDIR ?= /tmp
 
-CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep
+CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep tcam_rcell tcam_rctrl
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
 STATES := build/benches/search_state.spice build/benches/energy_state.spice build/benches/standby_state.spice
 
