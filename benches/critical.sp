@@ -1,11 +1,14 @@
 Critical row
 
 .include ../spice/tcam_word.spice
+.include ../spice/tcam_replica.spice
 .include ../build/netlists/tcam_word_schematic.spice
 
 .param vdd=1.2
 * gate load of one compare NMOS on a search line (w=0.4u, about 0.8 fF), and of 12 more words
 .param cg_stack=0.8f
+* test-charge window: 1 ends it at the replica's crossing, 0 keeps the whole of P1
+.param win=1
 
 * supplies; no net is named after a parameter, or ngspice may read it as one
 vvdd vdd_array 0 {vdd}
@@ -42,7 +45,26 @@ clei lei vss 10f
 * edge gates of the array, clamp inputs released (iso at 0, isob at the array supply)
 * SE stays high for back-to-back searches, and the word lines stay low.
 xgmlp mlp mlpi vss vdd_array vss sg13g2_or2_2
-xgmlc mlc mlci vdd_array vdd_array vss sg13g2_and2_2
+xgmlc mlc mlp ended vdd_array vss sg13g2_nor2_2
+xgend ended mlci vdd_array done_b vdd_array vss sg13g2_nand3_1
+
+* window logic of the array: MLC rises after MLP falls, and ends at the replica's crossing
+vwin win 0 {win*vdd}
+xcrossed crossed detb win vdd_array vss sg13g2_nor2b_1
+xdone_b done_b crossed done vdd_array vss sg13g2_nor2_1
+xdone done mlp done_b vdd_array vss sg13g2_nor2_1
+
+* replica line, drawn, on the search lines, with its bitlines at the supply and its word line low
+xrep vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vss mlp mlc detb
++ tcam_replica
 xgle le lei vdd_array vdd_array vss sg13g2_and2_2
 xgse se vdd_logic vdd_array vdd_array vss sg13g2_and2_2
 xgwl0 wl0 vss vdd_array vdd_array vss sg13g2_and2_1
@@ -148,6 +170,11 @@ xs1 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl1 mlp mlc le
 + smlso1 tcam_word_schematic
+
+* static threshold of the controllers' inverter: a copy of M3 and M4 of tcam_mlctrl with its
+* input tied to its output, which settles at V_M within picoseconds
+xvmn vm vm vss vss sg13_lv_nmos w=0.30u l=0.13u
+xvmp vm vm vdd_array vdd_array sg13_lv_pmos w=0.15u l=0.50u
 
 * phase-line load of the other 12 words: their controllers and sense amplifiers
 xctrl4 mld4 mlp mlc vdd_array vss tcam_mlctrl
@@ -364,7 +391,11 @@ cwl1 wl1 vss 16f
 
 * edge gates in P0
 .ic v(mlp)={vdd} v(mlc)=0 v(le)=0 v(se)={vdd} v(wl0)=0 v(wl1)=0
-.ic v(xgmlc.net1)={vdd} v(xgle.net1)={vdd} v(xgwl0.net4)={vdd} v(xgwl1.net4)={vdd}
+.ic v(xgle.net1)={vdd} v(xgwl0.net4)={vdd} v(xgwl1.net4)={vdd}
+
+* window logic reset by MLP, replica discharged with its charger off
+.ic v(ended)={vdd} v(crossed)=0 v(done)=0 v(done_b)={vdd} v(detb)={vdd}
+.ic v(xrep.rml)=0 v(xrep.xctrl.g)={vdd}
 
 * Every storage node is set above, so the run starts from it without an operating point.
 * A 40 ps step moves the margin by 0.6 mV against 20 ps at ss_cold and 85 C, where 50 ps
@@ -372,13 +403,13 @@ cwl1 wl1 vss 16f
 .tran 40p 12n uic
 
 .control
-save vdd_array mlc xw0.ml xw1.ml xw0.xctrl.inv mlso0 mlso1 xs0.ml xs1.ml smlso0 smlso1
+save vdd_array mlc vm xw0.ml xw1.ml mlso0 mlso1 xs0.ml xs1.ml smlso0 smlso1 xrep.rml
 run
 meas tran vdd_level find v(vdd_array) at=1n
 let half = vdd_level/2
 
 * margin at the MLC fall at the controllers' gates, drawn words and schematic words
-meas tran t_mlc when v(mlc)=$&half fall=1 from=4n to=8n
+meas tran t_mlc when v(mlc)=$&half fall=1 from=3n to=8n
 meas tran v_match find v(xw0.ml) at=$&t_mlc
 meas tran v_miss find v(xw1.ml) at=$&t_mlc
 let margin = 1000*(v_match - v_miss)
@@ -386,22 +417,28 @@ meas tran vs_match find v(xs0.ml) at=$&t_mlc
 meas tran vs_miss find v(xs1.ml) at=$&t_mlc
 let margin_schematic = 1000*(vs_match - vs_miss)
 
-* threshold of the matched controller, where its inverter output meets the charging line
-* The crossing is a dynamic estimate of the inverter threshold. The miss line never reaches
-* its own controller's threshold, so both distances are taken from the matched controller's.
+* test-charge window at the controllers' gates, and the replica line when it ends
+meas tran t_mlc_rise when v(mlc)=$&half rise=1 from=2.5n to=5n
+let window = 1e9*(t_mlc - t_mlc_rise)
+meas tran v_replica find v(xrep.rml) at=$&t_mlc
+let replica = 1000*v_replica
+print window replica
+
+* each line's distance from the controllers' static threshold at the MLC fall, and how long
+* the matched line had been above it
 * The crossing is measured only when it happened, because a failed measure would void the
 * margin and the decisions of a run whose matched line stays low.
-let gap = v(xw0.xctrl.inv) - v(xw0.ml)
-let outside = (time lt 2.5n) + (time gt 7.5n)
-if vecmin(gap + 10*outside) lt 0
-  meas tran t_cross when v(xw0.xctrl.inv)=v(xw0.ml) from=2.5n to=7.5n
-  meas tran v_cross find v(xw0.ml) at=$&t_cross
-  let threshold = 1000*v_cross
-  let match_above = 1000*v_match - threshold
-  let miss_below = threshold - 1000*v_miss
-  print threshold match_above miss_below
+meas tran v_threshold find v(vm) at=$&t_mlc
+let threshold = 1000*v_threshold
+let match_above = 1000*v_match - threshold
+let miss_below = threshold - 1000*v_miss
+print threshold match_above miss_below
+if v_match gt v_threshold
+  meas tran t_cross when v(xw0.ml)=$&v_threshold rise=1 from=2.5n to=$&t_mlc
+  let slack = 1e9*(t_mlc - t_cross)
+  print slack
 else
-  echo the matched line never reached its controller threshold
+  echo the matched line was below its controller threshold when the window ended
 end
 
 * decisions held by the latches in P3 and after the next pre-discharge

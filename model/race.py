@@ -129,6 +129,26 @@ def sense_failure_rate(match_above, sigma_match, miss_below, sigma_miss):
     return max(failure_probability(match_above, sigma_match), failure_probability(miss_below, sigma_miss))
 
 
+def replica_share_over(rate_at, limit, z_max=8.0, steps=40):
+    """Share of dice whose replica ends the window so early that a line fails more often than
+    `limit`: P(Z > z*) where rate_at(z*) = limit, rate_at(z) being the failure rate with the
+    replica z sigma early, rising with z. When the rate stays under the limit up to z_max, the
+    share returned is P(Z > z_max), an upper bound.
+    """
+    low, high = -z_max, z_max
+    if rate_at(low) >= limit:
+        return 1.0 - failure_probability(z_max, 1.0)
+    if rate_at(high) < limit:
+        return failure_probability(high, 1.0)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if rate_at(middle) < limit:
+            low = middle
+        else:
+            high = middle
+    return failure_probability(0.5 * (low + high), 1.0)
+
+
 def mismatch_terms(kind, w, l, kit):
     """One-sigma draws of the kit's four mismatch terms for one device of width w and length l (m).
 

@@ -1,6 +1,6 @@
 * TCAM array
 
-.subckt tcam_array VDD VSS SLEEP RST_N ISOB KEY_0 KEY_1 KEY_2 KEY_3 KEY_4 KEY_5 KEY_6 KEY_7 KEY_8
+.subckt tcam_array VDD VSS SLEEP RST_N ISOB WIN KEY_0 KEY_1 KEY_2 KEY_3 KEY_4 KEY_5 KEY_6 KEY_7 KEY_8
 + KEY_9 KEY_10 KEY_11 KEY_12 KEY_13 KEY_14 KEY_15 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D1_7 D1_8 D1_9
 + D1_10 D1_11 D1_12 D1_13 D1_14 D1_15 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D2_7 D2_8 D2_9 D2_10 D2_11
 + D2_12 D2_13 D2_14 D2_15 WLI_0 WLI_1 WLI_2 WLI_3 WLI_4 WLI_5 WLI_6 WLI_7 WLI_8 WLI_9 WLI_10 WLI_11
@@ -17,7 +17,6 @@ xiso iso ISOB VDD VSS sg13g2_inv_1
 * Each gate both drives its line and clamps it, MLP high and the others low. The clamp input
 * blocks the stack of the input from the logic, which floats while the rail is off.
 xgmlp mlp MLPI iso VDD VSS sg13g2_or2_2
-xgmlc mlc MLCI ISOB VDD VSS sg13g2_and2_2
 xgle le LEI ISOB VDD VSS sg13g2_and2_2
 xgse se SEI ISOB VDD VSS sg13g2_and2_2
 xgwe we WEI ISOB VDD VSS sg13g2_and2_2
@@ -37,6 +36,25 @@ xgwl12 wl_12 WLI_12 ISOB VDD VSS sg13g2_and2_1
 xgwl13 wl_13 WLI_13 ISOB VDD VSS sg13g2_and2_1
 xgwl14 wl_14 WLI_14 ISOB VDD VSS sg13g2_and2_1
 xgwl15 wl_15 WLI_15 ISOB VDD VSS sg13g2_and2_1
+
+* test-charge window
+* MLC rises only once MLP has fallen, and with WIN high it falls as soon as the replica line
+* has crossed its detector's threshold. The done latch holds until MLP rises again, so a
+* replica that drops back cannot reopen the window. MLCI from the sequencer ends P1 in any case.
+xcrossed crossed detb WIN VDD VSS sg13g2_nor2b_1
+xdone_b done_b crossed done VDD VSS sg13g2_nor2_1
+xdone done mlp done_b VDD VSS sg13g2_nor2_1
+xgend ended MLCI ISOB done_b VDD VSS sg13g2_nand3_1
+xgmlc mlc mlp ended VDD VSS sg13g2_nor2_2
+
+* replica line, a seventeenth row on the search lines and bitlines, its word line held low
+xrep VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
++ sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
++ slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
++ bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
++ bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
++ bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 VSS mlp mlc detb tcam_replica
 
 * search-line and write drivers, one column each
 xsl0 KEY_0 se sl_0 slb_0 VDD VSS tcam_sldrv
@@ -302,6 +320,7 @@ cwl_13 wl_13 VSS 16f
 cwl_14 wl_14 VSS 16f
 cwl_15 wl_15 VSS 16f
 * phase lines down the controller column, 56 um, and enables along the driver row, 80 um
+* The window logic sits beside the replica's detector, so its nets are short.
 cmlp mlp VSS 11f
 cmlc mlc VSS 11f
 cle le VSS 11f

@@ -181,3 +181,23 @@ def test_command_fails_outside_signoff(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+def test_replica_devices():
+    devices = race_model.replica_devices(race_model.extracted_word((CASES / "replica.spice").read_text(), "tcam_replica"))
+    assert devices["replica_charger"].name == "x4"
+    assert devices["detector_n"].name == "x7"
+    assert devices["detector_n"].l == pytest.approx(0.26e-6)
+    assert devices["detector_p"].name == "x8"
+
+
+def test_replica_share_over_a_known_limit():
+    # A line 10 sigma from its threshold, moved one sigma nearer for each sigma the replica is early
+    share = race.replica_share_over(lambda z: race.failure_probability(10.0 - z, 1.0), 1e-6)
+    z = 10.0 - 4.753424
+    assert share == pytest.approx(race.failure_probability(z, 1.0), rel=1e-3)
+
+
+def test_replica_share_over_its_bounds():
+    assert race.replica_share_over(lambda z: 1e-30, 1e-6) == pytest.approx(race.failure_probability(8.0, 1.0))
+    assert race.replica_share_over(lambda z: 0.5, 1e-6) == pytest.approx(1.0)

@@ -71,6 +71,18 @@ xw1 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl mlp mlc le
 + mlso1 tcam_word
 
+* replica line, drawn, on the same search lines
+xrep vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vss mlp mlc detb
++ tcam_replica
+
 * stored bits held by their d1 and d2 nodes
 vw0d1_0 xw0.x0_d1 0 0
 vw0d2_0 xw0.x0_d2 0 {vdd}
@@ -137,30 +149,35 @@ vw1d2_14 xw1.x14_d2 0 0
 vw1d1_15 xw1.x15_d1 0 0
 vw1d2_15 xw1.x15_d2 0 {vdd}
 
-* both match lines forced from one source, each through its own ammeter
+* the three lines forced from one source, each through its own ammeter
 * The ramp of the charge bench runs at about the rate of a matched line at tt.
 vml ml_force 0 dc 0 pwl(0 0 0.2n 0 2.2n {vdd})
 vsense0 ml_force xw0.ml 0
 vsense1 ml_force xw1.ml 0
+vsense2 ml_force xrep.rml 0
 
 * the controllers' inverter, drawn sizes, with its input tied to its output
 xinvn inv inv vss vss sg13_lv_nmos w={inverter_wn} l={inverter_ln}
 xinvp inv inv vdd_array vdd_array sg13_lv_pmos w={inverter_wp} l={inverter_lp}
 
+* the replica's detector, drawn sizes, tied the same way
+xdetn det det vss vss sg13_lv_nmos w={detector_wn} l={detector_ln}
+xdetp det det vdd_array vdd_array sg13_lv_pmos w={detector_wp} l={detector_lp}
+
 .control
-save vdd_array ml_force i(vsense0) i(vsense1) inv
+save vdd_array ml_force i(vsense0) i(vsense1) i(vsense2) inv det
 op
 let top = v(vdd_array)
 set top = "$&top"
-wrdata threshold.txt v(inv)
+wrdata threshold.txt v(inv) v(det)
 
-* currents into the lines, ML from 0 to VDD
+* currents into the lines, forced from 0 to VDD
 dc vml 0 $top 10m
-wrdata currents.txt v(ml_force) i(vsense0) i(vsense1)
+wrdata currents.txt v(ml_force) i(vsense0) i(vsense1) i(vsense2)
 
-* charge drawn by both lines on a ramp
+* charge drawn by the lines on a ramp
 tran 10p 2.3n 0.2n
-wrdata ramp.txt v(ml_force) i(vsense0) i(vsense1)
+wrdata ramp.txt v(ml_force) i(vsense0) i(vsense1) i(vsense2)
 
 * one sweep or operating point for each mismatch term, written in by the race model
 .endc

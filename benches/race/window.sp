@@ -6,6 +6,8 @@ Race window, critical row on the drawn words
 
 * gate load of one compare NMOS on a search line (w=0.4u, about 0.8 fF), and of 14 more words
 .param cg_stack=0.8f
+* test-charge window: 1 ends it at the replica's crossing, 0 keeps the whole of P1
+.param win=1
 
 * supplies; no net is named after a parameter, or ngspice may read it as one
 vvdd vdd_array 0 {vdd}
@@ -42,7 +44,26 @@ clei lei vss 10f
 * edge gates of the array, clamp inputs released (iso at 0, isob at the array supply)
 * SE stays high for back-to-back searches, and the word lines stay low.
 xgmlp mlp mlpi vss vdd_array vss sg13g2_or2_2
-xgmlc mlc mlci vdd_array vdd_array vss sg13g2_and2_2
+xgmlc mlc mlp ended vdd_array vss sg13g2_nor2_2
+xgend ended mlci vdd_array done_b vdd_array vss sg13g2_nand3_1
+
+* window logic of the array: MLC rises after MLP falls, and ends at the replica's crossing
+vwin win 0 {win*vdd}
+xcrossed crossed detb win vdd_array vss sg13g2_nor2b_1
+xdone_b done_b crossed done vdd_array vss sg13g2_nor2_1
+xdone done mlp done_b vdd_array vss sg13g2_nor2_1
+
+* replica line, drawn, on the search lines, with its bitlines at the supply and its word line low
+xrep vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
++ sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
++ vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vss mlp mlc detb
++ tcam_replica
 xgle le lei vdd_array vdd_array vss sg13g2_and2_2
 xgse se vdd_logic vdd_array vdd_array vss sg13g2_and2_2
 xgwl0 wl0 vss vdd_array vdd_array vss sg13g2_and2_1
@@ -312,28 +333,40 @@ cwl1 wl1 vss 16f
 
 * edge gates in P0
 .ic v(mlp)={vdd} v(mlc)=0 v(le)=0 v(se)={vdd} v(wl0)=0 v(wl1)=0
-.ic v(xgmlc.net1)={vdd} v(xgle.net1)={vdd} v(xgwl0.net4)={vdd} v(xgwl1.net4)={vdd}
+.ic v(xgle.net1)={vdd} v(xgwl0.net4)={vdd} v(xgwl1.net4)={vdd}
+
+* window logic reset by MLP, replica discharged with its charger off
+.ic v(ended)={vdd} v(crossed)=0 v(done)=0 v(done_b)={vdd} v(detb)={vdd}
+.ic v(xrep.rml)=0 v(xrep.xctrl_g)={vdd}
 
 * Every storage node is set above, so the run starts from it without an operating point.
 * The margin is taken at the MLC fall, so the run stops soon after it.
 .tran 40p 6.5n uic
 
 .control
-save vdd_array mlp mlc xw0.ml xw1.ml xw0.xctrl_g xw1.xctrl_g
+save vdd_array mlc done xw0.ml xw1.ml xw0.xctrl_g xw1.xctrl_g
 run
 meas tran vdd_level find v(vdd_array) at=1n
 let half = vdd_level/2
 
-* window at each controller: from its charger's gate falling, or MLP falling if later, to the MLC fall
-meas tran t_mlc when v(mlc)=$&half fall=1 from=4n to=6.5n
-meas tran t_mlp when v(mlp)=$&half fall=1 from=1n to=4n
-meas tran t_gate_match when v(xw0.xctrl_g)=$&half fall=1 from=1n to=4n
-meas tran t_gate_miss when v(xw1.xctrl_g)=$&half fall=1 from=1n to=4n
+* window at each controller: from its charger's gate down to a tenth of VDD, when the charger
+* is fully on, to the MLC fall; and each line's level when it opens
+* MLP has fallen by then, since MLC rises only after it.
+let tenth = vdd_level/10
+meas tran t_mlc when v(mlc)=$&half fall=1 from=3n to=6.5n
+meas tran t_on_match when v(xw0.xctrl_g)=$&tenth fall=1 from=1n to=5n
+meas tran t_on_miss when v(xw1.xctrl_g)=$&tenth fall=1 from=1n to=5n
+meas tran v_start_match find v(xw0.ml) at=$&t_on_match
+meas tran v_start_miss find v(xw1.ml) at=$&t_on_miss
 meas tran v_match find v(xw0.ml) at=$&t_mlc
 meas tran v_miss find v(xw1.ml) at=$&t_mlc
 let margin = 1000*(v_match - v_miss)
-print t_mlc t_mlp t_gate_match t_gate_miss v_match v_miss margin
-wrdata window.txt v(xw0.ml) v(xw1.ml) v(mlc) v(mlp)
+
+* whether the replica ended the window, rather than the end of P1
+meas tran v_done find v(done) at=$&t_mlc
+let replica_ended = v_done gt half
+print t_mlc t_on_match t_on_miss v_start_match v_start_miss v_match v_miss margin replica_ended
+wrdata window.txt v(xw0.ml) v(xw1.ml) v(mlc) v(xw0.xctrl_g)
 .endc
 
 .end
