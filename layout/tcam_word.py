@@ -1,4 +1,5 @@
-# Drawn match-line word
+# Drawn match-line word and replica line
+import argparse
 import os
 import sys
 
@@ -115,11 +116,36 @@ COLUMNS = [
     (11.35, ("0.3", "0.13", "VSS", ("latch", 3), "MLSO"), ("0.45", "0.13", "VDD", ("latch", 3), "MLSO"), 0.0),
 ]
 PAD_TRACK = {"inv": 1, "g": 3, "ML": 2, "sense": 1, "le_b": 2, "latch": 3, "MLSO": 0}
-PERIPHERY_WIDTH = 12.55
+WORD_PERIPHERY = {
+    "columns": COLUMNS,
+    "pad_track": PAD_TRACK,
+    "strips": {"MLP": (2.65 + 0.15, [0]), "MLC": (4.80 + 0.66, [4]), "LE": (8.05 + 0.15, [0, 4]),
+               "MLSO": (11.35 + 0.66, [0])},
+    "width": 12.55,
+    "charger": 2.65 + 0.66,
+    "sense": 5.85 + 0.15,
+}
+
+# Replica controller, with the charger next to the line's end and the detector last
+REPLICA_PERIPHERY = {
+    "columns": [
+        # M1, M2
+        (1.13, ("0.5", "0.13", "VSS", ("MLP", 0), "ML"), ("0.45", "0.3", "VDD", ("g", 3), "ML"), -0.17),
+        # M6, M5
+        (2.25, ("0.3", "0.13", "VSS", ("MLC", 4), "g"), ("0.15", "0.13", "VDD", ("MLC", 4), "g"), -0.06),
+        # MDN, MDP
+        (3.35, ("0.6", "0.26", "VSS", ("ML", 2), "DETB"), ("0.3", "1.0", "VDD", ("ML", 2), "DETB"), 0.0),
+    ],
+    "pad_track": {"ML": 2, "g": 3, "DETB": 1},
+    "strips": {"MLP": (1.13 + 0.15, [0]), "MLC": (2.25 + 0.15, [4]), "DETB": (3.35 + 1.53, [1])},
+    "width": 5.45,
+    "charger": 1.13 + 0.66,
+    "sense": None,
+}
 
 
-def draw_periphery(layout, cell, x0):
-    """Draw tcam_mlctrl and tcam_mlsa into `cell`, in x >= x0; return (x_right, ports)"""
+def draw_periphery(layout, cell, x0, plan):
+    """Draw the controller end of the row from `plan` into `cell`, in x >= x0; return (x_right, ports)"""
     segments = {}
     holds = {}
 
@@ -174,13 +200,13 @@ def draw_periphery(layout, cell, x0):
             return
         x = pad_box.center().x
         via1(x, via_y)
-        track = TRACKS[PAD_TRACK[net]]
+        track = TRACKS[plan["pad_track"][net]]
         metal2(x, min(via_y, track), max(via_y, track))
         via1(x, track, tall=False)
-        join(net, PAD_TRACK[net], x)
+        join(net, plan["pad_track"][net], x)
 
     # Draw the devices and their local wiring
-    for offset, nmos, pmos, shift in COLUMNS:
+    for offset, nmos, pmos, shift in plan["columns"]:
         x = x0 + offset
         gates = {}
         for spec, top in ((nmos, None), (pmos, PMOS_TOP)):
@@ -221,9 +247,7 @@ def draw_periphery(layout, cell, x0):
 
     # Port strips
     ports = {}
-    strips = {"MLP": (2.65 + 0.15, [0]), "MLC": (4.80 + 0.66, [4]), "LE": (8.05 + 0.15, [0, 4]),
-              "MLSO": (11.35 + 0.66, [0])}
-    for net, (offset, tracks) in strips.items():
+    for net, (offset, tracks) in plan["strips"].items():
         x = x0 + offset
         box(METAL2, x - 0.1, 0.0, x + 0.1, HEIGHT)
         for track in tracks:
@@ -231,16 +255,17 @@ def draw_periphery(layout, cell, x0):
             join(net, track, x)
         ports[net] = (METAL2, round(x, 3), HEIGHT - 0.3)
 
-    # Match line on Metal3, dropping to the charger drains and the sense inverter
-    charger = x0 + 2.65 + 0.66
-    sense = x0 + 5.85 + 0.15
-    box(METAL3, x0, ML_Y - 0.1, sense + 0.145, ML_Y + 0.1)
+    # Match line on Metal3, dropping to the charger drains and, in a word, the sense inverter
+    charger = x0 + plan["charger"]
+    end = charger if plan["sense"] is None else x0 + plan["sense"]
+    box(METAL3, x0, ML_Y - 0.1, end + 0.145, ML_Y + 0.1)
     via2(charger, ML_Y)
     metal2(charger, ML_Y, NMOS_Y + 0.35)
-    via2(sense, ML_Y)
-    metal2(sense, ML_Y, TRACKS[0])
-    via1(sense, TRACKS[0], tall=False)
-    join("ML", 0, sense)
+    if plan["sense"] is not None:
+        via2(end, ML_Y)
+        metal2(end, ML_Y, TRACKS[0])
+        via1(end, TRACKS[0], tall=False)
+        join("ML", 0, end)
     ports["ML"] = (METAL3, x0 + 0.2, ML_Y)
 
     # Horizontal tracks on Metal1
@@ -249,7 +274,7 @@ def draw_periphery(layout, cell, x0):
         box(METAL1, min(xs) - 0.145, y - 0.105, max(xs) + 0.145, y + 0.105)
 
     # Rails and well ties
-    x_right = x0 + PERIPHERY_WIDTH
+    x_right = x0 + plan["width"]
     box(METAL1, x0, 0.0, x_right, 0.32)
     box(METAL1, x0, HEIGHT - 0.36, x_right, HEIGHT - 0.04)
 
@@ -270,9 +295,9 @@ def draw_periphery(layout, cell, x0):
 
 
 
-def draw_half():
+def draw_half(name, replica):
     # One SRAM bit and its compare stack, the true node on the left
-    half = layout.create_cell("tcam_word_half")
+    half = layout.create_cell(name + "_half")
 
     # Cross-coupled inverters, sources on the cell sides
     left, right = 0.11, HALF - 0.11 - 0.87
@@ -291,8 +316,8 @@ def draw_half():
     contact(half, 1.42, 3.85)
     box(half, METAL1, left + 0.64, 3.77, 1.55, 3.93)
 
-    # Drain straps; the true node runs on down to the compare gate
-    box(half, METAL1, left + 0.64, 1.20, left + 0.80, 4.35)
+    # Drain straps; in a word the true node runs on down to the compare gate
+    box(half, METAL1, left + 0.64, 2.33 if replica else 1.20, left + 0.80, 4.35)
     box(half, METAL1, right + 0.07, 2.33, right + 0.23, 4.35)
 
     # Supply straps on the sides
@@ -319,6 +344,10 @@ def draw_half():
     box(half, POLY, data + 0.34, 1.0, data + 0.47, 1.18)
     poly_contact(half, left + 0.72, 1.33)
     box(half, POLY, data + 0.34, 1.18, left + 0.87, 1.48)
+    if replica:
+        # Tie the data gate across to the VSS side strap. A tie down the source pad would run
+        # for over 1 um at 0.18 um beside the wide strap, against 0.22 um (M1.e).
+        box(half, METAL1, 0.0, 1.20, left + 0.80, 1.46)
     box(half, POLY, search + 0.34, 1.0, search + 0.47, 1.18)
     poly_contact(half, search + 0.405, 1.33)
     box(half, METAL1, search + 0.275, 1.20, search + 0.535, 1.56)
@@ -336,9 +365,9 @@ def draw_half():
     return half, columns
 
 
-def draw_bit(half):
+def draw_bit(half, name):
     # Two halves, the second mirrored: the compare stacks are drawn alike
-    bit = layout.create_cell("tcam_word_bit")
+    bit = layout.create_cell(name + "_bit")
     bit.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(0, 0)))
     bit.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(pya.DTrans.M90, BIT, 0)))
     return bit
@@ -363,9 +392,17 @@ def label(top, layer, name, x, y):
 
 
 def main():
-    half, columns = draw_half()
-    bit = draw_bit(half)
-    top = layout.create_cell("tcam_word")
+    parser = argparse.ArgumentParser(description="Draw the match-line word, or its replica line")
+    parser.add_argument("--replica", action="store_true",
+                        help="data gates on VSS and the replica controller, into tcam_replica.gds")
+    replica = parser.parse_args().replica
+    name = "tcam_replica" if replica else "tcam_word"
+    plan = REPLICA_PERIPHERY if replica else WORD_PERIPHERY
+    pins = ("MLP", "MLC", "DETB") if replica else ("MLP", "MLC", "LE", "MLSO")
+
+    half, columns = draw_half(name, replica)
+    bit = draw_bit(half, name)
+    top = layout.create_cell(name)
 
     # Bit 0 next to the controller, on the right
     for index in range(BITS):
@@ -394,15 +431,17 @@ def main():
     box(top, METAL1, length, VDD_RAIL[0], start, VDD_RAIL[1])
     box(top, METAL2, length, ML_TRACK[0], start + 0.35, ML_TRACK[1])
     via2(top, start + 0.2, sum(ML_TRACK) / 2)
-    _, ports = draw_periphery(layout, top, start)
-    for name in ("MLP", "MLC", "LE", "MLSO"):
-        layer, x, y = ports[name]
-        label(top, layer, name, x, y)
+    _, ports = draw_periphery(layout, top, start, plan)
+    for pin in pins:
+        layer, x, y = ports[pin]
+        label(top, layer, pin, x, y)
 
     os.makedirs("build/layout", exist_ok=True)
-    layout.write("build/layout/tcam_word.gds")
-    print("wrote build/layout/tcam_word.gds")
-    picture("build/layout/tcam_word.gds", "doc/tcam_word.png", top.dbbox())
+    gds = f"build/layout/{name}.gds"
+    layout.write(gds)
+    print(f"wrote {gds}")
+    if not replica:
+        picture(gds, "doc/tcam_word.png", top.dbbox())
 
 
 def picture(gds, png, frame):
