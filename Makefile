@@ -13,10 +13,11 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
 STATES := build/benches/search_state.spice build/benches/energy_state.spice build/benches/standby_state.spice
 
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
+REPLICA := build/layout/tcam_replica.gds build/netlists/tcam_replica.spice build/extracted/tcam_replica.spice
 
-.PHONY: all netlists word test search clean crossings logic
+.PHONY: all netlists word replica test search clean crossings logic
 
-all: netlists word $(STATES)
+all: netlists word replica $(STATES)
 
 netlists: $(NETLISTS)
 
@@ -42,6 +43,18 @@ build/extracted/tcam_word.spice: build/layout/tcam_word.gds build/netlists/tcam_
 
 build/netlists/tcam_word_schematic.spice: spice/tcam_word.spice build/extracted/tcam_word.spice scripts/word_schematic.py
 	$(PYTHON) scripts/word_schematic.py spice/tcam_word.spice build/extracted/tcam_word.spice $@
+
+# drawn replica line, its schematic for LVS, and its extraction
+replica: $(REPLICA)
+
+build/layout/tcam_replica.gds: layout/tcam_word.py
+	$(PYTHON_EXE) layout/tcam_word.py --replica
+
+build/netlists/tcam_replica.spice: spice/tcam_replica.spice build/netlists/tcam_rcell.spice build/netlists/tcam_rctrl.spice
+	cat build/netlists/tcam_rcell.spice build/netlists/tcam_rctrl.spice spice/tcam_replica.spice > $@
+
+build/extracted/tcam_replica.spice: build/layout/tcam_replica.gds build/netlists/tcam_replica.spice signoff/tcam_replica.toml
+	signoff extract signoff/tcam_replica.toml tcam_replica -j 2
 
 # sequencer: synthesis onto the kit's cells, then a SPICE subcircuit of them
 build/syn/tcam_seq.v: rtl/tcam_seq.sv syn/tcam_seq.tcl
