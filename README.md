@@ -131,6 +131,21 @@ A bit is two halves, each one SRAM latch with its compare stack, the second mirr
 
 In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever a deck names `tcam_word`: word 0 of the array in `search`, `energy` and `standby`, and the margin pair of `critical`. The other fifteen words of the array, and the decision pair of `critical`, are `tcam_word_schematic`, the same schematic with the drawn word's extracted match-line wiring lumped on its line in place of the former 16 fF estimate. The extraction names an inner net of word 0 as `x3_d1`, so the deck generator writes word 0's initial conditions with those names.
 
+The replica line of the replica-timed window is drawn by the same script, run with `--replica`. It keeps the word's sixteen bits, so its line has the word's wiring and neighbours, but in every half bit the data device's gate poly is tied across to the VSS side strap in place of the latch node, so no compare stack can conduct. Past bit 0 the word's controller and sense amplifier are replaced by the six devices of `tcam_rctrl`. The pre-discharge device and the charger sit next to the line's end, as in the word, followed by the inverter that drives the charger's gate from MLC and, last, the detector. The line's Metal3 ends at the charger's drain, and a Metal1 track takes it on to the detector's gate. It carries 20.7 fF of extracted wiring, against the word's 21.7 fF. The periphery is 5.45 um wide, and the replica is 109 um by 5.4 um, 587 um2 (`tcam_replica.area_um2`). WL is still a pin, which the array ties low.
+
+`signoff/tcam_replica.toml` (kind analog) checks the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against `spice/tcam_replica.spice` with its leaf cells, C-only extraction and the `replica` bench. Its binding row requires DETB, the detector's output, to fall within 1.6 ns of MLC rising at the replica, at 1.08 V, -20 and 85 C. At the slow corner MLC reaches the controllers about 0.4 ns into P1, and the latch and MLC gate after the detector take about 0.3 ns, so the window still ends within P1 there. `signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below.
+
+| Corner | Temperature | `det_time` (ns) | `v_det` (mV) | `v_stop` (mV) |
+|---|---|---|---|---|
+| tt | -20 C | 1.142 | 651.3 | 1033.3 |
+| tt | 85 C | 1.215 | 588.6 | 954.6 |
+| ss_cold | -20 C | 1.402 | 704.4 | 985.7 |
+| ss_cold | 85 C | 1.525 | 640.0 | 865.9 |
+| ff_hot | -20 C | 0.906 | 601.1 | 1064.3 |
+| ff_hot | 85 C | 0.954 | 548.5 | 1019.8 |
+
+The bench cuts MLC after 1.9 ns, the row's bar plus the latch and gate, so the line stops below VDD at every corner. In the 0.5 ns after MLC falls through VDD/2 the line still rises by 23 to 64 mV. In a separate 5 ns run of the same deck at ss_cold and ff_hot it then fell by 5 to 9 mV over the next nanosecond, so the charger was off.
+
 ## Using it
 
 You need the tools on the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog, KLayout), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -143,7 +158,7 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 
     make test
 
-`make all` netlists the six leaf cells from `xschem/`, draws the word (`layout/tcam_word.py`, see Layout), synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, and writes the initial states of the whole-macro benches into `build/`. The word, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
+`make all` netlists the eight leaf cells from `xschem/`, draws the word and the replica line (`layout/tcam_word.py`, see Layout), synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, and writes the initial states of the whole-macro benches into `build/`. The word, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `make replica` draws the replica line, writes its schematic for LVS and extracts it. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
 
 `make crossings` runs the shortest bench of each block at the corner crossings of the specification's ranges, outside CI, through `signoff/crossings/tcam.toml`. Its results are in `doc/crossings.md`. They were taken before the word was drawn and the charger widened, and have not been run again since.
 
@@ -155,6 +170,7 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 | `critical` | Two copies of the drawn word, extracted: one all-care matched word and one missing by one bit. Beside them the same two words on schematic devices with the drawn word's match-line wiring, their search-line drivers, the sequencer's flop cells and inverter for MLP, MLC and LE, the array's edge gates, and the phase-line load of twelve more controllers and sense amplifiers. One slot, with eight key bits toggling from the previous search and every latch starting on the wrong decision | `margin` (drawn words, mV), `wrong` decisions (schematic words), `margin_schematic`, `wrong_drawn`, and `threshold`, `match_above` and `miss_below` (mV), each drawn line's distance from the matched controller's threshold |
 | `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), and its parts in P0 (search lines), P1 (test charge) and P2 to P3 |
 | `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold), `v_match` at the MLC fall, `wrong` (the latch's decision 0.7 ns after LE falls, with ML pre-discharged again) |
+| `replica` (in `signoff/tcam_replica.toml`) | The drawn replica line alone, extracted, behind the array's edge gates for MLP and MLC and sixteen search-line drivers, with the gate loads of the sixteen words. MLC is high for 1.9 ns | `det_time` (ns from MLC rising at the replica to DETB falling), `v_det` (the line at that instant, mV) and `v_stop` (the line 0.5 ns after MLC falls, mV), printed only if DETB was high before MLC rose |
 | `standby` | The whole macro asleep after an idle slot, with the clock stopped, RST_N low and the logic's rail empty. It then wakes with the flops that reach the array preset high, leaves reset after 30 ns and searches once (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA), `t_wake` (ns), `wake_peak` (mA); any array line that leaves its idle level before the reset is released counts in `errors` |
 
 The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck), so the 20 to 40 ns average is above the settled value too.
