@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding of that first round (R1 to R8) was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet. Findings R9 to R14 come from a second round, held after the first cut had been measured with block benches at the typical, slow and fast corners, and they gave rise to the power-gated revision of the plan.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding of that first round (R1 to R8) was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet. Findings R9 to R14 come from a second round, held after the first cut had been measured with block benches at the typical, slow and fast corners, and they gave rise to the power-gated revision of the plan. Findings R15 to R19 come from a third round, on the plan of the replica-timed window.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An all-care matched word also charges the inner node and channel of one compare stack in every cell, which adds about a third to the match-line capacitance. Budgeted on the wire alone, the line ends P1 below the inverter threshold at 1.08 V and the match is lost.
      - high
      - Budgets use C_eff, the charge per volt of an all-care matched word up to the threshold, from a block transient. The matched word of ``critical`` is all-care, and only the other fifteen words take the extracted net capacitance.
-     - ``critical`` (``margin_1v08``) at every corner; the C_eff block bench of the race model (pending).
+     - ``critical`` (``margin_1v08``) at every corner; the race model's charge bench, which prints ``c_eff`` at every corner.
    * - R2
      - A charger limited to a fixed fraction of the stack current cannot also charge the matched line past the threshold in time, because the line's load grows with the stack width as fast as the allowed current.
      - high
      - The ratio rule was dropped. The stack only has to hold the one-bit-miss line below 200 mV at sf, and the charger is sized from C_eff times V_M over 1.7 ns.
-     - ``critical`` at sf_cold and fs_hot; the I_ch and I_stack block benches of the race model (pending).
+     - ``critical`` at sf_cold and fs_hot; the race model's current benches at every corner.
    * - R3
      - The skewed corners of the kit are half steps, so the slowest matched line is at ss, where the charger is slow and the inverter threshold is high, and the charger loses current when hot. No corner ran a slow PMOS hot.
      - high
@@ -31,12 +31,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A spread built from threshold and mobility terms alone leaves out the width and length offsets that the kit draws per device, and can overstate the sigma of the race by a factor that turns 1e-6 into 1e-3.
      - high
      - The model takes all four per-device terms, each found by perturbing that device in its block bench, and the measured spread of the 100-sample ``critical`` run is held against it.
-     - Race model and its unit tests (pending).
+     - ``fail_rate_1v08`` from the race model, which perturbs each of the four terms of the charger, the inverter and the missing stack one sigma at a time in its block benches; the model's unit tests.
    * - R5
      - The model's window and capacitance differ from what the controller sees: charging starts only after MLC has passed its buffer and the controller, and the stack devices cut off as the line rises, so a constant capacitance is wrong by 50 to 100 mV.
      - medium
      - The model measures its window at the controller in its own transient and uses Q(V) from a block bench that ramps the line with a stored word and key.
-     - ``model_agreement`` (pending).
+     - ``model_agreement``.
    * - R6
      - Registering every input and output gives about 90 flops and a 10,000-device search deck, and sixteen writes make the run last longer than signoff's default limit.
      - high
@@ -55,13 +55,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S1
      - The sensing-margin row is held to schematic words, while the specification asks for the margin of the extracted row. Layout parasitics could take the margin under 200 mV while the schematic figure passes.
      - high
-     - ``critical`` will take ``margin`` from two copies of the drawn word, one matched and one missing by one bit, and keep ``wrong`` on schematic words for the mismatch samples.
-     - Pending until the word is drawn; listed in ``signoff/pending``.
+     - ``critical`` takes ``margin`` from two copies of the drawn word, extracted, one matched and one missing by one bit, and keeps ``wrong`` on schematic words for the mismatch samples.
+     - ``margin_1v08`` and ``mismatch_1v08``.
    * - S2
      - Twelve of the sixteen word lines are never driven in the array benches, so a swapped word line in the array netlist would pass every bench, and a reset at the start of a deck would mask the preset words.
      - medium
      - The array netlist is hand-written, and a test checks each word's word line and output, and each pin of the array and the sequencer, against its net. A short deck that writes a different word to each of the sixteen addresses through the sequencer is still to be built.
-     - Pending; listed in ``signoff/pending``.
+     - ``tests/test_macro_netlist.py`` for the netlist, and the logic bench, which writes every address through the gate netlist in Icarus. The transistor deck is not built and stays listed in ``signoff/pending``.
    * - R9
      - At ff, 1.32 V and 85 C a kit flop leaks about 23.5 nA, so the first cut's 78 flops and 224 other cells draw about 2.8 uA against a standby limit of 2 uA for the whole macro.
      - high
@@ -90,5 +90,30 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R14
      - The critical row could pass a failing design: its latches started at the right values, its phase edges did not follow the sequencer, its key never toggled and it never ran at 1.32 V.
      - medium
-     - The latches start holding the wrong decision, the phase lines come from the sequencer's own flop cells and edge gates (MLC rises 102 ps before MLP falls at ss_cold, -20 C), the key toggles eight bits from a previous search, and the deck prints each line's distance from the matched controller's threshold beside ``margin``.
+     - The latches start holding the wrong decision, the phase lines come from the sequencer's own flop cells and the array's edge gates, the key toggles eight bits from a previous search, and the deck prints each line's distance from the controllers' static threshold beside ``margin``. The first cut's MLC rose 102 ps before MLP fell at ss_cold, -20 C. MLC now rises only once MLP has fallen.
      - ``margin_1v08`` and ``mismatch_1v08``; ``critical`` at ff_hot and 1.32 V among the crossing runs.
+   * - R15
+     - The replica-timed window's saving was overstated: about 0.44 pJ of P1 does not depend on the window, and a window short enough for 0.9 pJ in P1 would end before the nominal matched line crosses.
+     - high
+     - Energy is taken as a fixed part plus the crowbar power times the window, fitted from runs with two windows. ``done`` is latched, set by the replica's crossing and reset by MLP, and MLC's fall stops the replica's own charger.
+     - ``search_energy`` and ``search_energy_stretch`` in the replica mode; the fit from the runs with WIN high and low, recorded in the README.
+   * - R16
+     - The replica's error is common to every line of a die, so a root-sum-square slack lets about 1% of dice exceed the failure rate.
+     - high
+     - The slack needed is the linear sum of 4.75 sigma of a line's crossing time and 3 sigma of the replica's. The detector is twice the controller's inverter in W and L. The race model judges the lines with the replica 3 sigma early and prints the share of dice over the limit.
+     - ``fail_rate_1v08`` from the race model in the replica mode at every corner, with ``slack``, ``slack_needed`` and ``dice_over_limit`` beside it.
+   * - R17
+     - A schematic replica against drawn lines has a systematic offset as large as the slack.
+     - high
+     - The replica is drawn by the word's layout script, as a variant with the data gates on VSS, and runs extracted wherever it appears. The slack is measured between the drawn replica and the drawn matched line, in the same run.
+     - ``signoff/tcam_replica.toml`` (DRC, LVS, extraction and ``det_time``); ``critical`` and the race model with the extracted replica, which print ``slack``.
+   * - R18
+     - The run-time table did not add up, and a second mode would have doubled the whole-macro runs.
+     - high
+     - The replica mode is the default and takes the locked rows. The full-phase mode keeps one project row of ``critical`` at the ten corner and temperature points, without mismatch runs.
+     - The wall time and core count that ``.ci/run`` prints, and the split recorded in the README.
+   * - R19
+     - Two budgets no longer matched the landed circuit: the miss line's 200 mV bar and the energy split.
+     - medium
+     - The miss line is held by its distance below the threshold, and the energy budget gives the measured split.
+     - ``critical`` (``miss_below``) at every corner; ``energy``.

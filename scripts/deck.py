@@ -352,7 +352,15 @@ def energy(case):
             terms.append(f"q_{name}_{slot}")
         out.append(f"let per_search_{name} = -1e12*({' + '.join(terms)})*vdd_level/{len(slots)}")
     out.append("let per_search = per_search_p0 + per_search_p1 + per_search_p23")
-    return out + only_if_clean("per_search per_search_p0 per_search_p1 per_search_p23",
+    # test-charge window at the controllers, for the fit of energy against window
+    terms = []
+    for slot in slots:
+        begin = slot_start(slot) + CYCLE_NS
+        out.append(f"meas tran mlc_rise_{slot} when v({DUT}.xarray.mlc)=$&half rise=1 from={begin:g}n to={begin + CYCLE_NS:g}n")
+        out.append(f"meas tran mlc_fall_{slot} when v({DUT}.xarray.mlc)=$&half fall=1 from={begin:g}n to={begin + 2 * CYCLE_NS:g}n")
+        terms.append(f"mlc_fall_{slot} - mlc_rise_{slot}")
+    out.append(f"let window = 1e9*({' + '.join(terms)})/{len(slots)}")
+    return out + only_if_clean("per_search per_search_p0 per_search_p1 per_search_p23 window",
                                "energy: wrong bits in the run, so per_search is not given")
 
 

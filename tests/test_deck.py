@@ -166,7 +166,7 @@ def test_committed_decks_are_current(name, tmp_path):
     assert made.read_text() == (ROOT / "benches" / f"{name}.sp").read_text()
 
 
-@pytest.mark.parametrize("name, figure", [("energy", "print per_search per_search_p0 per_search_p1 per_search_p23"),
+@pytest.mark.parametrize("name, figure", [("energy", "print per_search per_search_p0 per_search_p1 per_search_p23 window"),
                                           ("standby", "print idd_vdd idd_vddl idd t_wake wake_peak")])
 def test_figure_only_after_a_clean_run(name, figure):
     lines = [line.strip() for line in (ROOT / "benches" / f"{name}.sp").read_text().splitlines()]

@@ -29,7 +29,7 @@ rmlc s_mlc mlc_d 1k
 rle s_le le_d 1k
 
 * phase flops and the MLP inverter of the sequencer, on the logic supply
-* All three flops take the same edge, so MLC can rise before MLP has fallen, as on the chip.
+* All three flops take the same edge. The MLC edge gate holds MLC low until MLP has fallen.
 xmlp_n mlp_n clk mlp_d vdd_logic vdd_logic vss sg13g2_dfrbpq_1
 xmlp_inv mlpi mlp_n vdd_logic vss sg13g2_inv_1
 xmlc mlci clk mlc_d vdd_logic vdd_logic vss sg13g2_dfrbpq_1
@@ -46,6 +46,10 @@ clei lei vss 10f
 xgmlp mlp mlpi vss vdd_array vss sg13g2_or2_2
 xgmlc mlc mlp ended vdd_array vss sg13g2_nor2_2
 xgend ended mlci vdd_array done_b vdd_array vss sg13g2_nand3_1
+xgle le lei vdd_array vdd_array vss sg13g2_and2_2
+xgse se vdd_logic vdd_array vdd_array vss sg13g2_and2_2
+xgwl0 wl0 vss vdd_array vdd_array vss sg13g2_and2_1
+xgwl1 wl1 vss vdd_array vdd_array vss sg13g2_and2_1
 
 * window logic of the array: MLC rises after MLP falls, and ends at the replica's crossing
 vwin win 0 {win*vdd}
@@ -64,10 +68,6 @@ xrep vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vss mlp mlc detb
 + tcam_replica
-xgle le lei vdd_array vdd_array vss sg13g2_and2_2
-xgse se vdd_logic vdd_array vdd_array vss sg13g2_and2_2
-xgwl0 wl0 vss vdd_array vdd_array vss sg13g2_and2_1
-xgwl1 wl1 vss vdd_array vdd_array vss sg13g2_and2_1
 
 * key register outputs, previous key 0011001101100101 to present key 1010010111000011
 * Eight bits change, bit 7 among them, so the miss stack of word 1 turns on only in this slot.

@@ -46,3 +46,13 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - The tt run of `search` reported 235 wrong bits, with every storage node near 0.2 V at the end and every match line below 0.2 V at the first search. The word subcircuit had 103 ports with `VDD` at node 102, and ngspice 45 protects only the first 99 nodes of an instance line from parameter substitution. Under `signoff`, which defines `vdd` and many more parameters, the word's supply became a floating node named `{vdd}`. Renaming the bench's supply nets had fixed the critical row only, because there the word's supply net was `vdd_array`. An earlier note blamed the measure lines after `run`. The whole-macro decks now pass with all of their check lines, so those lines were not the cause. The supplies now come first on every long port list (word, array, macro and the sequencer's gate netlist), and a test fails on any instance line of the project's netlists and decks with a node past the 99th that is named like a parameter.
 - With the supplies fixed, the tt search still reported 26 to 33 wrong bits, every one a preset word that no longer matched or an address bit that followed from it. The reset pin was fed through 1 kOhm and held high. The first step of a `uic` run pulled it to about 0.5 V (the coupling of 78 reset gates against a node that starts from its initial condition), and it took about 0.3 ns to recover, long enough to clear the preset valid bits. An initial condition on the pin did not help. The pin is now driven straight from its source, since these decks never use the reset.
 - The first cut's `signoff run` took about 330 core-minutes against a budget of 150: six `search` runs of 27 to 29 minutes and 210 `critical` runs of about 41 s. In 20 ns trials of the search deck at tt, most of the time went into loading the devices and into the sparse solver's reorder and factor steps. The KLU solver halved a trial (404 s to 204 s), and `reltol=3e-3`, `vntol=1e-5` and a 100 ps print step cut it from 526 s to 404 s before that. The search case went from eleven commands to eight and starts in the last cycle of slot 0 (130 ns to 85 ns). The critical row lost its write drivers, which add devices but no decision, and starts from initial conditions without an operating point (about 41 s to 13 s a run). The margin moved by less than 1 mV at each step.
+
+## Replica-timed window
+
+- The first break-before-make gate for MLC was an AND4 of MLCI, ISOB, the inverse of MLP and the window enable. At ss_cold, 85 C, MLC then rose 0.21 ns after MLP fell and the controllers' gates fell 0.15 ns later, so the window opened 1.0 ns into P1. A replica-ended window came out within 20 ps of the end of P1. MLC is now a NOR2 of MLP and a NAND3 of MLCI, ISOB and the latch, one gate after MLP falls, and the whole-P1 window at ss_cold, 85 C, is 2.12 ns.
+- Run on its schematic, the replica line carried no wiring and crossed well before the drawn lines: the window at ss_cold, -20 C, was 1.35 ns, and the matched line ended it 92 mV below the critical row's threshold. The replica now runs extracted everywhere, with 20.7 fF of drawn wiring on its line against the word's 21.7 fF, as the review's finding on a schematic replica asked.
+- With the window ended by the replica, the critical row's threshold, taken where the inverter's output met the charging line, came after the MLC fall and stood above the matched line (`match_above` of -92 mV) while every decision was right. The row now takes the controllers' static threshold from a copy of M3 and M4 with its input tied to its output, and prints `slack`, the time from the matched line's crossing of that threshold to the MLC fall.
+
+## Race model
+
+- With the replica-ended window, the model's margin came out 52.5 mV above the transistors' at tt. The model started each line at 0 V when its charger's gate passed half of VDD, while the transistor line sat near -20 mV after the MLP and MLC edges and its charger was fully on only about 50 ps later. The whole-P1 window had hidden this, since the matched line had settled near VDD by its end. The model now starts each line at its own level in the transient when the gate has fallen to a tenth of VDD, and the error at tt is 5.4 mV.
