@@ -97,3 +97,4 @@ crossings: all
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run.py
+

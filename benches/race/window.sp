@@ -344,7 +344,7 @@ cwl1 wl1 vss 16f
 .tran 40p 6.5n uic
 
 .control
-save vdd_array mlc done xw0.ml xw1.ml xw0.xctrl_g xw1.xctrl_g
+save vdd_array mlc done xw0.ml xw1.ml xw0.xctrl_g xw1.xctrl_g xrep.rml
 run
 meas tran vdd_level find v(vdd_array) at=1n
 let half = vdd_level/2
@@ -366,7 +366,7 @@ let margin = 1000*(v_match - v_miss)
 meas tran v_done find v(done) at=$&t_mlc
 let replica_ended = v_done gt half
 print t_mlc t_on_match t_on_miss v_start_match v_start_miss v_match v_miss margin replica_ended
-wrdata window.txt v(xw0.ml) v(xw1.ml) v(mlc) v(xw0.xctrl_g)
+wrdata window.txt v(xw0.ml) v(xw1.ml) v(mlc) v(xw0.xctrl_g) v(xrep.rml)
 .endc
 
 .end
