@@ -399,11 +399,12 @@ cwl1 wl1 vss 16f
 
 * Every storage node is set above, so the run starts from it without an operating point.
 * A 40 ps step moves the margin by 0.6 mV against 20 ps at ss_cold and 85 C, where 50 ps
-* moved it by 1.3 mV.
-.tran 40p 12n uic
+* moved it by 1.3 mV. The run ends soon after the hold check, because the next P0 edge moves
+* every line and flop at once and costs more time than any other part of the run.
+.tran 40p 11.3n uic
 
 .control
-save vdd_array mlc vm xw0.ml xw1.ml mlso0 mlso1 xs0.ml xs1.ml smlso0 smlso1 xrep.rml
+save vdd_array mlp mlc vm xw0.ml xw1.ml mlso0 mlso1 xs0.ml xs1.ml smlso0 smlso1 xrep.rml
 run
 meas tran vdd_level find v(vdd_array) at=1n
 let half = vdd_level/2
@@ -441,17 +442,21 @@ else
   echo the matched line was below its controller threshold when the window ended
 end
 
-* decisions held by the latches in P3 and after the next pre-discharge
+* decisions held by the latches in P3, and 0.5 ns after MLP rises again, when the matched
+* lines have fallen through VDD/2 (0.36 ns after MLP at ss_cold and 85 C) and their sense
+* inverters have turned
 * The mismatch run judges the schematic words; the drawn words' decisions are printed beside.
+meas tran t_precharge when v(mlp)=$&half rise=1 from=9n to=11n
+let t_hold = t_precharge + 0.5n
 meas tran q_match find v(smlso0) at=9.5n
 meas tran q_miss find v(smlso1) at=9.5n
-meas tran h_match find v(smlso0) at=11.5n
-meas tran h_miss find v(smlso1) at=11.5n
+meas tran h_match find v(smlso0) at=$&t_hold
+meas tran h_miss find v(smlso1) at=$&t_hold
 let wrong = (q_match lt half) + (q_miss gt half) + (h_match lt half) + (h_miss gt half)
 meas tran qd_match find v(mlso0) at=9.5n
 meas tran qd_miss find v(mlso1) at=9.5n
-meas tran hd_match find v(mlso0) at=11.5n
-meas tran hd_miss find v(mlso1) at=11.5n
+meas tran hd_match find v(mlso0) at=$&t_hold
+meas tran hd_miss find v(mlso1) at=$&t_hold
 let wrong_drawn = (qd_match lt half) + (qd_miss gt half) + (hd_match lt half) + (hd_miss gt half)
 print margin margin_schematic wrong wrong_drawn
 .endc

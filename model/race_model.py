@@ -18,7 +18,7 @@ MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.li
 # the lines deck's word 1 misses in bit 7, where the key is 1, through the stack on SL
 MISS_BIT = 7
 TERMS = ("delvto", "factuo", "w", "l")
-SWEEP_STEP = "20m"
+SWEEP_STEP = "40m"
 # the specification's sense failure rate per line per search
 FAIL_RATE_LIMIT = 1e-6
 SPICE_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

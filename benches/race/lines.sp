@@ -172,11 +172,11 @@ set top = "$&top"
 wrdata threshold.txt v(inv) v(det)
 
 * currents into the lines, forced from 0 to VDD
-dc vml 0 $top 10m
+dc vml 0 $top 20m
 wrdata currents.txt v(ml_force) i(vsense0) i(vsense1) i(vsense2)
 
 * charge drawn by the lines on a ramp
-tran 10p 2.3n 0.2n
+tran 20p 2.3n 0.2n
 wrdata ramp.txt v(ml_force) i(vsense0) i(vsense1) i(vsense2)
 
 * one sweep or operating point for each mismatch term, written in by the race model

@@ -341,7 +341,7 @@ cwl1 wl1 vss 16f
 
 * Every storage node is set above, so the run starts from it without an operating point.
 * The margin is taken at the MLC fall, so the run stops soon after it.
-.tran 40p 6.5n uic
+.tran 40p 6n uic
 
 .control
 save vdd_array mlc done xw0.ml xw1.ml xw0.xctrl_g xw1.xctrl_g xrep.rml
@@ -353,7 +353,7 @@ let half = vdd_level/2
 * is fully on, to the MLC fall; and each line's level when it opens
 * MLP has fallen by then, since MLC rises only after it.
 let tenth = vdd_level/10
-meas tran t_mlc when v(mlc)=$&half fall=1 from=3n to=6.5n
+meas tran t_mlc when v(mlc)=$&half fall=1 from=3n to=6n
 meas tran t_on_match when v(xw0.xctrl_g)=$&tenth fall=1 from=1n to=5n
 meas tran t_on_miss when v(xw1.xctrl_g)=$&tenth fall=1 from=1n to=5n
 meas tran v_start_match find v(xw0.ml) at=$&t_on_match
