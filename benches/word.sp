@@ -163,14 +163,23 @@ run
 meas tran vdd_level find v(vdd_array) at=0.5n
 let half = vdd_level/2
 meas tran t_mlc when v(mlc)=$&half rise=1
-meas tran t_cross when v(xw.xctrl.inv)=v(xw.ml) from=$&t_mlc to=3.6n
-let cross_time = 1e9*(t_cross - t_mlc)
+* The crossing is measured only when it happened, so that a line that never crosses leaves
+* its decision below to be judged, where a failed measure would void the run.
+let gap = v(xw.xctrl.inv) - v(xw.ml)
+let outside = (time lt t_mlc) + (time gt 3.6n)
+if vecmin(gap + 10*outside) lt 0
+  meas tran t_cross when v(xw.xctrl.inv)=v(xw.ml) from=$&t_mlc to=3.6n
+  let cross_time = 1e9*(t_cross - t_mlc)
+  print cross_time
+else
+  echo the matched line never reached its controller threshold
+end
 
 * line level at the MLC fall, and the decision held after LE falls and ML is pre-discharged
 meas tran v_match find v(xw.ml) at=3.5n
 meas tran q_match find v(mlso) at=6.8n
 let wrong = q_match lt half
-print cross_time v_match wrong
+print v_match wrong
 .endc
 
 .end
