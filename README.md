@@ -2,7 +2,7 @@
 
 Davlo is a 16-word by 16-bit ternary CAM macro for the always-on sensor hub of a wearable. It matches packed sensor-event codes against stored wake rules, so that the application core can sleep. It is built on IHP SG13G2 with sg13_lv transistors, for a supply of 1.08 to 1.32 V over -20 to 85 C, and returns the 4-bit address of the lowest matching word at 100 MHz.
 
-The match lines use selective charging. Every line is pre-discharged, then test-charged for one 2.5 ns phase by its seven-transistor controller. Only the lines that cross the controller's inverter threshold keep charging, and a line that misses stops and is discharged by its own conducting compare stack. Search lines are driven straight from the key, with no precharge phase, so only the key bits that change between searches toggle.
+The match lines use selective charging. Every line is pre-discharged and then test-charged by its seven-transistor controller, and only the lines that cross the controller's inverter threshold keep charging. A line that misses stops and is discharged by its own conducting compare stack. A replica line that always matches times the test-charge window: the window ends as soon as the replica has crossed its detector's threshold, so the fifteen missing lines of a search draw their chargers' current for about 1.2 ns at the typical corner in place of the whole 2.5 ns phase. Search lines are driven straight from the key, with no precharge phase, so only the key bits that change between searches toggle.
 
 ```
         DATA CARE WORD OP   CLK  RST_N          SLEEP
@@ -12,93 +12,86 @@ The match lines use selective charging. Every line is pre-discharged, then test-
        |  slot counter, command and    |    | header and |
        |  data register, write codes,  |    | MIM decap  |
        |  match register, encoder      |    +------------+
-       +--+------+-----+-------+-------+---> MATCH ADDR, READY HIT (clamped)
-      KEY D1,D2 SE,WE  WL  MLP MLC LE      ^ MLSO[15:0]
-          |      |     |   |  edge gates on VDD, clamped while
-          |      |     |   |  SLEEP is high or RST_N is low
-   +------v------v--+  |   |               |
-   | tcam_sldrv x16 |  |   |               |
-   | tcam_wrdrv x16 |  |   |               |
-   +--+----------+--+  |   |               |
-   SL,SLB    BL1,BL2   |   |               |
-   +--v----------v-----v---v---------------+-----+
+       +--+------+-----+-----+--+----+-+---> MATCH ADDR, READY HIT (clamped)
+      KEY D1,D2 SE,WE  WL   MLP MLCI LE  ^ MLSO[15:0]
+          |      |     |     |   |    |  |
+          |      |     |     | +-v----+-+|     WIN
+          |      |     |     | | window |<------
+          |      |     |     | | latch  |<-- DETB
+          |      |     |     | +---+----+|   |
+          |      |     |     |    MLC    |   |   edge gates on VDD, clamped while
+          |      |     |     |     |     |   |   SLEEP is high or RST_N is low
+   +------v------v--+  |     |     |     |   |
+   | tcam_sldrv x16 |  |     |     |     |   |
+   | tcam_wrdrv x16 |  |     |     |     |   |
+   +--+----------+--+  |     |     |     |   |
+   SL,SLB    BL1,BL2   |     |     |     |   |
+   +--v----------v-----v-----v-----v-----+---+---+
    | 16 x tcam_word: 16 x tcam_cell on ML,       |
    |                 tcam_mlctrl, tcam_mlsa      |
+   | tcam_replica:   16 x tcam_rcell on RML,     |
+   |                 tcam_rctrl, DETB            |
    +---------------------------------------------+
 ```
 
+The datasheet, `doc/datasheet.md`, gives the pins, the timing, every row of the specification with its worst and typical figure and its source, and the area.
+
 ## Results
 
-The figures below were simulated in ngspice by `signoff run signoff/tcam.toml` and `signoff run signoff/tcam_word.toml` within one `.ci/run` on a clean clone of commit c1f5a43, 2026-12-22. Earlier clean-clone runs of 93dbc53 and 1e7910a, whose circuits and benches are the same, printed the same figures. The run of 1e7910a failed only its planted-fault check, because the fault then sat in the drawn controller (see Planted faults). Word 0 of the array and the critical row's margin pair are the drawn word, extracted (capacitance only); the other words are schematic words that carry the drawn word's extracted match-line wiring (21.7 fF). Every other block is a schematic netlist with estimated wire loads.
+In the `.ci/run` of commit 02ff6c6 on a clean clone, 2026-12-23, `signoff run` ended with `SIGNOFF PASS` on all three configurations (`tcam`, `tcam_word` and `tcam_replica`), with every planted fault caught. Every binding row of the specification is met, and so are both stretch rows: the search energy is 1.86 pJ against the stretch bar of 2.5 pJ, and the whole macro searches right at 1.0 V. The datasheet gives the figures.
 
-| Row of the specification | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| Correct address at 100 MHz, whole array (`search_typical`) | 0 wrong bits | 0 wrong bits, worst margin 995 mV | tt | array with the extracted word 0 |
-| Correct address at 100 MHz, every corner (`search_corners`) | 0 wrong bits | 0 wrong bits at every corner, worst margin 852 mV (ss_cold), 817 mV (sf_cold), 857 mV (fs_hot), 1072 mV (ff_hot) | all five | array with the extracted word 0 |
-| Sensing margin at the end of test-charge, 1.08 V (`margin_1v08`) | at least 200 mV | 809.6 mV at ss_cold, 85 C, the lowest of the ten corner and temperature runs | all five, -20 and 85 C | two extracted words |
-| Wrong decisions of the critical row (`mismatch_1v08`) | 0 in 100 samples | 0 in 100 samples at -20 C and 0 in 100 at 85 C | ss_cold | schematic words |
-| Search energy (`search_energy`) | at most 4 pJ | 2.68 pJ | tt | array with the extracted word 0 |
-| Search energy, stretch (`search_energy_stretch`) | at most 2.5 pJ | 2.68 pJ, not met | tt | array with the extracted word 0 |
-| Standby current (`standby_current`) | at most 2 uA | 1.25 uA (VDD 1.12 uA, VDDL 0.13 uA) | ff_hot | array with the extracted word 0 |
-| Correct function at 1.0 V, stretch (`search_1v0`) | 0 wrong bits | 0 wrong bits, worst margin 770 mV | tt, 1.0 V | array with the extracted word 0 |
-| Sense failure rate, model agreement | 1e-6, 25 mV | not built | | |
+| Row of the specification | Limit | Worst figure | Source |
+|---|---|---|---|
+| Correct address at 100 MHz, typical and every corner | 0 wrong bits | 0 at every corner | array with the extracted word 0 and replica |
+| Sensing margin at the end of test-charge, 1.08 V | at least 200 mV | 499.5 mV (ff_hot, 85 C) | two extracted words |
+| Wrong decisions in 100 mismatch samples, ss_cold, -20 and 85 C | 0 | 0 in 200 | schematic words |
+| Sense failure rate per line per search, 1.08 V | at most 1e-6 | 2.3e-39 (ff_hot, 85 C) | race model |
+| Model margin against the transistors, tt | at most 25 mV | 5.2 mV | race model |
+| Search energy, tt, 1.2 V | at most 4 pJ (stretch 2.5 pJ) | 1.86 pJ | array with the extracted word 0 and replica |
+| Standby current, ff_hot | at most 2 uA | 1.30 uA | array with the extracted word 0 and replica |
+| Correct function at 1.0 V, stretch | 0 wrong bits | 0 | array with the extracted word 0 and replica |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL and gate netlist in Icarus |
+| Sequencer through the stock flow | 0 violations, slack at least 0 | 0, +0.169 ns slow, +0.114 ns fast | routed layout |
 
-The project's own row `margin_schematic_1v08` holds the schematic words of the critical row to the same 200 mV, since fifteen of the sixteen words in the array are schematic. Their lowest margin was 808.0 mV (ss_cold, 85 C).
+Two items stay open in `signoff/pending`, which CI prints: the sign-off run time (see Run time) and a transistor deck that writes each of the sixteen addresses through the sequencer.
 
-The critical row at 1.08 V, in mV, from the drawn words. `threshold` is the matched controller's inverter threshold, taken in the same run where its output crosses the charging line, and the two distances are each line's from it at the MLC fall.
+## Test-charge window
 
-| Corner | Temperature | margin | threshold | matched line above it | miss line below it | margin, schematic words |
-|---|---|---|---|---|---|---|
-| tt | -20 C | 871.9 | 706.3 | 355.8 | 516.0 | 872.3 |
-| tt | 85 C | 854.6 | 645.3 | 389.0 | 465.6 | 851.2 |
-| ss_cold | -20 C | 850.3 | 754.7 | 288.8 | 561.5 | 850.6 |
-| ss_cold | 85 C | 809.6 | 697.4 | 287.6 | 522.0 | 808.0 |
-| sf_cold | -20 C | 815.8 | 741.7 | 325.7 | 490.0 | 818.4 |
-| sf_cold | 85 C | 823.2 | 685.7 | 364.2 | 459.0 | 822.5 |
-| fs_hot | -20 C | 900.3 | 669.1 | 386.1 | 514.3 | 898.7 |
-| fs_hot | 85 C | 863.2 | 606.8 | 407.2 | 456.0 | 856.9 |
-| ff_hot | -20 C | 872.6 | 658.4 | 411.7 | 460.9 | 874.2 |
-| ff_hot | 85 C | 863.2 | 601.4 | 457.1 | 406.1 | 861.8 |
+MLC rises only once MLP has fallen, so no line is charged while it is still held low. With WIN high, the window then ends as soon as the replica line has crossed its detector's threshold. The replica is a seventeenth row on the search lines and bitlines, drawn by the word's script with the data gates of its sixteen cells on VSS (see Layout). Its compare stacks never conduct, while the key turns on one search device in every column, so it loads its line exactly like an all-care matched word whatever the key. It has the words' charger (M2, 0.45 by 0.3 um) and pre-discharge device, and a detector twice the controllers' inverter in W and in L, which halves the detector's threshold spread. When the replica crosses, DETB falls and sets the window latch, which the next MLP resets. The latch ends MLC for every controller, and the fall of MLC turns the replica's own charger off, so the replica stops near its threshold. MLCI from the sequencer still ends the window at the end of P1, so a replica that never crosses leaves the whole phase, and a replica that drops back cannot reopen MLC.
 
-In the 100 mismatch samples at ss_cold, 1.08 V, the schematic words' margin had a mean of 847.6 mV and a spread (one sigma) of 13.8 mV at -20 C, with a lowest sample of 796.5 mV, and 805.7, 12.7 and 772.3 mV at 85 C. The drawn words, which carry the same mismatch draws in those runs but are not the row's subject, made no wrong decision either (lowest margin 776.7 mV at 85 C). The matched line's distance above the threshold is the tighter side: its lowest sample was 237.0 mV at 85 C (spread 17.6 mV), against 470.1 mV for the miss line below it.
-
-The drawn word alone (`word`, in `signoff/tcam_word.toml`) crosses its controller's threshold 1.47 ns after MLC rises at ss_cold, -20 C, and 1.62 ns at 85 C, against the plan's 1.7 ns, and 1.01 ns at tt, 1.2 V. Its match line carries 21.7 fF of wiring against the 16 fF that the schematic words carried before. The charger M2 was widened from 0.3 to 0.45 um to hold the crossing budget on the drawn line (see `doc/failures.md`), and this raised the search energy from 2.01 to 2.68 pJ, over the stretch bar of 2.5 pJ.
-
-Search energy at tt, 1.2 V, is 0.47 pJ in P0 (the search lines), 1.71 pJ in P1 (the test charge of all sixteen lines) and 0.51 pJ in P2 and P3, per search. The switched logic rail dropped by 0.79% on average and 4.22% at its deepest at ss_cold, at 400 MHz with the sequencer's gate netlist on transistors behind the header (0.70% to 0.94% and 2.7% to 4.2% over the five corners). The budget is 2% and 5% at ss_cold.
-
-The rows that are not met, and the parts not built yet, are listed in `signoff/pending`, which CI prints.
-
-Only one word is drawn. Sixteen such words would make an array of about 116 by 82 um, so the header's two MIM capacitors (70 by 70 um each) would take about as much area again.
-
-## Pins
-
-| Pin | Direction | Description |
+| Node | Gate | Function |
 |---|---|---|
-| `CLK` | in | Sequencer clock, 400 MHz, four cycles per operation slot |
-| `RST_N` | in | Asynchronous reset of the sequencer, active low. Clears the match register and clamps the array idle. The table is kept |
-| `SLEEP` | in | High: the logic's rail is switched off and the array is clamped idle. The table and the sense latches are kept |
-| `OP[1:0]` | in | 00 idle, 01 search, 10 write, 11 invalidate (writes the never-match state into the word) |
-| `DATA[15:0]` | in | Search key, or the word to write |
-| `CARE[15:0]` | in | Write: a bit with care 0 is stored as X. Search: all ones |
-| `WORD[3:0]` | in | Word written or invalidated |
-| `READY` | out | High in the last cycle of a slot. The inputs are registered at the rising edge that ends it. Held low while SLEEP is high or RST_N is low |
-| `MATCH[15:0]` | out | Match vector of the last search. An invalidated word never matches. Undefined while SLEEP is high |
-| `HIT` | out | Any bit of `MATCH` set. Held low while SLEEP is high or RST_N is low |
-| `ADDR[3:0]` | out | Lowest set bit of `MATCH`, 0 when `HIT` is low. Undefined while SLEEP is high |
-| `VDD`, `VDDL`, `VSS` | supply | Array and periphery, logic (tied to the same voltage as VDD, measured apart), ground |
+| `crossed` | `sg13g2_nor2b_1` (DETB, WIN) | High once the replica has crossed, with WIN high |
+| `done`, `done_b` | two `sg13g2_nor2_1` | Latch, set by `crossed`, reset by MLP |
+| `ended` | `sg13g2_nand3_1` (MLCI, ISOB, `done_b`) | Low while the window may stay open |
+| `mlc` | `sg13g2_nor2_2` (MLP, `ended`) | MLC, high only after MLP has fallen |
 
-## Timing
+With WIN low the window is the whole of P1, less the delay of that gate after MLP falls. That mode stays selectable. Its margin is held by the project row `margin_full_phase_1v08` at the ten corner and temperature points, without mismatch runs. In that mode the replica charges to VDD in every search, an estimated 0.1 pJ from its line's capacitance.
 
-A slot is four CLK cycles, P0 to P3 (10 ns at 400 MHz).
+The window must end late enough for the slowest matched line of a die. The slack needed is 4.75 sigma of a line's crossing time plus 3 sigma of the replica's, taken linearly because the replica is one draw per die and its error is common to every line. The race model computes both spreads at every corner from the kit's four mismatch terms (see Race model). The critical row measures the slack that the drawn replica gives the drawn matched line in the same run, from the line's crossing of its controllers' static threshold to the MLC fall. This measured slack contains the systematic difference between the replica and the lines, since both are extracted.
 
-| Cycle | MLP | MLC | LE | Search slot |
-|---|---|---|---|---|
-| P0 | 1 | 0 | 0 | Key on SL/SLB, match lines held at 0 |
-| P1 | 0 | 1 | 0 | Every line test-charged; a matched line crosses the inverter threshold |
-| P2 | 0 | 0 | 1 | Lines above threshold charge to VDD, the rest discharge; latches transparent |
-| P3 | 0 | 0 | 0 | Latches hold |
+The critical row and the race model at 1.08 V, in the `.ci/run` of 02ff6c6 (extracted rows, WIN high). `window` runs from MLC rising to MLC falling at the controllers, `slack` from the matched line crossing its controllers' static threshold to the MLC fall, and `needed` is the model's 4.75 sigma of a line's crossing plus 3 sigma of the replica's.
 
-`MATCH`, `HIT` and `ADDR` change at the rising edge that ends the search slot, so a write or invalidate in the next slot does not change that result. A write drives the bitlines for the whole slot and raises the word line in P1 and P2. The sequencer turns DATA and CARE into two codes per column (D1 for a stored 0, D2 for a stored 1, neither for x, both for an invalidate), and holds them low outside write slots. Outside write slots the bitlines float. In idle slots MLP stays high and SL/SLB are low, so the clock can be stopped after one idle slot.
+| Corner | Temperature | window (ns) | slack (ns) | needed (ns) | matched line above threshold (mV) | missing line below it (mV) | margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -20 C | 1.49 | 0.52 | 0.17 | 328.3 | 316.1 | 644.4 |
+| tt | 85 C | 1.55 | 0.54 | 0.20 | 281.2 | 283.9 | 565.1 |
+| ss_cold | -20 C | 1.83 | 0.65 | 0.20 | 355.4 | 335.4 | 690.8 |
+| ss_cold | 85 C | 1.95 | 0.68 | 0.23 | 315.5 | 315.4 | 630.8 |
+| sf_cold | -20 C | 1.44 | 0.50 | 0.16 | 332.6 | 304.7 | 637.4 |
+| sf_cold | 85 C | 1.52 | 0.52 | 0.18 | 295.9 | 281.9 | 577.7 |
+| fs_hot | -20 C | 1.51 | 0.54 | 0.18 | 318.4 | 314.8 | 633.2 |
+| fs_hot | 85 C | 1.56 | 0.56 | 0.21 | 264.7 | 276.4 | 541.1 |
+| ff_hot | -20 C | 1.17 | 0.41 | 0.15 | 292.8 | 289.3 | 582.2 |
+| ff_hot | 85 C | 1.21 | 0.43 | 0.16 | 253.6 | 245.9 | 499.5 |
+
+The replica gives about three times the slack needed at every point (2.7 to 3.3 times). That margin was kept, since the search energy is under the stretch bar with it. At ss_cold, 85 C, the window still ends 0.17 ns before the end of P1 would end it (2.12 ns with WIN low). At 1.32 V, run outside CI at the crossings (see `doc/crossings.md`), the window is 0.79 ns at ff, -20 C, and 0.85 ns at ff, 85 C, with 0.27 and 0.31 ns of slack and every decision right.
+
+In the 100 mismatch samples of the critical row at ss_cold, where the replica draws its own mismatch, the window's spread was 36 ps at -20 C and 35 ps at 85 C, and the slack never fell below 0.53 ns.
+
+The energy per search at tt, 1.2 V, was 1.86 pJ with the replica window (1.21 ns on average at the controllers) in the `.ci/run` of 02ff6c6, and 2.63 pJ with WIN low (2.26 ns) in one `signoff sim signoff/tcam.toml energy --corner tt --at win=0` run of the same commit. Taken as a fixed part plus the missing lines' crowbar power times the window, the two runs give 0.73 pJ per ns of window and a fixed part of 0.98 pJ. The slope also holds the replica's own charge to VDD in the run with WIN low (an estimated 0.1 pJ), so the crowbar alone is a little lower. By phase, the replica window takes 0.54 pJ in P0, 1.21 pJ in P1 and 0.12 pJ in P2 and P3, against 0.52, 1.59 and 0.52 pJ with WIN low. With WIN low the MLC fall comes about 0.3 ns into P2, so part of the crowbar falls there.
+
+The energy bench splits its figure by phase and not by block, because every block of the array shares the macro's VDD pin and ngspice can measure the current into a subcircuit's pin only at the top level of a deck.
 
 ## Sleep, wake and power-up
 
@@ -111,17 +104,18 @@ The host must follow these rules:
 - Ignore MATCH and ADDR from SLEEP rising until READY rises after the wake.
 - After power-up the table is undefined, so invalidate all sixteen words before the first search.
 - A reset that interrupts a write leaves that word undefined, so rewrite or invalidate it.
+- Hold WIN at a level at all times, asleep too, because it drives a gate on VDD. Change it only in an idle slot.
 
-| Wake figure (`standby` bench, ff_hot in the `.ci/run` of the Results, ss_cold in one `signoff sim` run at that corner on c1f5a43) | ss_cold | ff_hot |
+| Wake figure (`standby` bench, ff_hot in the `.ci/run` of 02ff6c6, ss_cold in one `signoff sim` run at that corner on c1f5a43, before the replica) | ss_cold | ff_hot |
 |---|---|---|
 | Rail within 2% of VDDL after SLEEP falls | 20.1 ns | 9.1 ns |
 | Peak current from VDDL | 2.73 mA | 6.30 mA |
 
-The 30 ns rule leaves about 9 ns of room after the main header is fully on at ss_cold (21.1 ns after SLEEP falls in the header's own wake bench, see `doc/crossings.md`). The ss_cold run drew 0.05 uA in sleep. Its VDDL current read -0.5 nA, a small current flowing back into the VDDL source.
+The header, the rail and the logic have not changed since c1f5a43, and the window logic and the replica sit on VDD. The 30 ns rule leaves about 9 ns of room after the main header is fully on at ss_cold (21.1 ns after SLEEP falls in the header's own wake bench, see `doc/crossings.md`). The ss_cold run drew 0.05 uA in sleep. Its VDDL current read -0.5 nA, a small current flowing back into the VDDL source.
 
 ## Layout
 
-One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the run of c1f5a43 under Results), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
+One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the `.ci/run` of 02ff6c6), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
 
 ![The controller end of the drawn word: bits 1 and 0, the charging controller and the sense amplifier](doc/tcam_word.png)
 
@@ -129,11 +123,11 @@ A bit is two halves, each one SRAM latch with its compare stack, the second mirr
 
 `signoff/tcam_word.toml` (kind analog) checks the drawn word at tt, ss_cold and ff_hot: the kit's DRC deck, LVS against `spice/tcam_word.spice` with its leaf cells, C-only extraction, and the `word` bench on the extraction. Its binding row holds the matched all-care line's crossing of its controller's threshold to the plan's 1.7 ns after MLC rises, at 1.08 V, -20 and 85 C, at each of the three corners. A second row requires the word's own sense amplifier to decide that line as a match.
 
-In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever a deck names `tcam_word`: word 0 of the array in `search`, `energy` and `standby`, and the margin pair of `critical`. The other fifteen words of the array, and the decision pair of `critical`, are `tcam_word_schematic`, the same schematic with the drawn word's extracted match-line wiring lumped on its line in place of the former 16 fF estimate. The extraction names an inner net of word 0 as `x3_d1`, so the deck generator writes word 0's initial conditions with those names.
+In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever a deck names `tcam_word`: word 0 of the array in `search`, `energy` and `standby`, and the margin pair of `critical`. The other fifteen words of the array, and the decision pair of `critical`, are `tcam_word_schematic`, the same schematic with the drawn word's extracted match-line wiring lumped on its line in place of the former 16 fF estimate. The replica line runs extracted in every deck that names `tcam_replica`. The extraction names an inner net of word 0 as `x3_d1`, and one of the replica as `xctrl_g`, so the deck generator writes the initial conditions of both with those names.
 
 The replica line of the replica-timed window is drawn by the same script, run with `--replica`. It keeps the word's sixteen bits, so its line has the word's wiring and neighbours, but in every half bit the data device's gate poly is tied across to the VSS side strap in place of the latch node, so no compare stack can conduct. Past bit 0 the word's controller and sense amplifier are replaced by the six devices of `tcam_rctrl`. The pre-discharge device and the charger sit next to the line's end, as in the word, followed by the inverter that drives the charger's gate from MLC and, last, the detector. The line's Metal3 ends at the charger's drain, and a Metal1 track takes it on to the detector's gate. It carries 20.7 fF of extracted wiring, against the word's 21.7 fF. The periphery is 5.45 um wide, and the replica is 109 um by 5.4 um, 587 um2 (`tcam_replica.area_um2`). WL is still a pin, which the array ties low.
 
-`signoff/tcam_replica.toml` (kind analog) checks the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against `spice/tcam_replica.spice` with its leaf cells, C-only extraction and the `replica` bench. Its binding row requires DETB, the detector's output, to fall within 1.6 ns of MLC rising at the replica, at 1.08 V, -20 and 85 C. At the slow corner MLC reaches the controllers about 0.4 ns into P1, and the latch and MLC gate after the detector take about 0.3 ns, so the window still ends within P1 there. `signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below.
+`signoff/tcam_replica.toml` (kind analog) checks the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against `spice/tcam_replica.spice` with its leaf cells, C-only extraction and the `replica` bench. Its binding row requires DETB, the detector's output, to fall within 1.6 ns of MLC rising at the replica, at 1.08 V, -20 and 85 C. At the slow corner MLC reaches the controllers about 0.4 ns into P1, and the latch and MLC gate after the detector take about 0.3 ns, so the window still ends within P1 there. `signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below. The `.ci/run` of 02ff6c6 printed the same figures.
 
 | Corner | Temperature | `det_time` (ns) | `v_det` (mV) | `v_stop` (mV) |
 |---|---|---|---|---|
@@ -148,7 +142,7 @@ The bench cuts MLC after 1.9 ns, the row's bar plus the latch and gate, so the l
 
 ## Using it
 
-You need the tools on the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog, KLayout), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the tools on the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog, KLayout, the OpenROAD flow under `$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the main job, the whole macro searched on transistors at the typical corner:
 
@@ -158,26 +152,86 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 
     make test
 
-`make all` netlists the eight leaf cells from `xschem/`, draws the word and the replica line (`layout/tcam_word.py`, see Layout), synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, and writes the initial states of the whole-macro benches into `build/`. The word, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `make replica` draws the replica line, writes its schematic for LVS and extracts it. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
+`make all` netlists the eight leaf cells from `xschem/`, draws the word and the replica line (`layout/tcam_word.py`, see Layout) and extracts both, synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, and writes the initial states of the whole-macro benches into `build/`. The word, replica, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `make replica` draws the replica line, writes its schematic for LVS and extracts it. `make logic` runs the sequencer's bench and `make flow` its place and route. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
 
-`make crossings` runs the shortest bench of each block at the corner crossings of the specification's ranges, outside CI, through `signoff/crossings/tcam.toml`. Its results are in `doc/crossings.md`. They were taken before the word was drawn and the charger widened, and have not been run again since.
+You run one bench at one corner while you work with `signoff sim signoff/tcam.toml BENCH --corner tt`. It also runs the bench at the `at` points of every row that reads it. Add `--samples 0` for `critical`, or it runs the 200 mismatch samples as well.
+
+`make crossings` runs the shortest bench of each block at the corner crossings of the specification's ranges, outside CI, through `signoff/crossings/tcam.toml`. Its results are in `doc/crossings.md`.
+
+The datasheet plots are made by `doc/plots.py` from the run folders of a `signoff run` (it needs matplotlib, from `doc/requirements.txt`):
+
+    python3 doc/plots.py --window build/signoff/tcam/spec/race_model/ss_cold_temp_85_vdd_1.08 \
+        --values build/signoff/tcam/spec/values.csv --energy build/signoff/tcam/spec/energy/tt/run.log \
+        --energy-whole build/signoff/tcam.sim.energy/spec/energy/tt_win_0.0/run.log --label "..."
 
 ## Benches
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| `search` | The whole macro with the sequencer's gate netlist behind the sleep header. Two writes of word 5 and a rewrite of word 13 through the write drivers (every column is written 0, 1 and x), an invalidate of word 13 and a search that must miss it, five searches in all at 100 MHz (`tests/cases/search.txt`) | `errors` (wrong stored bits, match, hit and address bits), `margin` (worst matched minus missed match line at the MLC fall, mV), `rail_drop` and `rail_droop` (average and deepest drop of VDDS, % of VDDL) |
-| `critical` | Two copies of the drawn word, extracted: one all-care matched word and one missing by one bit. Beside them the same two words on schematic devices with the drawn word's match-line wiring, their search-line drivers, the sequencer's flop cells and inverter for MLP, MLC and LE, the array's edge gates, and the phase-line load of twelve more controllers and sense amplifiers. One slot, with eight key bits toggling from the previous search and every latch starting on the wrong decision | `margin` (drawn words, mV), `wrong` decisions (schematic words), `margin_schematic`, `wrong_drawn`, and `threshold`, `match_above` and `miss_below` (mV), each drawn line's distance from the matched controller's threshold |
-| `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), and its parts in P0 (search lines), P1 (test charge) and P2 to P3 |
-| `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold), `v_match` at the MLC fall, `wrong` (the latch's decision 0.7 ns after LE falls, with ML pre-discharged again) |
-| `replica` (in `signoff/tcam_replica.toml`) | The drawn replica line alone, extracted, behind the array's edge gates for MLP and MLC and sixteen search-line drivers, with the gate loads of the sixteen words. MLC is high for 1.9 ns | `det_time` (ns from MLC rising at the replica to DETB falling), `v_det` (the line at that instant, mV) and `v_stop` (the line 0.5 ns after MLC falls, mV), printed only if DETB was high before MLC rose |
+| `search` | The whole macro with the sequencer's gate netlist behind the sleep header and the replica line. Two writes of word 5 and a rewrite of word 13 through the write drivers (every column is written 0, 1 and x), an invalidate of word 13 and a search that must miss it, five searches in all at 100 MHz (`tests/cases/search.txt`) | `errors` (wrong stored bits, match, hit and address bits), `margin` (worst matched minus missed match line at the MLC fall, mV), `rail_drop` and `rail_droop` (average and deepest drop of VDDS, % of VDDL) |
+| `critical` | Two copies of the drawn word, extracted: one all-care matched word and one missing by one bit. Beside them the same two words on schematic devices with the drawn word's match-line wiring, the drawn replica line with the window latch, their search-line drivers, the sequencer's flop cells and inverter for MLP, MLC and LE, the array's edge gates, and the phase-line load of twelve more controllers and sense amplifiers. One slot, with eight key bits toggling from the previous search and every latch starting on the wrong decision. `win` (1 by default) sets WIN | `margin` (drawn words, mV), `wrong` decisions (schematic words), `margin_schematic`, `wrong_drawn`, `window` (ns), `replica` (the replica line at the MLC fall, mV), `threshold` (the controllers' static threshold from a tied copy of their inverter, mV), `match_above` and `miss_below` (each drawn line's distance from it, mV), `slack` (ns) |
+| `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), its parts in P0 (search lines), P1 (test charge) and P2 to P3, and `window` (ns, the average MLC pulse at the controllers) |
 | `standby` | The whole macro asleep after an idle slot, with the clock stopped, RST_N low and the logic's rail empty. It then wakes with the flops that reach the array preset high, leaves reset after 30 ns and searches once (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA), `t_wake` (ns), `wake_peak` (mA); any array line that leaves its idle level before the reset is released counts in `errors` |
+| `race_model` | Command: `model/race_model.py`, its block benches in `benches/race/` and its own window transient (see Race model) | `fail_rate`, `margin`, `margin_error`, and the figures that they rest on |
+| `logic` | Command: `scripts/logic.py`, the cocotb bench and the reset test (see Logic bench) | `failures`, `unknown_outputs` |
+| `flow` | Command: `flow/run.py`, the stock OpenROAD flow (see Sequencer place and route) | `violations`, `slack_slow`, `slack_fast` |
+| `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold, printed only if it crossed), `v_match` at the MLC fall, `wrong` (the latch's decision 0.7 ns after LE falls, with ML pre-discharged again) |
+| `replica` (in `signoff/tcam_replica.toml`) | The drawn replica line alone, extracted, behind the array's edge gates for MLP and MLC and sixteen search-line drivers, with the gate loads of the sixteen words. MLC is high for 1.9 ns | `det_time` (ns from MLC rising at the replica to DETB falling), `v_det` (the line at that instant, mV) and `v_stop` (the line 0.5 ns after MLC falls, mV), printed only if DETB was high before MLC rose |
 
-The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck), so the 20 to 40 ns average is above the settled value too.
+The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. WIN is held by a source at `{win*vdd}`. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck before the replica), so the 20 to 40 ns average is above the settled value too.
+
+`critical` checks the latches' decisions in P3 and again 0.5 ns after MLP rises for the next slot, when the matched lines have fallen through VDD/2 (0.36 ns after MLP at ss_cold, 85 C), and it ends at 11.3 ns. Ending the run there in place of 12 ns left every figure the same and took about 15% off a run in one comparison on an idle machine.
 
 Block benches in `benches/blocks/` cover the sleep header at 400 MHz (`sleep_rail`) and through a wake (`sleep_wake`), and one column of write drivers and cells (`write`). They run through `make crossings`.
 
 Instance lines with more than 99 nodes carry their supplies first. ngspice 45 can read a later node as a parameter of the same name (`VDD` against `vdd`), which left the first cut's word supply floating. `scripts/netlist_nodes.py` finds such nodes, and `make test` runs it on every netlist and deck, and checks every pin of the hand-written array and macro against its net.
+
+## Race model
+
+The race model (`model/race.py`, run by `model/race_model.py` as the `race_model` bench) predicts each line's level at the end of the window and its chance of deciding wrong. A line holds a charge Q(V) and charges from its controller's current less that of any conducting stack, so it follows C(V) dV/dt = I_ch(V) - I_stack(V). The model integrates this over the window by fourth-order Runge-Kutta for a matched line and for a line that misses by one bit. It judges each line against its controllers' static threshold V_M, where the inverter's output equals its input. The matched line fails if it ends below V_M and the missing line if it ends above, and the failure rate per line per search is the worse of the two.
+
+Every quantity comes from block benches of the drawn rows, extracted, at the same corner. They are plain decks in `benches/race/`, run in the bench's own folder.
+
+| Deck | What it measures |
+|---|---|
+| `lines.sp` | The matched word, the word missing in bit 7 and the replica, each line forced from one source through its own ammeter. A DC sweep from 0 to VDD gives each line's net current I(V). A ramp from 0 to VDD over 2 ns gives C(V) = (i_ramp(V) - i_dc(V)) / (dV/dt), which holds the stack inner nodes that follow the line until their devices cut off. Copies of the controllers' inverter and of the replica's detector, each with its input tied to its output, give V_M and the detector's threshold |
+| `noise.sp` | The missing line, free to settle against its charger. `.noise` from 1 MHz to 100 GHz at that point, on the default solver, since KLU gives wrong noise |
+| `window.sp` | The model's own critical row: the two drawn words, the drawn replica with the window latch, the search-line drivers, the sequencer's phase flops and the array's edge gates. It gives the window at each controller, from its charger's gate falling to a tenth of VDD to the MLC fall, each line's level when the window opens, and the transistors' margin |
+
+The spread of each line's distance from V_M takes every term that the kit draws per device: the threshold shift and the mobility factor, whose sigmas scale with one over the root of the area, and the width and length offsets of 4 nm and 2 nm, which do not. `lines.sp` moves each of the four terms of each device that sets the race by one sigma in turn, with `alter` on the kit's PSP device, and sweeps again. The devices are the charger, the two devices of the inverter, the two devices of the missing stack, the replica's charger and the two devices of its detector. The sixteen off stacks of the matched word carry leakage only and stay at nominal, as do M1, M5, M6 and M7, which only time the edges, and the sense amplifier, which decides a line at full swing. The terms are summed in root-sum-square, with the noise estimate beside them. The noise estimate is the total output noise of the settled missing line, about 0.5 to 0.7 mV, and it is applied to the matched line as well, since it is a small part of a spread of 15 to 20 mV. ngspice's devices are silent in transient, so the noise is an estimate from `.noise` and is printed as `noise_estimate`.
+
+Where the replica ends the window, the lines are judged with the replica 3 sigma early, and `dice_over_limit` gives the share of dice whose replica is early enough to put a line over the specification's 1e-6. The search for that share stops at 8 sigma, so a figure of 6.2e-16 is the bound Q(8) and means that no replica within 8 sigma does it.
+
+The model leaves out the fall of MLC itself, which couples into the line through 0.23 fF of drawn wiring and the controller's gate, a few millivolts at the instant of the measure. It also takes Q(V) at nominal for every mismatch term.
+
+The race model at 1.08 V in the `.ci/run` of 02ff6c6, with the replica 3 sigma early. `margin error` is the distance of the model's margin from the transistors' in the model's own window transient, at the nominal window. `sigma` is the spread of each line's distance from its threshold.
+
+| Corner | Temperature | margin, model (mV) | margin error (mV) | matched line: above, sigma (mV) | missing line: below, sigma (mV) | failure rate |
+|---|---|---|---|---|---|---|
+| tt | -20 C | 651.4 | 7.3 | 303.2, 19.6 | 316.2, 16.3 | 2.3e-54 |
+| tt | 85 C | 570.5 | 5.5 | 259.6, 18.4 | 282.9, 15.5 | 1.6e-45 |
+| ss_cold | -20 C | 697.8 | 7.4 | 332.8, 18.7 | 336.4, 17.5 | 2.1e-71 |
+| ss_cold | 85 C | 638.5 | 7.8 | 295.7, 18.8 | 315.0, 16.0 | 3.2e-56 |
+| sf_cold | -20 C | 644.3 | 7.4 | 311.5, 19.0 | 305.1, 19.2 | 2.7e-57 |
+| sf_cold | 85 C | 582.4 | 4.9 | 274.3, 18.4 | 281.1, 17.1 | 9.4e-51 |
+| fs_hot | -20 C | 639.8 | 6.6 | 290.9, 20.0 | 314.7, 14.8 | 2.1e-48 |
+| fs_hot | 85 C | 547.5 | 6.4 | 244.5, 18.2 | 275.3, 14.8 | 2.0e-41 |
+| ff_hot | -20 C | 586.8 | 4.8 | 265.4, 19.8 | 288.2, 15.9 | 3.9e-41 |
+| ff_hot | 85 C | 501.5 | 2.1 | 231.0, 17.7 | 244.2, 15.6 | 2.3e-39 |
+
+At tt and 1.2 V the model's margin is 651.2 mV against 646.0 mV on transistors, an error of 5.2 mV (`model_agreement`). The model's static threshold matches the one that the critical row takes from its tied inverter to 0.1 mV at every corner, and its settled miss level matches the free line of `noise.sp` within 0.3 mV.
+
+The 100-sample mismatch runs of the critical row at ss_cold give a measured spread to hold the model's against. The two are taken from different runs (the model at nominal with one-sigma moves, the critical row over 100 random draws of every device), so a measured spread within about 15% of the model's is as close as 100 samples can show.
+
+| Spread at ss_cold, 1.08 V (mV, one sigma) | -20 C, measured | -20 C, model | 85 C, measured | 85 C, model |
+|---|---|---|---|---|
+| Static threshold | 12.5 | 12.5 | 13.3 | 13.3 |
+| Missing line at the MLC fall | 12.1 | 12.2 | 8.6 | 8.8 |
+| Matched line at the MLC fall | 22.4 | 13.8 | 22.0 | 13.2 |
+| Matched line above the threshold | 26.5 | 18.7 | 26.3 | 18.8 |
+| Window (ps) | 36 | 22 (replica alone) | 35 | 23 (replica alone) |
+
+The threshold and the missing line agree. The matched line spreads about 60% more on transistors than in the model. The model holds the window fixed while it moves the lines' devices, and takes the window's own spread from the replica's charger and detector alone, while on transistors the window also moves with the replica's other devices, the window latch, the MLC gate and the sequencer's flops. The matched line is still rising at about 0.44 V/ns when the window ends at ss_cold, 85 C, so the measured window spread of 35 ps alone gives it about 15 mV, which together with the model's 13.2 mV makes 20.3 mV of the measured 22.0 mV. The measured spread of the matched line's distance from the threshold still puts its mean 13.6 sigma from a wrong decision at -20 C and 12.2 sigma at 85 C, and its lowest sample was 252.5 mV. The model's failure rate is therefore an estimate of the right order, not a bound, and the specification's 1e-6 is met by many orders of magnitude either way.
 
 ## Logic bench
 
@@ -204,27 +258,9 @@ The cocotb bench (`benches/logic/tcam_seq_bench.py`) drives the inputs as the ho
 
 The reset test (`benches/logic/tcam_seq_reset.sv`) drives RST_N from 1 to 0 with the clock stopped and every input unknown. It counts the unknown output bits in reset, after the release and at every falling edge of the five slots that follow (idle, write, search and invalidate). It then resets again in P1 of a write, makes the inputs unknown, and checks in reset and over four more slots. Each bit is tested with `^bit === 1'bx`, because `$isunknown` gives wrong answers in Icarus 13.
 
-`signoff sim signoff/tcam.toml logic --corner tt` on commit 96973f8 printed `failures = 0` (247,810 checks on the RTL and 250,085 on the gate netlist) and `unknown_outputs = 0` (42 checks on each). The command took 6.2 s on one core.
+`signoff sim signoff/tcam.toml logic --corner tt` on commit 96973f8 printed `failures = 0` (247,810 checks on the RTL and 250,085 on the gate netlist) and `unknown_outputs = 0` (42 checks on each). The command took 6.2 s on one core. The `.ci/run` of 02ff6c6 printed the same counts.
 
-Note that the RTL lowers MLP and raises MLC at the same clock edge, and the simulation has no delays, so this bench cannot show which of the two moves first on silicon.
-
-## Planted faults
-
-`signoff run` applies each planted fault to a copy of the project and reruns the item that it names. A run counts the fault caught only when that item fails.
-
-| Fault | Patch | Configuration and item |
-|---|---|---|
-| Both gates of the search-line driver's SLB output inverter are wired to N1, the node that drives SL, so SLB follows SL and a matched word that stores a 1 under a key bit of 1 misses | `tests/faults/slb_stage_on_sl_node.patch` | `tcam.toml`, `margin_1v08` (0.004 to 0.015 mV at every corner with the fault) |
-| The Via2 that takes the match line from the cells' Metal2 up to the controller's Metal3 is left out of the layout script | `tests/faults/match_line_via_missing.patch` | `tcam_word.toml`, `lvs` |
-| The priority encoder's loop counts up, so ADDR gives the highest matching word | `tests/faults/priority_loop_counts_up.patch` | `tcam.toml`, `logic_bench` (`failures = 3736` with the fault, in a copy of 96973f8) |
-
-The circuit fault used to sit in the charging controller (the pre-discharge NMOS's gate on MLC in place of MLP). Now that the controller is drawn, a slip in its schematic alone no longer reaches the extracted word that the margin is taken from: the word's LVS fails, its extraction loses the schematic's net names, and the critical row's runs stop, which is no catch. The fault moved to the search-line driver, which is not drawn and feeds both word pairs of the critical row. Milder slips in the controller were tried in the earlier design and were not caught, because the margin stayed at 716 mV or more: the gate of M5 on MLP, and W and L swapped on M3, M4 or M6. The planted fault of the race model is not built yet.
-
-## Run time
-
-Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
-
-In the `.ci/run` of c1f5a43 above, on eight cores, the simulations took about 120 core-minutes in all: 52 for the six `search` runs (8.4 to 9.1 minutes each, 95 ns), 55 for the 210 `critical` runs (14 to 19 s each, with four words in place of two), 4 for `energy`, 6 for `standby`, about 3 for the planted circuit fault's ten `critical` runs and under a minute for `tcam_word.toml`. The whole `.ci/run` took 22 minutes of wall time and 120 core-minutes. The same work took 133 core-minutes of simulation and 25 minutes in the run of 93dbc53. At 133 core-minutes, about 10% of the budget of 150 is left, which is less than the spread that the same work has shown from one run to the next on this machine (up to a third), so a slow run can go over the budget. On two cores, 137 core-minutes is a little over an hour.
+Note that the RTL lowers MLP and raises MLC at the same clock edge, and the simulation has no delays, so this bench cannot show which of the two moves first. At the array, MLC comes from a NOR gate with MLP at one input, so it cannot rise before MLP has fallen.
 
 ## Sequencer place and route
 
@@ -261,7 +297,7 @@ Four settings differ from the platform's defaults. The platform's routing tracks
 
 ### Results
 
-`signoff sim signoff/tcam.toml flow --corner tt` on commit 8e4705a, with an empty `HOME`, printed the figures below. The run took 64 s of wall time and 85 s of CPU time on two threads. Earlier runs of the same configuration printed the same figures.
+`signoff sim signoff/tcam.toml flow --corner tt` on commit 8e4705a, with an empty `HOME`, printed the figures below, and the `.ci/run` of 02ff6c6 printed the same. The run took 64 s of wall time and 85 s of CPU time on two threads. Earlier runs of the same configuration printed the same figures.
 
 | Row of the specification | Limit | Figure | Binding path |
 |---|---|---|---|
@@ -270,3 +306,35 @@ Four settings differ from the platform's defaults. The platform's routing tracks
 | Slack at the fast corner (`flow_slack_fast`) | at least 0 ns | 0.114 ns | hold within the phase counter |
 
 The layout is 160.7 um square, with a core of 15,154 um2 at 54% utilisation. It holds 525 cells: 63 flops, 208 logic gates and inverters, 232 buffers from the flow's port buffering and repair, and 22 clock-tree cells.
+
+## Planted faults
+
+`signoff run` applies each planted fault to a copy of the project and reruns the item that it names. A run counts the fault caught only when that item fails. All four were caught in the `.ci/run` of 02ff6c6.
+
+| Fault | Patch | Configuration and item |
+|---|---|---|
+| The charging controller's PMOS M2 is drawn and netlisted at the minimum length of 0.13 um in place of 0.3 um. The charger gives about twice its current, and a line that misses by one bit settles above the controller's threshold | `tests/faults/charger_minimum_length.patch` | `tcam.toml`, `fail_rate_1v08` (0.011 to 1 at every point with the fault) |
+| Both gates of the search-line driver's SLB output inverter are wired to N1, the node that drives SL, so SLB follows SL and a matched word that stores a 1 under a key bit of 1 misses | `tests/faults/slb_stage_on_sl_node.patch` | `tcam_word.toml`, `match_decision` (1 at every point with the fault) |
+| The Via2 that takes the match line from the cells' Metal2 up to the controller's Metal3 is left out of the layout script | `tests/faults/match_line_via_missing.patch` | `tcam_word.toml`, `lvs` |
+| The priority encoder's loop counts up, so ADDR gives the highest matching word | `tests/faults/priority_loop_counts_up.patch` | `tcam.toml`, `logic_bench` (`failures = 3736` with the fault) |
+
+The charger fault changes the schematic and the layout script alike, as a sizing slip in the controller would, so the word's LVS still matches and its extraction keeps the schematic's net names. The search-line driver fault was caught by `margin_1v08` until it moved to the drawn word's bench, which drives the word's search lines through the same drivers and costs six short runs in place of eleven runs of the critical row. The word's bench measures its line's crossing only when the line crosses, so that the fault fails the decision rather than voiding the run.
+
+## Run time
+
+Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). A 60 ps cap, tried on the search deck at ff_hot, ran 11% faster and moved its margin by 2.2 mV, and was not kept. `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
+
+The `.ci/run` of 02ff6c6 took 29 minutes of wall time on eight cores. The sum of each simulation's wall time, with eight running at once, was 157 core-minutes in `signoff run signoff/tcam.toml` and 6 more in its planted faults, against the budget of 150:
+
+| Bench | Runs | Each | Total (core-minutes) |
+|---|---|---|---|
+| `critical` | 220 | 16 to 30 s | 76.7 |
+| `search` | 6 | 10.0 to 10.9 min | 61.9 |
+| `standby` | 1 | 6.7 min | 6.7 |
+| `energy` | 1 | 5.2 min | 5.2 |
+| `race_model` | 11 | 24 to 32 s | 4.9 |
+| `flow` | 1 | 88 s on two threads | 2.9 |
+| `logic` | 1 | 11 s | 0.2 |
+| planted faults of `tcam.toml` | 13 | | 6.0 |
+
+The configurations of the drawn word and the replica took under a minute more. The sum is over the budget, and it stays open in `signoff/pending`. With eight runs at once each run is slower than alone: a `critical` run at ss_cold took 16 to 21 s alone against 20.9 s on average in the CI run, and a `search` run at ff_hot 522 s with two others beside it against 598 to 654 s. Scaled by these ratios, the same work one run at a time comes to about 145 core-minutes, and the whole `.ci/run` on a machine of two cores to about 75 minutes. These two figures are estimates, not measured runs. The next lever is the sequencer of `search` and `energy` through `d_cosim`, about 40% of their devices (3,494 of the sequencer's transistors), with the switched rail's drop then judged by the header's own bench. A first trial of `d_cosim` with Icarus on a four-bit test module gave no output events, and it was not pursued further.

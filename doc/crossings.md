@@ -53,7 +53,7 @@ Note that `write_margin` only shows that every written node has reached its rail
 
 ## Results
 
-The figures below were made on 2026-12-22 between 17:18 and 17:52, on the schematic netlists with estimated wire loads of commit 8e48eaf and the two bench corrections noted below. Most came from three invocations of `scripts/crossings.py` (`--only critical write sleep_wake`, `--only sleep_rail`, and `--only sleep_wake` again). The `ff_hot_1v08` and `ff_cold_1v32` runs of the sleep benches, which the script did not list then, were made with the same `signoff sim` command line that it uses. Run times are wall-clock seconds with up to five runs at once on a shared machine. The `critical` figures are in mV.
+The figures below were made on 2026-12-22 between 17:18 and 17:52, before the word was drawn and before the replica, on the schematic netlists with estimated wire loads of commit 8e48eaf and the two bench corrections noted below. Most came from three invocations of `scripts/crossings.py` (`--only critical write sleep_wake`, `--only sleep_rail`, and `--only sleep_wake` again). The `ff_hot_1v08` and `ff_cold_1v32` runs of the sleep benches, which the script did not list then, were made with the same `signoff sim` command line that it uses. Run times are wall-clock seconds with up to five runs at once on a shared machine. The `critical` figures are in mV.
 
 | Bench | Corner | Process | VDD (V) | Temp (C) | Cap | Figures | Time (s) |
 |---|---|---|---|---|---|---|---|
@@ -80,6 +80,17 @@ The figures below were made on 2026-12-22 between 17:18 and 17:52, on the schema
 | `sleep_wake` | `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs | t_wake 10.7 ns, t_on 11.3 ns, peak 6.95 mA, sleep 0.131 uA | 230 |
 
 In the `critical` runs the matched line stayed above the controller's threshold by at least 312 mV (`match_above` at `ss_cold`) and the miss line below it by at least 376 mV (`miss_below` at `ff_hot_1v08`).
+
+The `critical` runs were made again on commit a8bc794, with the drawn words and the drawn replica line extracted and the replica window, by `python3 scripts/crossings.py --only critical` (two at a time). Its circuits are those of 02ff6c6. Each run now gives the replica window and, with WIN low, the whole of P1. `threshold` is now the controllers' static threshold.
+
+| Corner | Process | VDD (V) | Temp (C) | Cap | WIN high: margin, window, slack, match_above, miss_below | WIN low: margin | Time (s) |
+|---|---|---|---|---|---|---|---|
+| `ss_cold` | ss | 1.08 | -20 | wcs | 690.8 mV, 1.83 ns, 0.65 ns, 355.4 mV, 335.4 mV | 787.7 mV | 41 |
+| `ff_hot_1v08` | ff | 1.08 | 85 | typ | 499.5 mV, 1.21 ns, 0.43 ns, 253.6 mV, 245.9 mV | 850.6 mV | 37 |
+| `ff_cold_1v32` | ff | 1.32 | -20 | typ | 621.6 mV, 0.79 ns, 0.27 ns, 302.5 mV, 319.1 mV | 1079.3 mV | 47 |
+| `ff_hot` | ff | 1.32 | 85 | bcs | 549.3 mV, 0.85 ns, 0.31 ns, 285.1 mV, 264.2 mV | 1068.8 mV | 44 |
+
+Every decision was right in every run. The `write`, `sleep_rail` and `sleep_wake` benches were not run again, since their blocks have not changed.
 
 The `sleep_rail` bench runs the sequencer's gate netlist at 400 MHz behind the header, with one `sg13g2_buf_8` on the rail standing in for a clock tree. `t_on` is the time from SLEEP falling until the main header's gate is below 10% of VDDL, and the wake's sleep current is taken with the rail held empty.
 

@@ -56,3 +56,4 @@ Each entry is a failure met while the first cut was designed, with its cause and
 ## Race model
 
 - With the replica-ended window, the model's margin came out 52.5 mV above the transistors' at tt. The model started each line at 0 V when its charger's gate passed half of VDD, while the transistor line sat near -20 mV after the MLP and MLC edges and its charger was fully on only about 50 ps later. The whole-P1 window had hidden this, since the matched line had settled near VDD by its end. The model now starts each line at its own level in the transient when the gate has fallen to a tenth of VDD, and the error at tt is 5.4 mV.
+- With the replica line, its window latch, the static-threshold copy and the full-phase project row, the sign-off run of `tcam.toml` came to 167 core-minutes in the `.ci/run` of a8bc794, each run's wall time summed with eight at once, against a budget of 150. The critical row now ends at 11.3 ns, just after its latches' hold check, in place of 12 ns, which left every figure the same. The search-line driver fault moved from eleven critical runs to six runs of the drawn word's bench, and the `.ci/run` of 02ff6c6 came to 163 core-minutes. A 60 ps step cap on the whole-macro decks saved only 11% at ff_hot and moved the search margin by 2.2 mV, so the 40 ps cap stays. The run is still over the budget, and it is listed open until the sequencer of `search` and `energy` runs through `d_cosim`.

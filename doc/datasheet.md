@@ -1,0 +1,117 @@
+# Davlo datasheet
+
+Davlo is a 16-word by 16-bit ternary CAM macro on IHP SG13G2, built from sg13_lv transistors for a supply of 1.08 to 1.32 V over -20 to 85 C. A search compares a 16-bit key with every stored word at once and returns the match vector, a hit flag and the 4-bit address of the lowest matching word, at 100 MHz. The match lines use selective charging with a test-charge window timed by a replica line, and the logic sits on a switched rail behind a sleep header, so the macro keeps its table at about 1.3 uA in standby.
+
+Every figure below comes from the `.ci/run` of commit 02ff6c6 on a clean clone, 2026-12-23, except where a row names another run. "Extracted" means the drawn word and the drawn replica line with their C-only extraction, the other fifteen words of the array being their schematic with the drawn word's extracted match-line wiring (21.7 fF). "Schematic" means schematic netlists with estimated wire loads. "Model" means the match-line race model, which takes its parameters from block benches of the extracted rows.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `CLK` | in | Sequencer clock, 400 MHz, four cycles per operation slot |
+| `RST_N` | in | Asynchronous reset of the sequencer, active low. Clears the match register and clamps the array idle. The table is kept |
+| `SLEEP` | in | High: the logic's rail is switched off and the array is clamped idle. The table and the sense latches are kept |
+| `WIN` | in | Test-charge window. High: the window ends when the replica line crosses its detector's threshold. Low: the window is the whole of P1. Hold it at a level at all times, asleep too, since it drives a gate on VDD |
+| `OP[1:0]` | in | 00 idle, 01 search, 10 write, 11 invalidate (writes the never-match state into the word) |
+| `DATA[15:0]` | in | Search key, or the word to write |
+| `CARE[15:0]` | in | Write: a bit with care 0 is stored as X. Search: all ones |
+| `WORD[3:0]` | in | Word written or invalidated |
+| `READY` | out | High in the last cycle of a slot. The inputs are registered at the rising edge that ends it. Held low while SLEEP is high or RST_N is low |
+| `MATCH[15:0]` | out | Match vector of the last search. An invalidated word never matches. Undefined while SLEEP is high |
+| `HIT` | out | Any bit of `MATCH` set. Held low while SLEEP is high or RST_N is low |
+| `ADDR[3:0]` | out | Lowest set bit of `MATCH`, 0 when `HIT` is low. Undefined while SLEEP is high |
+| `VDD`, `VDDL`, `VSS` | supply | Array and periphery, logic (tied to the same voltage as VDD, measured apart), ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD, VDDL (the same voltage) | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| CLK | | 400 | 400 | MHz |
+| Search rate (one slot of four cycles) | | 100 | 100 | MHz |
+
+## Timing
+
+A slot is four CLK cycles, P0 to P3 (10 ns at 400 MHz).
+
+| Cycle | MLP | MLC | LE | Search slot |
+|---|---|---|---|---|
+| P0 | 1 | 0 | 0 | Key on SL/SLB, match lines held at 0 |
+| P1 | 0 | 1, then 0 | 0 | MLC rises once MLP has fallen, and every line is test-charged. With WIN high, MLC falls when the replica line crosses, 1.2 to 2.0 ns later at 1.08 V |
+| P2 | 0 | 0 | 1 | Lines above threshold charge to VDD, the rest discharge; latches transparent |
+| P3 | 0 | 0 | 0 | Latches hold |
+
+`MATCH`, `HIT` and `ADDR` change at the rising edge that ends the search slot, so a write or invalidate in the next slot does not change that result. A write drives the bitlines for the whole slot and raises the word line in P1 and P2. The sequencer turns DATA and CARE into two codes per column (D1 for a stored 0, D2 for a stored 1, neither for x, both for an invalidate), and holds them low outside write slots. Outside write slots the bitlines float. In idle slots MLP stays high and SL/SLB are low, so the clock can be stopped after one idle slot.
+
+| Window at the controllers, 1.08 V (critical row, extracted) | -20 C | 85 C |
+|---|---|---|
+| tt, WIN high | 1.49 ns | 1.55 ns |
+| ss_cold, WIN high | 1.83 ns | 1.95 ns |
+| ff_hot, WIN high | 1.17 ns | 1.21 ns |
+| sf_cold, WIN high | 1.44 ns | 1.52 ns |
+| fs_hot, WIN high | 1.51 ns | 1.56 ns |
+| every corner, WIN low | 2.11 to 2.27 ns | 2.12 to 2.27 ns |
+
+The sleep, wake and power-up rules for the host are in the README, under Sleep, wake and power-up.
+
+## Characteristics
+
+Each row of the specification, with its limit, its worst figure and where that occurs, the figure at the typical point, and its source. The margin rows are taken at 1.08 V, so their typical point is tt at 1.08 V.
+
+| Parameter | Conditions | Worst | Typical | Limit | Source |
+|---|---|---|---|---|---|
+| Wrong stored, match and address bits, whole array (`search_typical`, `search_corners`) | 100 MHz, five searches, three writes and an invalidate, every corner | 0 | 0 (tt, 1.2 V) | 0 | Extracted |
+| Sensing margin, matched minus worst one-bit miss at the MLC fall (`margin_1v08`) | 1.08 V, -20 and 85 C, every corner, WIN high | 499.5 mV (ff_hot, 85 C) | 644.4 mV (tt, -20 C), 565.1 mV (tt, 85 C) | at least 200 mV | Extracted |
+| Wrong decisions of the critical row in mismatch (`mismatch_1v08`) | ss_cold, 1.08 V, 100 samples at -20 C and 100 at 85 C | 0 of 200 | | 0 | Schematic |
+| Sense failure rate per line per search (`fail_rate_1v08`) | 1.08 V, -20 and 85 C, every corner, replica 3 sigma early | 2.3e-39 (ff_hot, 85 C) | 2.3e-54 (tt, -20 C) | at most 1e-6 | Model |
+| Model margin against the transistors (`model_agreement`) | tt, 1.2 V | 5.2 mV | | at most 25 mV | Model against extracted |
+| Search energy from VDD (`search_energy`) | tt, 1.2 V, fifteen words one bit off, eight key bits toggling | 1.86 pJ | | at most 4 pJ | Extracted |
+| Search energy, stretch (`search_energy_stretch`) | as above | 1.86 pJ | | at most 2.5 pJ | Extracted |
+| Standby current, VDD and VDDL (`standby_current`) | ff_hot, 1.32 V, 85 C, clock stopped, asleep | 1.30 uA (VDD 1.17, VDDL 0.13) | | at most 2 uA | Extracted word 0 and replica, schematic elsewhere |
+| Wrong bits at 1.0 V, stretch (`search_1v0`) | tt, 1.0 V | 0 | | 0 | Extracted |
+| Failed checks of the sequencer's bench (`logic_bench`) | RTL and gate netlist in Icarus | 0 of 497,895 | | 0 | Logic |
+| Unknown outputs after reset (`logic_reset`) | RTL and gate netlist in Icarus | 0 | | 0 | Logic |
+| Routing and DRC violations (`flow_routed`) | stock OpenROAD flow | 0 | | 0 | Layout of the sequencer |
+| Worst slack, slow corner (`flow_slack_slow`) | 1.08 V, 125 C, 5% derate | +0.169 ns | | at least 0 | Layout of the sequencer |
+| Worst slack, fast corner (`flow_slack_fast`) | 1.32 V, -40 C, 5% derate | +0.114 ns | | at least 0 | Layout of the sequencer |
+
+The project holds three more rows of its own. `margin_schematic_1v08` holds the schematic words of the critical row to the same 200 mV, since fifteen of the sixteen words in the array are schematic (worst 502.7 mV at ff_hot, 85 C). `margin_full_phase_1v08` holds the margin with WIN low at every corner (worst 700.2 mV at ss_cold, 85 C). The drawn word's configuration holds the matched all-care line's crossing to 1.7 ns after MLC rises at 1.08 V (worst 1.62 ns at ss_cold, 85 C), and the replica's holds its detector to 1.6 ns (worst 1.53 ns at ss_cold, 85 C).
+
+| Design figure | Conditions | Worst | Typical | Source |
+|---|---|---|---|---|
+| Slack, from the matched line crossing its threshold to the MLC fall | 1.08 V, every corner, WIN high | 0.41 ns (ff_hot, -20 C) | 0.52 ns (tt, -20 C) | Extracted |
+| Slack needed, 4.75 sigma of a line's crossing plus 3 sigma of the replica's | as above | 0.23 ns (ss_cold, 85 C) | 0.17 ns (tt, -20 C) | Model |
+| Matched line above its controllers' static threshold at the MLC fall | as above | 253.6 mV (ff_hot, 85 C) | 328.3 mV (tt, -20 C) | Extracted |
+| Missing line below that threshold | as above | 245.9 mV (ff_hot, 85 C) | 316.1 mV (tt, -20 C) | Extracted |
+| Share of dice with a line over 1e-6 | 1.08 V, every corner | below 6.2e-16 | | Model |
+| Search energy with WIN low | tt, 1.2 V | 2.63 pJ | | Extracted, one `signoff sim` run of 02ff6c6 |
+| Rail within 2% of VDDL after SLEEP falls | ff_hot | 9.1 ns | | Schematic |
+| Peak current from VDDL in a wake | ff_hot | 6.3 mA | | Schematic |
+| Average and deepest drop of the logic's rail at 400 MHz | every corner | 0.94% (fs_hot), 4.29% (tt, 1.0 V) | 0.72%, 3.12% (tt) | Schematic |
+
+## Area
+
+| Block | Size | Area | Source |
+|---|---|---|---|
+| Drawn word: 16 bits, controller and sense amplifier | 116 by 5.4 um | 625 um2 | `tcam_word.area_um2` |
+| Drawn replica line: 16 dummy bits, charger and detector | 109 by 5.4 um | 587 um2 | `tcam_replica.area_um2` |
+| Bit | 6.4 by 5.1 um | 32.6 um2 | layout script |
+
+Only the word and the replica line are drawn. Sixteen words and the replica, at the row pitch of 5.1 um, would make an array of about 116 by 87 um, and the sleep header's two MIM capacitors (70 by 70 um each) would take about as much area again. The sequencer, placed and routed by the stock flow on its own, is 160.7 um square at 54% utilisation.
+
+## Curves
+
+The matched line, the line that misses by one bit and the replica line through one search at ss_cold, 1.08 V, 85 C, from the race model's window transient (extracted rows). The replica crosses, MLC falls, and the replica stops near its threshold while the matched line keeps charging.
+
+![Match lines at ss_cold, 85 C](match_lines.png)
+
+The critical row's margin against temperature at every corner, with the replica window and with the whole of P1.
+
+![Margin against temperature](margin.png)
+
+The search energy at tt, 1.2 V, by phase, with the replica window and with the whole of P1.
+
+![Energy by phase](energy.png)
+
+The plots are made by `doc/plots.py` from the run folders of the `.ci/run` above and of the WIN-low energy run.
