@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A spread built from threshold and mobility terms alone leaves out the width and length offsets that the kit draws per device, and can overstate the sigma of the race by a factor that turns 1e-6 into 1e-3.
      - high
      - The model takes all four per-device terms, each found by perturbing that device in its block bench, and the measured spread of the 100-sample ``critical`` run is held against it.
-     - ``fail_rate_1v08`` from the race model, which perturbs each of the four terms of the charger, the inverter and the missing stack one sigma at a time in its block benches; the model's unit tests.
+     - ``fail_rate_1v08`` from the race model, which perturbs each of the four terms of the charger, the inverter and the missing stack one sigma at a time in its block benches; the model's unit tests; the comparison of the model's spread with the 100-sample ``critical`` runs at ss_cold, recorded in the README, whose larger matched-line spread the failure rate uses.
    * - R5
      - The model's window and capacitance differ from what the controller sees: charging starts only after MLC has passed its buffer and the controller, and the stack devices cut off as the line rises, so a constant capacitance is wrong by 50 to 100 mV.
      - medium

@@ -149,6 +149,14 @@ def replica_share_over(rate_at, limit, z_max=8.0, steps=40):
     return failure_probability(0.5 * (low + high), 1.0)
 
 
+def spread_scale(pairs):
+    """Factor on a modelled sigma that makes it the larger of the measured and modelled
+    spreads: the largest measured over modelled ratio of (measured, modelled) pairs, or 1."""
+    if not pairs or any(model <= 0 or measured < 0 for measured, model in pairs):
+        raise ValueError("spreads must be positive")
+    return max(1.0, *(measured / model for measured, model in pairs))
+
+
 def mismatch_terms(kind, w, l, kit):
     """One-sigma draws of the kit's four mismatch terms for one device of width w and length l (m).
 

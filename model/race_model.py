@@ -21,6 +21,13 @@ TERMS = ("delvto", "factuo", "w", "l")
 SWEEP_STEP = "40m"
 # the specification's sense failure rate per line per search
 FAIL_RATE_LIMIT = 1e-6
+
+# Spread of each line's distance from its threshold in the 100-sample critical runs at ss_cold,
+# 1.08 V, -20 and 85 C, against the model's at the same points, in the .ci/run of 02ff6c6 (mV).
+# The matched line spreads more on transistors, because its window also moves with devices
+# that the model does not perturb, so its sigma is scaled by the larger ratio at every corner.
+# The missing line's measured spread is the model's or less, so it is taken as the model gives it.
+MEASURED_SPREAD = {"match": ((26.46, 18.66), (26.26, 18.77)), "miss": ((17.13, 17.48), (15.63, 15.95))}
 SPICE_UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|no such command|^\s*\S+.*\bfailed!", re.I | re.M)
@@ -333,7 +340,11 @@ def main():
 
     # Race with the replica early by 3 sigma, where the replica ends the window
     early = 3 * sigma_replica_time
-    v_match_early, v_miss_early, sigma_match, sigma_miss, moves_match, moves_miss = judge(early)
+    v_match_early, v_miss_early, model_match, model_miss, moves_match, moves_miss = judge(early)
+    scale_match, scale_miss = (race.spread_scale(MEASURED_SPREAD[line]) for line in ("match", "miss"))
+    sigma_match, sigma_miss = model_match * scale_match, model_miss * scale_miss
+    print(f"race_model: the matched line's sigma is the model's times {scale_match:.3f} and the missing line's "
+          f"times {scale_miss:.3f}, the larger of the measured and modelled spreads at ss_cold", flush=True)
     match_above = v_match_early - nominal.v_m
     miss_below = nominal.v_m - v_miss_early
     fail_match = race.failure_probability(match_above, sigma_match)
@@ -371,8 +382,11 @@ def main():
         "sigma_threshold": race.sigma_from_terms(moves["threshold"]) * 1e3,
         "sigma_v_match": race.sigma_from_terms(moves_match) * 1e3,
         "sigma_v_miss": race.sigma_from_terms(moves_miss) * 1e3,
+        "sigma_match_model": model_match * 1e3,
+        "sigma_miss_model": model_miss * 1e3,
         "sigma_match": sigma_match * 1e3,
         "sigma_miss": sigma_miss * 1e3,
+        "sigma": max(sigma_match, sigma_miss) * 1e3,
         "noise_estimate": noise * 1e3,
         "fail_match": fail_match,
         "fail_miss": fail_miss,

@@ -201,3 +201,20 @@ def test_replica_share_over_a_known_limit():
 def test_replica_share_over_its_bounds():
     assert race.replica_share_over(lambda z: 1e-30, 1e-6) == pytest.approx(race.failure_probability(8.0, 1.0))
     assert race.replica_share_over(lambda z: 0.5, 1e-6) == pytest.approx(1.0)
+
+
+def test_crossing_time_of_a_linear_charger():
+    # I = 40 uA - V / 20 kOhm into 50 fF crosses 0.5 V at t = RC ln(I0 R / (I0 R - V))
+    volts = [k * 0.005 for k in range(241)]
+    current = race.Curve(volts, [40e-6 - v / 20e3 for v in volts])
+    capacitance = race.Curve(volts, [50e-15] * len(volts))
+    expected = 20e3 * 50e-15 * math.log(0.8 / 0.3)
+    assert race.crossing_time(0.5, current, capacitance, samples=2000) == pytest.approx(expected, rel=1e-4)
+
+
+def test_spread_scale_takes_the_larger_spread():
+    assert race.spread_scale([(26.0, 13.0), (20.0, 16.0)]) == pytest.approx(2.0)
+    assert race.spread_scale([(20.0, 16.0), (26.0, 13.0)]) == pytest.approx(2.0)
+    assert race.spread_scale([(12.0, 16.0)]) == 1.0
+    with pytest.raises(ValueError):
+        race.spread_scale([(12.0, 0.0)])

@@ -97,14 +97,7 @@ The energy bench splits its figure by phase and not by block, because every bloc
 
 The sequencer runs on VDDS, a rail switched from VDDL by `tcam_sleep`: a 300 um long-L header PMOS, a 20 um trickle device that turns on first, and 14.7 pF of MIM capacitance on the rail. The array, its drivers, controllers and sense latches stay on VDD and keep the table. Kit gates on VDD clamp the array idle (MLP high, every other phase line, enable and word line low) while SLEEP is high or RST_N is low, so the flops can come up in any state without reaching the array.
 
-The host must follow these rules:
-
-- To sleep, stop the clock after an idle slot, lower RST_N, then raise SLEEP.
-- To wake, lower SLEEP with RST_N still low and the clock stopped, wait at least 30 ns (t_wake), then raise RST_N and start the clock. The first command is registered at the end of the first slot after the reset.
-- Ignore MATCH and ADDR from SLEEP rising until READY rises after the wake.
-- After power-up the table is undefined, so invalidate all sixteen words before the first search.
-- A reset that interrupts a write leaves that word undefined, so rewrite or invalidate it.
-- Hold WIN at a level at all times, asleep too, because it drives a gate on VDD. Change it only in an idle slot.
+The host's rules for sleep, wake, power-up and a reset during a write are in the datasheet, under Sleep, wake and power-up.
 
 | Wake figure (`standby` bench, ff_hot in the `.ci/run` of 02ff6c6, ss_cold in one `signoff sim` run at that corner on c1f5a43, before the replica) | ss_cold | ff_hot |
 |---|---|---|
@@ -305,6 +298,8 @@ Four settings differ from the platform's defaults. The platform's routing tracks
 | Slack at the slow corner (`flow_slack_slow`) | at least 0 ns | 0.169 ns | removal of `RST_N` (setup 0.182 ns, `OP[1]` to `KEY[9]`) |
 | Slack at the fast corner (`flow_slack_fast`) | at least 0 ns | 0.114 ns | hold within the phase counter |
 
+The flow times the cells at the slow corner's full supply, 1.08 V. On the chip the sequencer runs from the switched rail, which at ss_cold sits 0.79% below VDDL on average and dips up to 4.22% below it at the clock edges (`search` at ss_cold in the `.ci/run` of 02ff6c6), so the slow slack of 0.169 ns, 6.8% of the period, is taken at a slightly higher supply than the logic sees. The 5% late derate on every cell stands in part for that difference. No timing run at the lower rail was made.
+
 The layout is 160.7 um square, with a core of 15,154 um2 at 54% utilisation. It holds 525 cells: 63 flops, 208 logic gates and inverters, 232 buffers from the flow's port buffering and repair, and 22 clock-tree cells.
 
 ## Planted faults
@@ -318,7 +313,7 @@ The layout is 160.7 um square, with a core of 15,154 um2 at 54% utilisation. It 
 | The Via2 that takes the match line from the cells' Metal2 up to the controller's Metal3 is left out of the layout script | `tests/faults/match_line_via_missing.patch` | `tcam_word.toml`, `lvs` |
 | The priority encoder's loop counts up, so ADDR gives the highest matching word | `tests/faults/priority_loop_counts_up.patch` | `tcam.toml`, `logic_bench` (`failures = 3736` with the fault) |
 
-The charger fault changes the schematic and the layout script alike, as a sizing slip in the controller would, so the word's LVS still matches and its extraction keeps the schematic's net names. The search-line driver fault was caught by `margin_1v08` until it moved to the drawn word's bench, which drives the word's search lines through the same drivers and costs six short runs in place of eleven runs of the critical row. The word's bench measures its line's crossing only when the line crosses, so that the fault fails the decision rather than voiding the run.
+The charger fault changes the schematic and the layout script alike, as a sizing slip in the controller would, so the word's LVS still matches and its extraction keeps the schematic's net names. In `signoff sim` runs of a copy of 2fc2380 with the fault applied, the critical row's margin stayed above its bar (331 to 671 mV at the ten points), so `margin_1v08` alone would pass it. Its latches decided the missing word as a match at 18 of the 20 points with WIN high or low (`wrong` = 2, at ss_cold too), so `mismatch_1v08` catches it as well, and so does `search_corners`, with 26 wrong bits at sf_cold. The search-line driver fault was caught by `margin_1v08` until it moved to the drawn word's bench, which drives the word's search lines through the same drivers and costs six short runs in place of eleven runs of the critical row. The word's bench measures its line's crossing only when the line crosses, so that the fault fails the decision rather than voiding the run.
 
 ## Run time
 

@@ -2,6 +2,37 @@
 
 Davlo is a 16-word by 16-bit ternary CAM macro on IHP SG13G2, built from sg13_lv transistors for a supply of 1.08 to 1.32 V over -20 to 85 C. A search compares a 16-bit key with every stored word at once and returns the match vector, a hit flag and the 4-bit address of the lowest matching word, at 100 MHz. The match lines use selective charging with a test-charge window timed by a replica line, and the logic sits on a switched rail behind a sleep header, so the macro keeps its table at about 1.3 uA in standby.
 
+```
+        DATA CARE WORD OP   CLK  RST_N          SLEEP
+               |             |      |             |
+       +-------v-------------v------v--+    +-----v------+
+       | tcam_seq (kit cells, on VDDS) |<---| tcam_sleep |<--- VDDL
+       |  slot counter, command and    |    | header and |
+       |  data register, write codes,  |    | MIM decap  |
+       |  match register, encoder      |    +------------+
+       +--+------+-----+-----+--+----+-+---> MATCH ADDR, READY HIT (clamped)
+      KEY D1,D2 SE,WE  WL   MLP MLCI LE  ^ MLSO[15:0]
+          |      |     |     |   |    |  |
+          |      |     |     | +-v----+-+|     WIN
+          |      |     |     | | window |<------
+          |      |     |     | | latch  |<-- DETB
+          |      |     |     | +---+----+|   |
+          |      |     |     |    MLC    |   |   edge gates on VDD, clamped while
+          |      |     |     |     |     |   |   SLEEP is high or RST_N is low
+   +------v------v--+  |     |     |     |   |
+   | tcam_sldrv x16 |  |     |     |     |   |
+   | tcam_wrdrv x16 |  |     |     |     |   |
+   +--+----------+--+  |     |     |     |   |
+   SL,SLB    BL1,BL2   |     |     |     |   |
+   +--v----------v-----v-----v-----v-----+---+---+
+   | 16 x tcam_word: 16 x tcam_cell on ML,       |
+   |                 tcam_mlctrl, tcam_mlsa      |
+   | tcam_replica:   16 x tcam_rcell on RML,     |
+   |                 tcam_rctrl, DETB            |
+   +---------------------------------------------+
+```
+
+
 Every figure below comes from the `.ci/run` of commit 02ff6c6 on a clean clone, 2026-12-23, except where a row names another run. "Extracted" means the drawn word and the drawn replica line with their C-only extraction, the other fifteen words of the array being their schematic with the drawn word's extracted match-line wiring (21.7 fF). "Schematic" means schematic netlists with estimated wire loads. "Model" means the match-line race model, which takes its parameters from block benches of the extracted rows.
 
 ## Pins
@@ -53,28 +84,39 @@ A slot is four CLK cycles, P0 to P3 (10 ns at 400 MHz).
 | fs_hot, WIN high | 1.51 ns | 1.56 ns |
 | every corner, WIN low | 2.11 to 2.27 ns | 2.12 to 2.27 ns |
 
-The sleep, wake and power-up rules for the host are in the README, under Sleep, wake and power-up.
+## Sleep, wake and power-up
+
+The sequencer runs on VDDS, a rail switched from VDDL by `tcam_sleep`: a 300 um long-L header PMOS, a 20 um trickle device that turns on first, and 14.7 pF of MIM capacitance on the rail. The array, its drivers, controllers and sense latches stay on VDD and keep the table. Kit gates on VDD clamp the array idle (MLP high, every other phase line, enable and word line low) while SLEEP is high or RST_N is low, so the flops can come up in any state without reaching the array.
+
+The host must follow these rules:
+
+- To sleep, stop the clock after an idle slot, lower RST_N, then raise SLEEP.
+- To wake, lower SLEEP with RST_N still low and the clock stopped, wait at least 30 ns (t_wake), then raise RST_N and start the clock. The first command is registered at the end of the first slot after the reset.
+- Ignore MATCH and ADDR from SLEEP rising until READY rises after the wake.
+- After power-up the table is undefined, so invalidate all sixteen words before the first search.
+- A reset that interrupts a write leaves that word undefined, so rewrite or invalidate it.
+- Hold WIN at a level at all times, asleep too, because it drives a gate on VDD. Change it only in an idle slot.
 
 ## Characteristics
 
 Each row of the specification, with its limit, its worst figure and where that occurs, the figure at the typical point, and its source. The margin rows are taken at 1.08 V, so their typical point is tt at 1.08 V.
 
-| Parameter | Conditions | Worst | Typical | Limit | Source |
-|---|---|---|---|---|---|
-| Wrong stored, match and address bits, whole array (`search_typical`, `search_corners`) | 100 MHz, five searches, three writes and an invalidate, every corner | 0 | 0 (tt, 1.2 V) | 0 | Extracted |
-| Sensing margin, matched minus worst one-bit miss at the MLC fall (`margin_1v08`) | 1.08 V, -20 and 85 C, every corner, WIN high | 499.5 mV (ff_hot, 85 C) | 644.4 mV (tt, -20 C), 565.1 mV (tt, 85 C) | at least 200 mV | Extracted |
-| Wrong decisions of the critical row in mismatch (`mismatch_1v08`) | ss_cold, 1.08 V, 100 samples at -20 C and 100 at 85 C | 0 of 200 | | 0 | Schematic |
-| Sense failure rate per line per search (`fail_rate_1v08`) | 1.08 V, -20 and 85 C, every corner, replica 3 sigma early | 2.3e-39 (ff_hot, 85 C) | 2.3e-54 (tt, -20 C) | at most 1e-6 | Model |
-| Model margin against the transistors (`model_agreement`) | tt, 1.2 V | 5.2 mV | | at most 25 mV | Model against extracted |
-| Search energy from VDD (`search_energy`) | tt, 1.2 V, fifteen words one bit off, eight key bits toggling | 1.86 pJ | | at most 4 pJ | Extracted |
-| Search energy, stretch (`search_energy_stretch`) | as above | 1.86 pJ | | at most 2.5 pJ | Extracted |
-| Standby current, VDD and VDDL (`standby_current`) | ff_hot, 1.32 V, 85 C, clock stopped, asleep | 1.30 uA (VDD 1.17, VDDL 0.13) | | at most 2 uA | Extracted word 0 and replica, schematic elsewhere |
-| Wrong bits at 1.0 V, stretch (`search_1v0`) | tt, 1.0 V | 0 | | 0 | Extracted |
-| Failed checks of the sequencer's bench (`logic_bench`) | RTL and gate netlist in Icarus | 0 of 497,895 | | 0 | Logic |
-| Unknown outputs after reset (`logic_reset`) | RTL and gate netlist in Icarus | 0 | | 0 | Logic |
-| Routing and DRC violations (`flow_routed`) | stock OpenROAD flow | 0 | | 0 | Layout of the sequencer |
-| Worst slack, slow corner (`flow_slack_slow`) | 1.08 V, 125 C, 5% derate | +0.169 ns | | at least 0 | Layout of the sequencer |
-| Worst slack, fast corner (`flow_slack_fast`) | 1.32 V, -40 C, 5% derate | +0.114 ns | | at least 0 | Layout of the sequencer |
+| Parameter | Conditions | Worst | Typical | Limit | Left | Source |
+|---|---|---|---|---|---|---|
+| Wrong stored, match and address bits, whole array (`search_typical`, `search_corners`) | 100 MHz, five searches, three writes and an invalidate, every corner | 0 | 0 (tt, 1.2 V) | 0 | n/a | Extracted |
+| Sensing margin, matched minus worst one-bit miss at the MLC fall (`margin_1v08`) | 1.08 V, -20 and 85 C, every corner, WIN high | 499.5 mV (ff_hot, 85 C) | 644.4 mV (tt, -20 C), 565.1 mV (tt, 85 C) | at least 200 mV | 299.5 mV | Extracted |
+| Wrong decisions of the critical row in mismatch (`mismatch_1v08`) | ss_cold, 1.08 V, 100 samples at -20 C and 100 at 85 C | 0 of 200 | | 0 | n/a | Schematic |
+| Sense failure rate per line per search (`fail_rate_1v08`) | 1.08 V, -20 and 85 C, every corner, replica 3 sigma early | 2.3e-39 (ff_hot, 85 C) | 2.3e-54 (tt, -20 C) | at most 1e-6 | FAILRATE_LEFT | Model |
+| Model margin against the transistors (`model_agreement`) | tt, 1.2 V | 5.2 mV | | at most 25 mV | 19.8 mV | Model against extracted |
+| Search energy from VDD (`search_energy`) | tt, 1.2 V, fifteen words one bit off, eight key bits toggling | 1.86 pJ | | at most 4 pJ | 2.14 pJ | Extracted |
+| Search energy, stretch (`search_energy_stretch`) | as above | 1.86 pJ | | at most 2.5 pJ | 0.64 pJ | Extracted |
+| Standby current, VDD and VDDL (`standby_current`) | ff_hot, 1.32 V, 85 C, clock stopped, asleep | 1.30 uA (VDD 1.17, VDDL 0.13) | | at most 2 uA | 0.70 uA | Extracted word 0 and replica, schematic elsewhere |
+| Wrong bits at 1.0 V, stretch (`search_1v0`) | tt, 1.0 V | 0 | | 0 | n/a | Extracted |
+| Failed checks of the sequencer's bench (`logic_bench`) | RTL and gate netlist in Icarus | 0 of 497,895 | | 0 | n/a | Logic |
+| Unknown outputs after reset (`logic_reset`) | RTL and gate netlist in Icarus | 0 | | 0 | n/a | Logic |
+| Routing and DRC violations (`flow_routed`) | stock OpenROAD flow | 0 | | 0 | n/a | Layout of the sequencer |
+| Worst slack, slow corner (`flow_slack_slow`) | 1.08 V, 125 C, 5% derate | +0.169 ns | | at least 0 | 0.169 ns | Layout of the sequencer |
+| Worst slack, fast corner (`flow_slack_fast`) | 1.32 V, -40 C, 5% derate | +0.114 ns | | at least 0 | 0.114 ns | Layout of the sequencer |
 
 The project holds three more rows of its own. `margin_schematic_1v08` holds the schematic words of the critical row to the same 200 mV, since fifteen of the sixteen words in the array are schematic (worst 502.7 mV at ff_hot, 85 C). `margin_full_phase_1v08` holds the margin with WIN low at every corner (worst 700.2 mV at ss_cold, 85 C). The drawn word's configuration holds the matched all-care line's crossing to 1.7 ns after MLC rises at 1.08 V (worst 1.62 ns at ss_cold, 85 C), and the replica's holds its detector to 1.6 ns (worst 1.53 ns at ss_cold, 85 C).
 
@@ -90,15 +132,38 @@ The project holds three more rows of its own. `margin_schematic_1v08` holds the 
 | Peak current from VDDL in a wake | ff_hot | 6.3 mA | | Schematic |
 | Average and deepest drop of the logic's rail at 400 MHz | every corner | 0.94% (fs_hot), 4.29% (tt, 1.0 V) | 0.72%, 3.12% (tt) | Schematic |
 
-## Area
+## Area and floorplan
 
 | Block | Size | Area | Source |
 |---|---|---|---|
 | Drawn word: 16 bits, controller and sense amplifier | 116 by 5.4 um | 625 um2 | `tcam_word.area_um2` |
 | Drawn replica line: 16 dummy bits, charger and detector | 109 by 5.4 um | 587 um2 | `tcam_replica.area_um2` |
 | Bit | 6.4 by 5.1 um | 32.6 um2 | layout script |
+| Sequencer, placed and routed by the stock flow | 160.7 by 160.7 um, core at 54% | 25,800 um2 | flow, `.ci/run` of 02ff6c6 |
+| Switched rail's MIM capacitors, two of 70 by 70 um | | 9,800 um2 | `tcam_sleep` |
 
-Only the word and the replica line are drawn. Sixteen words and the replica, at the row pitch of 5.1 um, would make an array of about 116 by 87 um, and the sleep header's two MIM capacitors (70 by 70 um each) would take about as much area again. The sequencer, placed and routed by the stock flow on its own, is 160.7 um square at 54% utilisation.
+Only the word and the replica line are drawn, so the macro's floorplan below is a plan, with the other blocks' sizes taken from the table. The sixteen words and the replica line tile at the row pitch of 5.1 um into a core of about 116 by 87 um, with the search lines and bitlines running down it on Metal3. The search-line and write drivers sit below it at the bit pitch of 6.4 um, one column per bit, and the word-line gates along its left edge, where each word contacts its word line past bit 15. The phase-line gates, the isolation gates and the window latch sit along the right edge, beside the controllers and the replica's detector, so that MLC, MLP and LE reach every controller over about 56 um.
+
+```
+     +--------------------+--------------------+
+     |   MIM, 70 x 70 um  |   MIM, 70 x 70 um  |    on VDDS, from Metal5 up
+     +--------------------+--------------------+
+     |  header PMOS and trickle device (VDDL to VDDS)  |
+     +---------------------------------------------+----------------------+
+     | WL  |  16 words and the replica line,       | phase, |             |
+     | gates|  116 x 87 um                          | iso and |  sequencer  |
+     |     |                                       | window  |  on VDDS    |
+     |     |                                       | gates   |  161 x 161  |
+     +-----+---------------------------------------+---------+  um from    |
+     |     search-line and write drivers, 16 columns at 6.4 um  |  the flow  |
+     +---------------------------------------------------------+------------+
+```
+
+The two MIM capacitors are about as large as the core of the array. They belong beside the sequencer, whose rail they hold, and not over it, because the stock flow routes the sequencer up to Metal5, the MIM's lower plate. Over the array, whose wiring stops at Metal3, they would fit in the same area with a VSS shield on Metal4, at the cost of the switched rail's clock-edge noise over the match lines, so they are kept beside it. By this plan, with about 10 um for the header's row and 15 um for the driver row, the macro fits in about 300 by 240 um, of which more than a third is the sequencer as the stock flow places it at 54% utilisation.
+
+The drawn word, at its controller's end (bits 1 and 0, the charging controller and the sense amplifier), rendered by `make word` from the layout script's GDS:
+
+![The controller end of the drawn word](tcam_word.png)
 
 ## Curves
 
