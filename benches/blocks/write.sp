@@ -146,7 +146,6 @@ compose old2 values 1 0 0 1
 compose new1 values 1 0 1 0
 compose new2 values 0 0 1 1
 let errors = 0
-let write_margin = 1e3
 let flip_ns = 0
 
 foreach k 0 1 2 3
@@ -156,14 +155,6 @@ foreach k 0 1 2 3
   let s1 = 2*new1[$k] - 1
   let s2 = 2*new2[$k] - 1
   meas tran t_wl when v(wl0)=$&half rise=1 from=$&t_p0
-
-* check the distance from VDD/2 on the written side at the end of P2
-  meas tran a1 find v(xc0.d1) at=$&t_p2
-  meas tran b1 find v(xc0.d1b) at=$&t_p2
-  meas tran a2 find v(xc0.d2) at=$&t_p2
-  meas tran b2 find v(xc0.d2b) at=$&t_p2
-  let worst = min(min(s1*(a1 - half), s1*(half - b1)), min(s2*(a2 - half), s2*(half - b2)))
-  let write_margin = min(write_margin, 1e3*worst)
 
 * check the stored value at the end of P3, with the word line low again
   meas tran a1 find v(xc0.d1) at=$&t_p3
@@ -204,7 +195,7 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let dn2 = (1 - high2)*(vdd_level - vecmin(v(xc{$n}.d2b) + early)) + high2*vecmax(v(xc{$n}.d2b) - early)
   let disturb_mv = max(disturb_mv, 1e3*max(max(up1, dn1), max(up2, dn2)))
 end
-print errors write_margin flip_ns disturb_mv
+print errors flip_ns disturb_mv
 .endc
 
 .end

@@ -46,10 +46,9 @@ After one idle cycle, four write slots follow back to back, so WE stays high fro
 |---|---|---|
 | `errors` | | Wrong storage nodes, all four of cell 0 at the end of each slot and all 60 of cells 1 to 15 at the end of the run |
 | `flip_ns` | ns | Longest time from the word line at VDD/2 to the flipped half crossing over, against a 5 ns window |
-| `write_margin` | mV | Least distance of a written storage node from VDD/2, on its written side, at the end of P2 |
 | `disturb_mv` | mV | Largest excursion of a storage node of cells 1 to 15 from its rail, after the first 2 ns |
 
-Note that `write_margin` only shows that every written node has reached its rail by the end of P2, so it reads VDD/2 whenever the write succeeds. The figure that shows how close a write came to failing is `flip_ns`. With D2 held low, the bench reports 4 errors and a `flip_ns` of 4.7 ns, the whole window.
+`flip_ns` shows how close a write came to failing. A write that fails reads as the whole window and is counted in `errors` as well. With D2 held low, the bench reports 4 errors and a `flip_ns` of 4.7 ns.
 
 ## Results
 
