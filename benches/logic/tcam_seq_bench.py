@@ -2,6 +2,7 @@
 import json
 import os
 import random
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
-from cocotb.types import LogicArray
+from cocotb.types import Logic, LogicArray
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -27,8 +28,17 @@ RESULTS = os.environ.get("LOGIC_RESULTS")
 RANDOM_COMMANDS = 3000
 SEED = 20261222
 
+# Sleep and wake timing, with the rail back when the main header is fully on at ss_cold
+ASLEEP_PS = 40000
+RAIL_ON_PS = 21100
+T_WAKE_PS = 30000
+POLL_PS = 500
+
 OUTPUTS = ["READY", "MATCH", "HIT", "ADDR", "KEY", "D1", "D2", "WL", "WE", "SE", "MLP", "MLC", "LE"]
 WATCHED = ["KEY", "MATCH", "HIT", "ADDR", "D1", "D2"]
+IN_RESET = {"READY": 0, "MATCH": 0, "HIT": 0, "ADDR": 0, "WL": 0, "SE": 0, "WE": 0,
+            "MLP": 1, "MLC": 0, "LE": 0, "D1": 0, "D2": 0}
+WIDTHS = {"MATCH": BITS, "WL": BITS, "D1": BITS, "D2": BITS, "ADDR": 4}
 
 
 def key_value(key):
@@ -60,6 +70,26 @@ def level(value):
     if not value.is_resolvable:
         return None
     return value.to_unsigned() if isinstance(value, LogicArray) else int(value)
+
+
+def registers(dut):
+    """Every flop of the sequencer, as the handle that makes its state unknown.
+
+    In the RTL these are the targets of its nonblocking assignments. A kit flop keeps its
+    state inside a primitive that a deposit cannot reach, so there the handle is the cell's
+    timing notifier, whose change makes the flop unknown unless its reset is asserted.
+    """
+    if NETLIST == "rtl":
+        text = (ROOT / "rtl" / "tcam_seq.sv").read_text()
+        names = sorted(set(re.findall(r"^\s*(\w+)\s*<=", text, re.M)))
+        return [dut[name] for name in names]
+    found = []
+    for cell in dut:
+        try:
+            found.append(cell["notifier"])
+        except (AttributeError, KeyError, TypeError):
+            continue
+    return found
 
 
 def show(value, width):
@@ -150,6 +180,10 @@ class Bench:
         self.pending = None
         self.changes = []
         self.last_rise = None
+        self.clock = None
+        self.asleep = False
+        self.powered = True
+        self.flops = None
 
     # Start the clock and reset with every input unknown
     async def start(self):
@@ -157,8 +191,10 @@ class Bench:
         dut.RST_N.value = 1
         for name, width in (("OP", 2), ("DATA", BITS), ("CARE", BITS), ("WORD", 4)):
             getattr(dut, name).value = LogicArray("X" * width)
-        cocotb.start_soon(Clock(dut.CLK, CYCLE_PS, unit="ps").start(start_high=False))
+        self.clock = Clock(dut.CLK, CYCLE_PS, unit="ps")
+        self.clock.start(start_high=False)
         cocotb.start_soon(self.watch_clock())
+        cocotb.start_soon(self.watch_word_lines())
         for name in WATCHED:
             cocotb.start_soon(self.watch(name))
         await Timer(CYCLE_PS // 5, unit="ps")
@@ -174,6 +210,15 @@ class Bench:
         while True:
             await signal.value_change
             self.changes.append((get_sim_time("ps"), name))
+
+    async def watch_word_lines(self):
+        while True:
+            await self.dut.WL.value_change
+            if self.asleep and self.powered:
+                self.checks += 1
+                lines = level(self.dut.WL.value)
+                if lines != 0:
+                    self.fail(f"WL is {show(lines, BITS)} while RST_N is low")
 
     def sample(self):
         out = {}
@@ -345,21 +390,105 @@ class Bench:
         dut.RST_N.value = 0
         self.array.interrupt(word_lines, latching)
         await Timer(100, unit="ps")
-        out = self.sample()
-        want = {"READY": 0, "MATCH": 0, "HIT": 0, "ADDR": 0, "WL": 0, "SE": 0, "WE": 0,
-                "MLP": 1, "MLC": 0, "LE": 0, "D1": 0, "D2": 0}
-        for name, wanted in want.items():
-            self.checks += 1
-            if out[name] != wanted:
-                width = {"MATCH": BITS, "WL": BITS, "D1": BITS, "D2": BITS, "ADDR": 4}.get(name, 1)
-                self.fail(f"{name} is {show(out[name], width)} in reset ({label}), expected {show(wanted, width)}")
+        self.check_reset(label)
         await FallingEdge(dut.CLK)
         await FallingEdge(dut.CLK)
         dut.RST_N.value = 1
+        self.released()
+
+    def check_reset(self, label):
+        out = self.sample()
+        for name, wanted in IN_RESET.items():
+            self.checks += 1
+            if out[name] != wanted:
+                width = WIDTHS.get(name, 1)
+                self.fail(f"{name} is {show(out[name], width)} in reset ({label}), expected {show(wanted, width)}")
+
+    def released(self):
         self.slot, self.phase = 0, 0
         self.executing = self.presented = ("idle",)
         self.result = (0, 0, 0)
         self.changes.clear()
+
+    async def hold_reset(self, until, label):
+        """Check the reset levels every POLL_PS until an absolute time."""
+        while get_sim_time("ps") + POLL_PS <= until:
+            await Timer(POLL_PS, unit="ps")
+            self.check_reset(label)
+        if get_sim_time("ps") < until:
+            await Timer(until - get_sim_time("ps"), unit="ps")
+
+    # Switch the logic's rail off or back on under a low RST_N
+    # An unpowered gate reads no level, so the logic's RST_N is made unknown while the rail is
+    # off and returns to 0 with it. Icarus clears a flop only at a falling edge of its reset,
+    # so that return stands for the reset level that holds the flops as the rail comes up.
+    async def switch_rail(self, on):
+        dut = self.dut
+        self.powered = on
+        if on:
+            dut.RST_N.value = 0
+            return
+        dut.RST_N.value = Logic("X")
+        await Timer(1, unit="ps")
+        if self.flops is None:
+            self.flops = registers(dut)
+            self.checks += 1
+            if not self.flops:
+                self.fail("no flop was found to switch off")
+            kind = "registers" if NETLIST == "rtl" else "flop cells"
+            print(f"bench: {NETLIST} {self.case}: the rail goes off under {len(self.flops)} {kind}", flush=True)
+        for handle in self.flops:
+            if NETLIST == "rtl":
+                handle.value = LogicArray("X" * len(handle))
+            else:
+                handle.value = 0 if handle.value == 1 else 1
+
+    def check_lost(self):
+        """The flops' outputs must be unknown once the rail is off, or the model did not act."""
+        out = self.sample()
+        for name in ("READY", "SE", "WE", "MLP", "MLC", "LE", "KEY", "MATCH"):
+            self.checks += 1
+            if out[name] is not None:
+                self.fail(f"{name} is {show(out[name], WIDTHS.get(name, 1))} with the rail off, expected unknown")
+
+    # Sleep and wake as the host must, with the clock stopped and RST_N low throughout
+    # The array stays on VDD behind its edge gates, so its model is not stepped and keeps its table.
+    async def sleep_and_wake(self):
+        dut = self.dut
+
+        # Check P0 of the slot after the idle one, then stop the clock low
+        out = self.sample()
+        self.check(out)
+        self.array.step(out)
+        self.clock.stop()
+        for name, width in (("OP", 2), ("DATA", BITS), ("CARE", BITS), ("WORD", 4)):
+            getattr(dut, name).value = LogicArray("X" * width)
+        await Timer(CYCLE_PS // 5, unit="ps")
+
+        # Lower RST_N, then raise SLEEP
+        dut.RST_N.value = 0
+        self.asleep = True
+        await Timer(100, unit="ps")
+        self.check_reset("before SLEEP rises")
+        await self.hold_reset(get_sim_time("ps") + 2 * CYCLE_PS, "before SLEEP rises")
+        await self.switch_rail(False)
+        await Timer(100, unit="ps")
+        self.check_lost()
+        await Timer(ASLEEP_PS, unit="ps")
+
+        # Lower SLEEP, let the rail return and hold RST_N low for t_wake
+        woken = get_sim_time("ps")
+        await Timer(RAIL_ON_PS, unit="ps")
+        await self.switch_rail(True)
+        await Timer(100, unit="ps")
+        self.check_reset("with the rail back")
+        await self.hold_reset(woken + T_WAKE_PS, "with the rail back")
+
+        # Raise RST_N and start the clock
+        dut.RST_N.value = 1
+        self.asleep = False
+        self.clock.start(start_high=False)
+        self.released()
 
     def record(self):
         print(f"bench: {NETLIST} {self.case}: {self.checks} checks, {self.failures} failed", flush=True)
@@ -582,5 +711,30 @@ async def random_sequence(dut):
             await bench.invalidate(rng.randrange(WORDS))
         else:
             await bench.command(("idle",))
+    await bench.finish_slots()
+    bench.record()
+
+
+# Keep this case last. After its deposits into the RTL's registers, Icarus ordered the events
+# of D1 and D2 differently in a later case, which changed its count of checks but no result.
+@cocotb.test()
+async def sleep_and_wake(dut):
+    """Writes and a search, a sleep with the logic's rail off, and searches of the kept table."""
+    bench = await begin(dut, "sleep_and_wake")
+    rng = bench.random
+    patterns = [random_pattern(rng, 0.2) for _ in range(WORDS)]
+    keys = [fill(pattern, rng) for pattern in patterns]
+    await bench.load([None if word in (4, 11) else pattern for word, pattern in enumerate(patterns)])
+    await bench.search(keys[9])
+
+    # Sleep after an idle slot
+    await bench.command(("idle",))
+    await bench.command(("idle",))
+    await bench.sleep_and_wake()
+
+    # Search the kept table first, with no rewrite
+    for key in keys:
+        await bench.search(key)
+    await bench.search("".join(rng.choice("01") for _ in range(BITS)))
     await bench.finish_slots()
     bench.record()
