@@ -52,51 +52,49 @@ After one idle cycle, four write slots follow back to back, so WE stays high fro
 
 ## Results
 
-The figures below were made on 2026-12-22 between 17:18 and 17:52, before the word was drawn and before the replica, on the schematic netlists with estimated wire loads of commit 8e48eaf and the two bench corrections noted below. Most came from three invocations of `scripts/crossings.py` (`--only critical write sleep_wake`, `--only sleep_rail`, and `--only sleep_wake` again). The `ff_hot_1v08` and `ff_cold_1v32` runs of the sleep benches, which the script did not list then, were made with the same `signoff sim` command line that it uses. Run times are wall-clock seconds with up to five runs at once on a shared machine. The `critical` figures are in mV.
+The figures below were made on 2026-12-23 between 05:23 and 05:55 on commit aa5f261, by one `make crossings`, which ran all 21 runs two at a time. The `critical` row ran with the drawn words and the drawn replica line extracted and the replica window, and its circuits are those of 02ff6c6. The whole run took 32 minutes of wall time and 64 minutes of CPU time. Run times are wall-clock seconds on a shared machine. The `critical` figures are in mV, with WIN high first and then with WIN low.
 
 | Bench | Corner | Process | VDD (V) | Temp (C) | Cap | Figures | Time (s) |
 |---|---|---|---|---|---|---|---|
-| `critical` | `ss_cold` | ss | 1.08 | -20 | wcs | margin 846.4, wrong 0 | 11 |
-| `critical` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | margin 885.0, wrong 0 | 12 |
-| `critical` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | margin 1160.9, wrong 0 | 11 |
-| `critical` | `ff_hot` | ff | 1.32 | 85 | bcs | margin 1140.3, wrong 0 | 11 |
-| `write` | `ss_cold` | ss | 1.08 | -20 | wcs | errors 0, flip 0.303 ns, disturb 0.015 mV | 29 |
-| `write` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | errors 0, flip 0.166 ns, disturb 0.020 mV | 24 |
-| `write` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | errors 0, flip 0.113 ns, disturb 0.024 mV | 22 |
-| `write` | `sf_cold` | sf | 1.08 | -20 | typ | errors 0, flip 0.250 ns, disturb 0.012 mV | 23 |
-| `write` | `fs_hot` | fs | 1.08 | 85 | typ | errors 0, flip 0.208 ns, disturb 0.024 mV | 30 |
-| `sleep_rail` | `ss_cold` | ss | 1.08 | -20 | wcs | drop 1.14%, droop 4.02%, 0.75 mA average, 2.63 mA peak | 323 |
-| `sleep_rail` | `ff_hot` | ff | 1.32 | 85 | bcs | drop 1.03%, droop 6.10%, 1.01 mA average, 5.89 mA peak | 299 |
-| `sleep_rail` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | drop 1.23%, droop 5.68%, 0.81 mA average, 3.70 mA peak | 300 |
-| `sleep_rail` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | drop 0.81%, droop 5.35%, 0.96 mA average, 6.24 mA peak | 400 |
-| `sleep_rail` | `ss_cold_cap_bcs` | ss | 1.08 | -20 | bcs | drop 1.14%, droop 4.26%, 0.75 mA average, 2.80 mA peak | 297 |
-| `sleep_rail` | `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs | drop 1.03%, droop 5.66%, 1.01 mA average, 5.47 mA peak | 276 |
-| `sleep_wake` | `ss_cold` | ss | 1.08 | -20 | wcs | t_wake 20.3 ns, t_on 21.1 ns, peak 2.74 mA, sleep 0.00006 uA | 242 |
-| `sleep_wake` | `ff_hot` | ff | 1.32 | 85 | bcs | t_wake 9.3 ns, t_on 10.1 ns, peak 6.33 mA, sleep 0.130 uA | 236 |
-| `sleep_wake` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | t_wake 14.1 ns, t_on 15.0 ns, peak 3.74 mA, sleep 0.125 uA | 240 |
-| `sleep_wake` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | t_wake 9.0 ns, t_on 9.6 ns, peak 7.33 mA, sleep 0.0016 uA | 240 |
-| `sleep_wake` | `ss_cold_cap_bcs` | ss | 1.08 | -20 | bcs | t_wake 17.6 ns, t_on 18.6 ns, peak 2.46 mA, sleep 0.00006 uA | 239 |
-| `sleep_wake` | `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs | t_wake 10.7 ns, t_on 11.3 ns, peak 6.95 mA, sleep 0.131 uA | 230 |
+| `critical` | `ss_cold` | ss | 1.08 | -20 | wcs | margin 690.8, wrong 0, with WIN low 787.7 and 0 | 49 |
+| `critical` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | margin 499.5, wrong 0, with WIN low 850.6 and 0 | 50 |
+| `critical` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | margin 621.6, wrong 0, with WIN low 1079.3 and 0 | 54 |
+| `critical` | `ff_hot` | ff | 1.32 | 85 | bcs | margin 549.3, wrong 0, with WIN low 1068.8 and 0 | 58 |
+| `write` | `ss_cold` | ss | 1.08 | -20 | wcs | errors 0, flip 0.303 ns, disturb 0.015 mV | 26 |
+| `write` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | errors 0, flip 0.166 ns, disturb 0.020 mV | 28 |
+| `write` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | errors 0, flip 0.113 ns, disturb 0.024 mV | 25 |
+| `write` | `sf_cold` | sf | 1.08 | -20 | typ | errors 0, flip 0.250 ns, disturb 0.012 mV | 24 |
+| `write` | `fs_hot` | fs | 1.08 | 85 | typ | errors 0, flip 0.208 ns, disturb 0.024 mV | 23 |
+| `sleep_rail` | `ss_cold` | ss | 1.08 | -20 | wcs | drop 1.14%, droop 4.02%, 0.75 mA average, 2.63 mA peak | 292 |
+| `sleep_rail` | `ff_hot` | ff | 1.32 | 85 | bcs | drop 1.03%, droop 6.10%, 1.01 mA average, 5.89 mA peak | 263 |
+| `sleep_rail` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | drop 1.23%, droop 5.68%, 0.81 mA average, 3.70 mA peak | 296 |
+| `sleep_rail` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | drop 0.81%, droop 5.35%, 0.96 mA average, 6.24 mA peak | 294 |
+| `sleep_rail` | `ss_cold_cap_bcs` | ss | 1.08 | -20 | bcs | drop 1.14%, droop 4.26%, 0.75 mA average, 2.79 mA peak | 316 |
+| `sleep_rail` | `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs | drop 1.03%, droop 5.66%, 1.01 mA average, 5.47 mA peak | 283 |
+| `sleep_wake` | `ss_cold` | ss | 1.08 | -20 | wcs | t_wake 20.3 ns, t_on 21.1 ns, peak 2.74 mA, sleep 0.00006 uA | 279 |
+| `sleep_wake` | `ff_hot` | ff | 1.32 | 85 | bcs | t_wake 9.3 ns, t_on 10.1 ns, peak 6.33 mA, sleep 0.130 uA | 277 |
+| `sleep_wake` | `ff_hot_1v08` | ff | 1.08 | 85 | typ | t_wake 14.1 ns, t_on 15.0 ns, peak 3.74 mA, sleep 0.125 uA | 280 |
+| `sleep_wake` | `ff_cold_1v32` | ff | 1.32 | -20 | typ | t_wake 9.0 ns, t_on 9.6 ns, peak 7.33 mA, sleep 0.0016 uA | 284 |
+| `sleep_wake` | `ss_cold_cap_bcs` | ss | 1.08 | -20 | bcs | t_wake 17.6 ns, t_on 18.6 ns, peak 2.46 mA, sleep 0.00006 uA | 306 |
+| `sleep_wake` | `ff_hot_cap_wcs` | ff | 1.32 | 85 | wcs | t_wake 10.7 ns, t_on 11.3 ns, peak 6.95 mA, sleep 0.131 uA | 306 |
 
-In the `critical` runs the matched line stayed above the controller's threshold by at least 312 mV (`match_above` at `ss_cold`) and the miss line below it by at least 376 mV (`miss_below` at `ff_hot_1v08`).
+Every decision of the `critical` runs was right, on the drawn words (`wrong_drawn`) and on the schematic words (`wrong`), with WIN high and with WIN low. Their window figures are below. `threshold` is the controllers' static threshold, and `window` and `slack` are measured as the README describes under Test-charge window.
 
-The `critical` runs were made again on commit a8bc794, with the drawn words and the drawn replica line extracted and the replica window, by `python3 scripts/crossings.py --only critical` (two at a time). Its circuits are those of 02ff6c6. Each run now gives the replica window and, with WIN low, the whole of P1. `threshold` is now the controllers' static threshold.
-
-| Corner | Process | VDD (V) | Temp (C) | Cap | WIN high: margin, window, slack, match_above, miss_below | WIN low: margin | Time (s) |
-|---|---|---|---|---|---|---|---|
-| `ss_cold` | ss | 1.08 | -20 | wcs | 690.8 mV, 1.83 ns, 0.65 ns, 355.4 mV, 335.4 mV | 787.7 mV | 41 |
-| `ff_hot_1v08` | ff | 1.08 | 85 | typ | 499.5 mV, 1.21 ns, 0.43 ns, 253.6 mV, 245.9 mV | 850.6 mV | 37 |
-| `ff_cold_1v32` | ff | 1.32 | -20 | typ | 621.6 mV, 0.79 ns, 0.27 ns, 302.5 mV, 319.1 mV | 1079.3 mV | 47 |
-| `ff_hot` | ff | 1.32 | 85 | bcs | 549.3 mV, 0.85 ns, 0.31 ns, 285.1 mV, 264.2 mV | 1068.8 mV | 44 |
-
-Every decision was right in every run. The `write`, `sleep_rail` and `sleep_wake` benches were not run again, since their blocks have not changed.
+| Corner | window (ns) | slack (ns) | threshold (mV) | match_above (mV) | miss_below (mV) | WIN low: window, slack (ns) |
+|---|---|---|---|---|---|---|
+| `ss_cold` | 1.83 | 0.65 | 522.5 | 355.4 | 335.4 | 2.11, 0.93 |
+| `ff_hot_1v08` | 1.21 | 0.43 | 432.7 | 253.6 | 245.9 | 2.27, 1.49 |
+| `ff_cold_1v32` | 0.79 | 0.27 | 543.5 | 302.5 | 319.1 | 2.34, 1.83 |
+| `ff_hot` | 0.85 | 0.31 | 491.7 | 285.1 | 264.2 | 2.33, 1.79 |
 
 The `sleep_rail` bench runs the sequencer's gate netlist at 400 MHz behind the header, with one `sg13g2_buf_8` on the rail standing in for a clock tree. `t_on` is the time from SLEEP falling until the main header's gate is below 10% of VDDL, and the wake's sleep current is taken with the rail held empty.
 
+Every block worked at every point where it was run. Within 1.08 to 1.32 V and -20 to 85 C the crossings therefore support every block with fast transistors at 1.08 V, 85 C and at 1.32 V, -20 C, and with slow transistors at 1.08 V, -20 C. The critical row and the sleep header also hold with fast transistors at 1.32 V, 85 C, and the write column with sf at 1.08 V, -20 C and fs at 1.08 V, 85 C. The sleep header worked with the passives at both ends at ss, 1.08 V, -20 C and at ff, 1.32 V, 85 C. No block was run with slow transistors at 1.32 V or at 85 C, with fast transistors at 1.08 V and -20 C, or with sf or fs at 1.32 V.
+
 ## Open items
 
-- No block stopped working or missed a row of the specification at a crossing.
+- No block stopped working or missed a row of the specification at a crossing in the run of aa5f261.
+- The first run of the crossings, on the schematic netlists of 8e48eaf, came before the drawn word, the charger's widening to 0.45 um and the replica window. With the replica window the `critical` margin is now 499.5 to 690.8 mV, against 846.4 to 1160.9 mV in that run, whose window was the whole of P1. With WIN low it is 787.7 to 1079.3 mV, 34 to 82 mV below that run at the same corners. The `critical` figures of this run equal those of the earlier run of a8bc794 to the precision given, in 49 to 58 s against 37 to 47 s there.
+- The `write`, `sleep_rail` and `sleep_wake` figures equal those of the first run to the precision given, except the peak current of `sleep_rail` at `ss_cold_cap_bcs` (2.79 mA against 2.80 mA). Every `sleep_rail` row now comes from the deck that starts from the rail up and the header on, with `uic`, which the first run's `ff_cold_1v32` row needed because the operating point of the whole sequencer did not converge.
 - The clock-edge droop of the switched rail is 5.3% to 6.1% at the four fast corners in `sleep_rail`, against the 5% budget, which is set at ss_cold only (4.0% and 4.3% there). In the whole-macro `search` at ff_hot, with no clock-tree stand-in, the deepest droop is 3.9%. It is listed here and not mended.
-- The first `sleep_rail` run at `ff_cold_1v32` failed, because the operating point of the whole sequencer did not converge. The deck now starts from the rail up and the header on, with `uic`, and the reset clears the flops in the first nanosecond. The `ss_cold` run was repeated with this start and moved by under 0.01% (drop 1.136%, droop 4.015%). The other `sleep_rail` rows come from the deck before this change.
-- The first `sleep_wake` runs at `ss_cold` and `ss_cold_cap_bcs` failed: the deck read the rail at 100 ns, the last point of the run, and the measure found nothing. It now reads the rail at 99 ns, and both runs pass.
 - The controllers and sense amplifiers are covered only through the `critical` bench, and the search-line driver only as part of it. They have no shorter block bench of their own.
