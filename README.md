@@ -255,9 +255,9 @@ The cocotb bench (`benches/logic/tcam_seq_bench.py`) drives the inputs as the ho
 | `back_to_back` | For each word, a search followed at once by a write or an invalidate of the matching word, and a search followed at once by a write that makes a missed word match. The search's result must not change |
 | `reset_in_write` | RST_N falls in P0, P1 or P2 of a write, and in P2 of a search. The word line must fall and MATCH, HIT and READY must clear at once, and the rewrite that follows must work |
 | `random_sequence` | 3,000 random commands from a fixed seed |
-| `sleep_and_wake` | Fourteen writes, two invalidates and a search, then the host's sleep and wake. The clock stops after an idle slot and RST_N falls. The logic's rail is switched off for 40 ns and returns under RST_N, which rises 30 ns after the wake. The sixteen words' keys and a random key are then searched, with no rewrite |
+| `sleep_and_wake` | Fourteen writes, two invalidates and a search, then the host's sleep and wake. The clock stops after an idle slot and RST_N falls. The logic's rail goes off 5.1 ns later, as SLEEP would rise, and SLEEP would fall 40 ns after that. RST_N rises 30 ns after the fall, and the sixteen words' keys and a random key are then searched, with no rewrite |
 
-In `sleep_and_wake` the rail goes off 5 ns after RST_N falls, in place of SLEEP rising, and comes back 21.1 ns after the wake, when the main header is fully on at ss_cold (see Corner crossings, Results). While it is off, every flop is made unknown: each register of the RTL by a deposit, and each kit flop by a change of its timing notifier, because a deposit cannot reach the state inside the cell's primitive. The logic's RST_N is made unknown for the same time and returns to 0 with the rail. Icarus clears a flop only at a falling edge of its reset, so that return stands for the reset level that holds the flops while the rail comes up. The bench checks that the flops' outputs are unknown once the rail is off. While RST_N is low and the rail is on, every output is checked against its reset level each 0.5 ns, MATCH and ADDR included, and every change of a word line is checked as it happens. Nothing is checked at the pins while the rail is off, and the array model is not stepped, because the edge gates on VDD then hold the array idle and READY and HIT low. After the release the usual checks apply at every falling edge, so the first command must be registered at the end of the first slot. The case runs last, because its deposits changed the count of checks, though no result, of a case that followed it in Icarus.
+SLEEP is not a pin of the sequencer, so `sleep_and_wake` uses it only to time the rail. The rail comes back 21.1 ns after SLEEP would fall, when the main header is fully on at ss_cold (see Corner crossings, Results). While it is off, every flop is made unknown: each register of the RTL by a deposit, and each kit flop by a change of its timing notifier, because a deposit cannot reach the state inside the cell's primitive. The sequencer's RST_N input is made unknown for the same time, although the host holds the pin low, and returns to 0 with the rail. Icarus clears a flop only at a falling edge of its reset, so that return stands for the reset level that holds the flops while the rail comes up. The bench checks that the flops' outputs are unknown once the rail is off. While RST_N is low and the rail is on, every output is checked against its reset level each 0.5 ns, MATCH and ADDR included, and every change of a word line is checked as it happens. Nothing is checked at the pins while the rail is off, and the array model is not stepped, because the edge gates on VDD then hold the array idle and READY and HIT low. After the release the usual checks apply at every falling edge, so the first command must be registered at the end of the first slot. In one run of the bench with the phase counter's reset made synchronous, this case alone failed. The case runs last, because its deposits changed the count of checks, though no result, of a case that followed it in Icarus.
 
 The reset test (`benches/logic/tcam_seq_reset.sv`) drives RST_N from 1 to 0 with the clock stopped and every input unknown. It counts the unknown output bits in reset, after the release and at every falling edge of the five slots that follow (idle, write, search and invalidate). It then resets again in P1 of a write, makes the inputs unknown, and checks in reset and over four more slots. Each bit is tested with `^bit === 1'bx`, because `$isunknown` gives wrong answers in Icarus 13.
 
