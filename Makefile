@@ -11,13 +11,14 @@ export TMPDIR ?= /tmp
 CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep tcam_rcell tcam_rctrl
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
 STATES := build/benches/search_state.spice build/benches/energy_state.spice build/benches/standby_state.spice
+COSIM := build/cosim/tcam_seq.vvp
 
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
 REPLICA := build/layout/tcam_replica.gds build/netlists/tcam_replica.spice build/extracted/tcam_replica.spice
 
 .PHONY: all netlists word replica test search clean crossings logic
 
-all: netlists word replica $(STATES)
+all: netlists word replica $(STATES) $(COSIM)
 
 netlists: $(NETLISTS)
 
@@ -65,6 +66,11 @@ build/netlists/tcam_seq.spice: build/syn/tcam_seq.v scripts/verilog_to_spice.py
 	@mkdir -p build/netlists
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
+# sequencer RTL for d_cosim in the search and energy decks
+$(COSIM): spice/tcam_seq_cosim.sv rtl/tcam_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ spice/tcam_seq_cosim.sv rtl/tcam_seq.sv
+
 # initial state of the sequencer's flops for each whole-macro deck
 build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scripts/deck.py scripts/tcam_ref.py
 	$(PYTHON) scripts/deck.py $< --state $@ --seq build/netlists/tcam_seq.spice
@@ -75,7 +81,7 @@ build/python.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-test: netlists build/python.stamp
+test: netlists $(COSIM) build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole macro searched on transistors at the typical corner

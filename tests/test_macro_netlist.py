@@ -1,4 +1,5 @@
 """Hand-written array and macro netlists against the ports of their subcircuits."""
+import re
 from pathlib import Path
 
 import pytest
@@ -89,3 +90,41 @@ def test_each_word_line_gate_drives_its_own_line():
             gates[words[0]] = words[1:3]
     print(f"checking {len(gates)} word-line gates")
     assert gates == {f"xgwl{word}": [f"wl_{word}", f"wli_{word}"] for word in range(16)}
+
+
+def bridged(text, name):
+    """Analog nets of a bridge instance, in its vector's order."""
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower() == name:
+            return [word.lower() for word in line.split("[")[1].split("]")[0].split()], \
+                [word.lower() for word in line.split("[")[2].split("]")[0].split()]
+    pytest.fail(f"no instance {name}")
+
+
+def test_cosim_sequencer_takes_the_gate_netlist_pins():
+    gates = subckt_ports(read(ROOT / "build/netlists/tcam_seq.spice"), "tcam_seq")
+    text = read(ROOT / "spice/tcam_seq_cosim.spice")
+    assert subckt_ports(text, "tcam_seq") == gates
+    inputs, _ = bridged(text, "ain")
+    _, outputs = bridged(text, "aout")
+    print(f"checking {len(inputs)} bridged inputs and {len(outputs)} outputs")
+    assert inputs + outputs == gates[2:]
+    assert inputs[-1] == "mlso_0" and outputs[0] == "ready"
+
+
+def ports_of(path, module):
+    """Port bits of a SystemVerilog module, most significant first, as the gate netlist names them."""
+    text = path.read_text()
+    header = re.search(rf"module {module} \((.*?)\);", text, re.S).group(1)
+    bits = []
+    for width, name in re.findall(r"(?:input|output)\s+logic\s+(?:\[(\d+):0\]\s+)?(\w+)", header):
+        bits += [f"{name}_{bit}".lower() for bit in reversed(range(int(width) + 1))] if width else [name.lower()]
+    return bits
+
+
+def test_cosim_wrapper_keeps_the_rtl_port_order():
+    # d_cosim maps its vectors onto the top module's ports by position
+    wrapper = ports_of(ROOT / "spice/tcam_seq_cosim.sv", "tcam_seq_cosim")
+    assert wrapper == ports_of(ROOT / "rtl/tcam_seq.sv", "tcam_seq")
+    assert wrapper == subckt_ports(read(ROOT / "build/netlists/tcam_seq.spice"), "tcam_seq")[2:]
