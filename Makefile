@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep tcam_rcell tcam_rctrl
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
-STATES := build/benches/search_state.spice build/benches/energy_state.spice build/benches/standby_state.spice
+STATES := build/benches/standby_state.spice
 COSIM := build/cosim/tcam_seq.vvp
 
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
@@ -71,7 +71,7 @@ $(COSIM): spice/tcam_seq_cosim.sv rtl/tcam_seq.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ spice/tcam_seq_cosim.sv rtl/tcam_seq.sv
 
-# initial state of the sequencer's flops for each whole-macro deck
+# initial state of the sequencer's flops for the standby deck
 build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scripts/deck.py scripts/tcam_ref.py
 	$(PYTHON) scripts/deck.py $< --state $@ --seq build/netlists/tcam_seq.spice
 

@@ -13,11 +13,12 @@ A case file lists the initial table and the commands, one slot each:
 Patterns are written bit 15 first with 0, 1 and x. A word that is not
 preset holds the never-match state. Slot 0 is idle and each command runs
 one slot after the one before. A search or energy run starts in the last
-cycle of slot 0, with the sequencer's phase preset to P3. A standby run
-starts asleep with the logic's rail empty, wakes, and releases the reset
-at the start of slot 0. `--deck` writes the ngspice deck, `--state` the
-initial conditions of the sequencer's flops, which depend on the gate
-netlist and so are made at build time.
+cycle of slot 0, with the sequencer's RTL in Icarus started in P3. A
+standby run keeps the sequencer's gate netlist on transistors. It starts
+asleep with the logic's rail empty, wakes, and releases the reset at the
+start of slot 0. `--deck` writes the ngspice deck, `--state` the initial
+conditions of the standby deck's flops, which depend on the gate netlist
+and so are made at build time.
 """
 import argparse
 import re
@@ -36,6 +37,7 @@ SLEEP_NS = 40.0
 WAKE_NS = 30.0
 STEP_PS = 100
 MAX_STEP_PS = 40
+TRTOL = 7
 EDGE_PS = 100
 CLOCK_EDGE_PS = 80
 INPUT_OHMS = 1000
@@ -295,7 +297,8 @@ def deck(case):
     out += [".include ../spice/tcam_word.spice", ".include ../build/netlists/tcam_word_schematic.spice",
             ".include ../spice/tcam_replica.spice",
             ".include ../spice/tcam_array.spice",
-            ".include ../spice/tcam16x16.spice", f".include ../build/benches/{case.kind}_state.spice", ""]
+            ".include ../spice/tcam16x16.spice", ""]
+    out += sequencer(case.kind) + [""]
     out += [".param vdd=1.2", "", "* supplies; no net is named after a parameter, or ngspice may read it as one"]
     out += ["vvdd vdd_array 0 {vdd}", "vvddl vdd_logic 0 {vdd}", "vvss vss 0 0", ""]
     out += ["* macro", wrap(macro_pins(), DUT) + " tcam16x16", ""]
@@ -316,8 +319,12 @@ def deck(case):
     # which takes longer than the run itself on this many latches.
     # Cap the internal step at 40 ps. With 100 ps steps the solver can settle a word-line
     # edge on the other stable state of idle cells, which flipped 45 cells at ff_hot.
-    out += [f".tran {STEP_PS}p {end:g}n 0 {MAX_STEP_PS}p uic", "", ".control", *saves(case), "run",
-            "meas tran vdd_level find v(vdd_array) at=1n", "let half = vdd_level/2"]
+    out += [f".tran {STEP_PS}p {end:g}n 0 {MAX_STEP_PS}p uic", "", ".control", *saves(case)]
+    if case.kind != "standby":
+        out += ["* ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. Keep 7, so that the",
+                "* array is integrated as in the decks with the gate netlist.",
+                f"set xtrtol={TRTOL}"]
+    out += ["run", "meas tran vdd_level find v(vdd_array) at=1n", "let half = vdd_level/2"]
     # every deck checks the stored table and the search results; a figure of a run
     # that got them wrong is not printed, so its row fails
     out += checks(case, end)
@@ -325,10 +332,17 @@ def deck(case):
         out += energy(case)
     if case.kind == "standby":
         out += standby()
-    if case.kind == "search":
-        out += rail(case)
     out += [".endc", "", ".end", ""]
     return "\n".join(out)
+
+
+def sequencer(kind):
+    """The sequencer: its gate netlist for standby, its RTL in Icarus for the other decks."""
+    if kind == "standby":
+        return ["* sequencer on transistors, for the logic's leakage and wake current",
+                ".include ../build/netlists/tcam_seq.spice", f".include ../build/benches/{kind}_state.spice"]
+    return ["* sequencer RTL in Icarus, so the switched rail carries no logic current",
+            ".include ../spice/tcam_seq_cosim.spice"]
 
 
 def only_if_clean(figures, message):
@@ -364,17 +378,6 @@ def energy(case):
                                "energy: wrong bits in the run, so per_search is not given")
 
 
-def rail(case):
-    """Drop of the logic's switched rail while the sequencer runs at 400 MHz."""
-    begin, end = slot_start(1, case.kind), slot_start(len(case.commands), case.kind)
-    return ["* switched rail: average drop and deepest droop, in % of VDDL",
-            f"meas tran rail_avg avg v({DUT}.vdds) from={begin:g}n to={end:g}n",
-            f"meas tran rail_min min v({DUT}.vdds) from={begin:g}n to={end:g}n",
-            "let rail_drop = 100*(1 - rail_avg/vdd_level)",
-            "let rail_droop = 100*(1 - rail_min/vdd_level)",
-            "print rail_drop rail_droop"]
-
-
 def standby():
     """Sleep current, the wake and the clamp that holds the array through it."""
     wake, release = SLEEP_NS, slot_start(0, "standby")
@@ -404,8 +407,8 @@ def standby():
 
 def saves(case):
     nodes = {"energy": ["vvdd#branch"], "standby": ["vvdd#branch", "vvddl#branch"]}.get(case.kind, [])
-    nodes.append(f"{DUT}.vdds")
     if case.kind == "standby":
+        nodes.append(f"{DUT}.vdds")
         nodes += [f"{DUT}.xarray.{line}" for line in ["we", "se", "mlc", "le", "mlp"]]
         nodes += [f"{DUT}.xarray.wl_{word}" for word in range(tcam_ref.WORDS)]
     nodes += ["vdd_array", f"{DUT}.xarray.mlc"] + [f"{DUT}.xarray.xw{word}.ml" for word in range(16)]
@@ -418,39 +421,31 @@ def saves(case):
 
 
 def state(case, netlist):
-    """Initial conditions of the sequencer's flops.
+    """Initial conditions of the standby deck's flops.
 
-    A search or energy run starts in P3 of an idle slot. A standby run starts
-    asleep, with the flops that reach the array set to their worst level.
+    A standby run starts asleep, with the flops that reach the array set to
+    their worst level. The other decks start their sequencer in Icarus.
     """
+    if case.kind != "standby":
+        sys.exit(f"{case.path}: only a standby deck runs the gate netlist, so only it takes a state")
     text = Path(netlist).read_text().replace("\n+", " ")
     flops = re.findall(r"(?im)^(x\S+)\s.*\ssg13g2_dfrbpq_1\s*$", text)
     if not flops:
         sys.exit(f"{netlist}: no sg13g2_dfrbpq_1 flops found")
-    high_flops = WORST_FLOPS if case.kind == "standby" else P3_FLOPS
-    missing = [flop for flop in high_flops if flop not in {name.lower() for name in flops}]
+    missing = [flop for flop in WORST_FLOPS if flop not in {name.lower() for name in flops}]
     if missing:
         sys.exit(f"{netlist}: no flops {missing}")
-    out = [f"* sequencer state for {case.path.as_posix()} (generated by scripts/deck.py)"]
-    if case.kind == "standby":
-        out.append("* Set the flops that reach the array, so that any state they keep through the sleep is")
-        out.append("* the worst one. The clamp must hold the array idle however they come up.")
+    out = [f"* sequencer state for {case.path.as_posix()} (generated by scripts/deck.py)",
+           "* Set the flops that reach the array, so that any state they keep through the sleep is",
+           "* the worst one. The clamp must hold the array idle however they come up."]
     for flop in flops:
-        level = flop.lower() in high_flops
-        high, low = ("{vdd}", 0) if level else (0, "{vdd}")
-        if case.kind == "standby":
-            low = 0
-        # set the clock phases and the master as well, so that every latch node starts consistent
-        nodes = f"v({DUT}.xseq.{flop}.{STATE_NODE})={high} v({DUT}.xseq.{flop}.{STATE_NODE_B})={low} "
-        nodes += f"v({DUT}.xseq.{flop}.{MASTER_NODE})={high} v({DUT}.xseq.{flop}.{MASTER_NODE_B})={low}"
-        if case.kind != "standby":
-            nodes += f" v({DUT}.xseq.{flop}.clkneg)={{vdd}} v({DUT}.xseq.{flop}.clkpos)=0"
+        high = "{vdd}" if flop.lower() in WORST_FLOPS else 0
+        # set the master as well, so that every latch node starts consistent
+        nodes = f"v({DUT}.xseq.{flop}.{STATE_NODE})={high} v({DUT}.xseq.{flop}.{STATE_NODE_B})=0 "
+        nodes += f"v({DUT}.xseq.{flop}.{MASTER_NODE})={high} v({DUT}.xseq.{flop}.{MASTER_NODE_B})=0"
         out.append(".ic " + nodes)
     return "\n".join(out) + "\n"
 
-
-# flops that are high in P3 (phase is Gray-coded, P3 = 10) and READY with it
-P3_FLOPS = ("xphase_1", "xready")
 
 # flops whose level reaches the array: the write window opens a word line
 WORST_FLOPS = ("xwrite_window", "xwe", "xse", "xmlc")

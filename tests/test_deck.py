@@ -54,12 +54,32 @@ def levels(text):
     return {found[0]: found[1] for found in re.findall(r"xseq\.(\w+)\.net5\)=(\S+)", text)}
 
 
-def test_state_presets_phase_three(tmp_path):
-    text = deck.state(case(tmp_path, "kind search\npreset 3 " + "0" * 16 + "\n"), sequencer(tmp_path, FLOPS))
-    level = levels(text)
-    assert level["xphase_1"] == "{vdd}" and level["xready"] == "{vdd}" and level["xphase_0"] == "0"
-    assert level["xwe"] == "0" and level["xmlc"] == "0"
-    assert "xready.clkneg)={vdd}" in text and "xready.clkpos)=0" in text
+@pytest.mark.parametrize("name", ["search", "energy"])
+def test_cosim_decks_take_the_rtl(name):
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    assert ".include ../spice/tcam_seq_cosim.spice" in text
+    assert "tcam_seq.spice" not in text and "_state.spice" not in text
+    assert "xseq." not in text
+    lines = text.splitlines()
+    assert lines.index("set xtrtol=7") < lines.index("run")
+
+
+def test_standby_deck_takes_the_gate_netlist():
+    text = (ROOT / "benches" / "standby.sp").read_text()
+    assert ".include ../build/netlists/tcam_seq.spice" in text
+    assert ".include ../build/benches/standby_state.spice" in text
+    assert "tcam_seq_cosim" not in text
+
+
+def test_search_prints_no_rail_figures():
+    # with the sequencer in Icarus the switched rail carries no logic current
+    text = (ROOT / "benches" / "search.sp").read_text()
+    assert "rail_drop" not in text and "rail_droop" not in text
+
+
+def test_state_is_for_standby_only(tmp_path):
+    with pytest.raises(SystemExit):
+        deck.state(case(tmp_path, "kind search\npreset 3 " + "0" * 16 + "\n"), sequencer(tmp_path, FLOPS))
 
 
 def test_standby_state_sets_the_worst_flops(tmp_path):
@@ -146,9 +166,9 @@ def test_garbled_case_fails(tmp_path, text):
 
 
 @pytest.mark.parametrize("name, flops, missing", [
-    ("search", ["xfoo", "xphase_1"], "xready"),
+    ("search", FLOPS, "only a standby deck"),
     ("standby", ["xwrite_window", "xwe", "xse"], "xmlc"),
-    ("search", [], "no sg13g2_dfrbpq_1"),
+    ("standby", [], "no sg13g2_dfrbpq_1"),
 ])
 def test_state_needs_its_flops(tmp_path, name, flops, missing):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(ROOT / f"tests/cases/{name}.txt"),
