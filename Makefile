@@ -84,7 +84,7 @@ build/python.stamp: requirements.txt
 test: netlists $(COSIM) build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
-# the main job: the whole macro searched on transistors at the typical corner
+# the main job: the whole macro searched at the typical corner, with the array on transistors
 search: all
 	signoff sim signoff/tcam.toml search --corner tt
 

@@ -113,6 +113,8 @@ The host must follow these rules:
 
 The header, the rail and the logic have not changed since c1f5a43, and the window logic and the replica sit on VDD. The 30 ns rule leaves about 9 ns of room after the main header is fully on at ss_cold (21.1 ns after SLEEP falls in the header's own wake bench, see `doc/crossings.md`). The ss_cold run drew 0.05 uA in sleep. Its VDDL current read -0.5 nA, a small current flowing back into the VDDL source.
 
+While the sequencer runs at 400 MHz, its current pulls the switched rail below VDDL. The `sleep_rail` bench runs the gate netlist behind the header, and two project rows of `signoff/tcam.toml` hold the rail at ss_cold: `rail_drop`, the average drop over twelve cycles, at most 2% of VDDL, and `rail_droop`, the deepest point, at most 5%. One `signoff sim signoff/tcam.toml sleep_rail --corner ss_cold` run on 5a3d4bf printed 1.14% and 4.02%, with 0.75 mA on average and 2.63 mA at the peak from VDDL. The whole-macro `search` no longer shows the drop, because its sequencer runs in Icarus and draws nothing from the rail. With the gate netlist in the macro, the drop was at most 0.94% and the droop at most 4.29% over the corners in the `.ci/run` of 02ff6c6.
+
 ## Layout
 
 One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the `.ci/run` of 02ff6c6), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
@@ -144,7 +146,7 @@ The bench cuts MLC after 1.9 ns, the row's bar plus the latch and gate, so the l
 
 You need the tools on the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog, KLayout, the OpenROAD flow under `$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
-Run the main job, the whole macro searched on transistors at the typical corner:
+Run the main job, the whole macro searched at the typical corner with the array on transistors:
 
     make search
 
@@ -152,7 +154,7 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 
     make test
 
-`make all` netlists the eight leaf cells from `xschem/`, draws the word and the replica line (`layout/tcam_word.py`, see Layout) and extracts both, synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, and writes the initial states of the whole-macro benches into `build/`. The word, replica, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `make replica` draws the replica line, writes its schematic for LVS and extracts it. `make logic` runs the sequencer's bench and `make flow` its place and route. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
+`make all` netlists the eight leaf cells from `xschem/`, draws the word and the replica line (`layout/tcam_word.py`, see Layout) and extracts both, synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, compiles the RTL for cosimulation (`build/cosim/tcam_seq.vvp`), and writes the initial state of the standby bench into `build/`. The word, replica, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `make replica` draws the replica line, writes its schematic for LVS and extracts it. `make logic` runs the sequencer's bench and `make flow` its place and route. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
 
 You run one bench at one corner while you work with `signoff sim signoff/tcam.toml BENCH --corner tt`. It also runs the bench at the `at` points of every row that reads it. Add `--samples 0` for `critical`, or it runs the 200 mismatch samples as well.
 
@@ -168,23 +170,45 @@ The datasheet plots are made by `doc/plots.py` from the run folders of a `signof
 
 | Bench | Circuit | Prints |
 |---|---|---|
-| `search` | The whole macro with the sequencer's gate netlist behind the sleep header and the replica line. Two writes of word 5 and a rewrite of word 13 through the write drivers (every column is written 0, 1 and x), an invalidate of word 13 and a search that must miss it, five searches in all at 100 MHz (`tests/cases/search.txt`) | `errors` (wrong stored bits, match, hit and address bits), `margin` (worst matched minus missed match line at the MLC fall, mV), `rail_drop` and `rail_droop` (average and deepest drop of VDDS, % of VDDL) |
+| `search` | The whole macro with the replica line and the sequencer's RTL in Icarus (see Sequencer in cosimulation). Two writes of word 5 and a rewrite of word 13 through the write drivers (every column is written 0, 1 and x), an invalidate of word 13 and a search that must miss it, five searches in all at 100 MHz (`tests/cases/search.txt`) | `errors` (wrong stored bits, match, hit and address bits), `margin` (worst matched minus missed match line at the MLC fall, mV) |
 | `critical` | Two copies of the drawn word, extracted: one all-care matched word and one missing by one bit. Beside them the same two words on schematic devices with the drawn word's match-line wiring, the drawn replica line with the window latch, their search-line drivers, the sequencer's flop cells and inverter for MLP, MLC and LE, the array's edge gates, and the phase-line load of twelve more controllers and sense amplifiers. One slot, with eight key bits toggling from the previous search and every latch starting on the wrong decision. `win` (1 by default) sets WIN | `margin` (drawn words, mV), `wrong` decisions (schematic words), `margin_schematic`, `wrong_drawn`, `window` (ns), `replica` (the replica line at the MLC fall, mV), `threshold` (the controllers' static threshold from a tied copy of their inverter, mV), `match_above` and `miss_below` (each drawn line's distance from it, mV), `slack` (ns) |
-| `energy` | The whole macro, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), its parts in P0 (search lines), P1 (test charge) and P2 to P3, and `window` (ns, the average MLC pulse at the controllers) |
-| `standby` | The whole macro asleep after an idle slot, with the clock stopped, RST_N low and the logic's rail empty. It then wakes with the flops that reach the array preset high, leaves reset after 30 ns and searches once (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA), `t_wake` (ns), `wake_peak` (mA); any array line that leaves its idle level before the reset is released counts in `errors` |
+| `energy` | The whole macro with the sequencer in Icarus, one matched word and fifteen words one bit off, eight key bits toggling at each search (`tests/cases/energy.txt`) | `per_search` (pJ from VDD, three searches after the first), its parts in P0 (search lines), P1 (test charge) and P2 to P3, and `window` (ns, the average MLC pulse at the controllers) |
+| `standby` | The whole macro with the sequencer's gate netlist on transistors behind the sleep header, asleep after an idle slot, with the clock stopped, RST_N low and the logic's rail empty. It then wakes with the flops that reach the array preset high, leaves reset after 30 ns and searches once (`tests/cases/standby.txt`) | `idd`, `idd_vdd` and `idd_vddl` (uA), `t_wake` (ns), `wake_peak` (mA); any array line that leaves its idle level before the reset is released counts in `errors` |
+| `sleep_rail` | The sleep header with the sequencer's gate netlist on its switched rail and one `sg13g2_buf_8` on the rail standing in for the clock tree, at 400 MHz through a search, a write, a search, an invalidate and a search (`benches/blocks/sleep_rail.sp`) | `drop_avg_pct` and `droop_peak_pct` (average and deepest drop of the rail, % of VDDL), `i_avg_ma` and `i_peak_ma` (current from VDDL) |
 | `race_model` | Command: `model/race_model.py`, its block benches in `benches/race/` and its own window transient (see Race model) | `fail_rate`, `margin`, `margin_error`, and the figures that they rest on |
 | `logic` | Command: `scripts/logic.py`, the cocotb bench and the reset test (see Logic bench) | `failures`, `unknown_outputs` |
 | `flow` | Command: `flow/run.py`, the stock OpenROAD flow (see Sequencer place and route) | `violations`, `slack_slow`, `slack_fast` |
 | `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold, printed only if it crossed), `v_match` at the MLC fall, `wrong` (the latch's decision 0.7 ns after LE falls, with ML pre-discharged again) |
 | `replica` (in `signoff/tcam_replica.toml`) | The drawn replica line alone, extracted, behind the array's edge gates for MLP and MLC and sixteen search-line drivers, with the gate loads of the sixteen words. MLC is high for 1.9 ns | `det_time` (ns from MLC rising at the replica to DETB falling), `v_det` (the line at that instant, mV) and `v_stop` (the line 0.5 ns after MLC falls, mV), printed only if DETB was high before MLC rose |
 
-The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer's phase preset to P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. WIN is held by a source at `{win*vdd}`. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck before the replica), so the 20 to 40 ns average is above the settled value too.
+The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer in P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. WIN is held by a source at `{win*vdd}`. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck before the replica), so the 20 to 40 ns average is above the settled value too.
 
 `critical` checks the latches' decisions in P3 and again 0.5 ns after MLP rises for the next slot, when the matched lines have fallen through VDD/2 (0.36 ns after MLP at ss_cold, 85 C), and it ends at 11.3 ns. Ending the run there in place of 12 ns left every figure the same and took about 15% off a run in one comparison on an idle machine.
 
-Block benches in `benches/blocks/` cover the sleep header at 400 MHz (`sleep_rail`) and through a wake (`sleep_wake`), and one column of write drivers and cells (`write`). They run through `make crossings`.
+Block benches in `benches/blocks/` cover the sleep header at 400 MHz (`sleep_rail`) and through a wake (`sleep_wake`), and one column of write drivers and cells (`write`). They run through `make crossings`, and `sleep_rail` is also a bench of `signoff/tcam.toml` (see Sleep, wake and power-up).
 
 Instance lines with more than 99 nodes carry their supplies first. ngspice 45 can read a later node as a parameter of the same name (`VDD` against `vdd`), which left the first cut's word supply floating. `scripts/netlist_nodes.py` finds such nodes, and `make test` runs it on every netlist and deck, and checks every pin of the hand-written array and macro against its net.
+
+### Sequencer in cosimulation
+
+The `search` and `energy` decks run `rtl/tcam_seq.sv`, unchanged, in Icarus through ngspice's `d_cosim`. `spice/tcam_seq_cosim.spice` holds a subcircuit `tcam_seq` with the ports of the gate netlist, so the macro netlist takes either. It contains ADC bridges at VDD/2 on the 56 inputs, the `d_cosim` instance, and DAC bridges with 90 ps edges on the 91 outputs. The bridges draw nothing from the switched rail, so in these decks it carries no logic current. `spice/tcam_seq_cosim.sv` wraps the RTL. It holds the registers in P3 of an idle slot for the first picosecond, since the decks start with RST_N high, and delays each output so that it lags the clock pin by the gate netlist's delay at tt:
+
+| Outputs | Delay from the clock (ps) |
+|---|---|
+| `MLC`, `LE` | 175 |
+| `WE` | 185 |
+| `READY`, `MLP` | 200 |
+| `SE` | 205 |
+| `KEY` | 220 |
+| `MATCH` | 225 |
+| `HIT` | 350 |
+| `WL` | 355 |
+| `D1`, `D2` | 460 |
+| `ADDR` | 625 |
+
+Each delay is the mean over the output's edges in a 45 ns run of the search deck with the gate netlist at tt, from the clock pin to the output at VDD/2, rounded to 5 ps. The same delays serve at every corner. 116 ps of each is in the bridges: 1 ps in the input bridge, 50 ps in `d_cosim`, half of the 90 ps output edge, and about 20 ps by which the input bridge sees the clock late. It samples its input only at the solver's time points, so it sees the clock at the first point past the midpoint, up to one 40 ps step late. In a 45 ns run of the search deck at tt with this wrapper, the mean lag of each group of outputs came within 6 ps of the gate netlist's. D1 and D2 take one figure, while the gate netlist's delay depends on the path through the write-code logic (319 to 625 ps), so single edges differ by up to 166 ps. They only have to settle before the word line rises in P1.
+
+The sequencer is not a library cell of `signoff/tcam.toml`, because signoff would then put its gate netlist in place of the cosimulated one. Each deck includes the sequencer that it runs, and signoff supplies the kit's cells that either names. The `standby` deck and the block benches include `build/netlists/tcam_seq.spice`. The model line names the compiled RTL as `$ROOT/build/cosim/tcam_seq.vvp`, which signoff links into each run folder. ngspice cuts `trtol` from 7 to 1 in a deck with XSPICE devices, so the two decks set `xtrtol=7` and the array is integrated as in the decks with the gate netlist. The `d_cosim` delay must stay above the decks' 40 ps step cap (see Design failures, Sequencer in cosimulation).
 
 ## Race model
 
@@ -337,4 +361,16 @@ The `.ci/run` of 02ff6c6 took 29 minutes of wall time on eight cores. The sum of
 | `logic` | 1 | 11 s | 0.2 |
 | planted faults of `tcam.toml` | 13 | | 6.0 |
 
-The configurations of the drawn word and the replica took under a minute more. The sum is over the budget, and it stays open in `signoff/pending`. With eight runs at once each run is slower than alone: a `critical` run at ss_cold took 16 to 21 s alone against 20.9 s on average in the CI run, and a `search` run at ff_hot 522 s with two others beside it against 598 to 654 s. Scaled by these ratios, the same work one run at a time comes to about 145 core-minutes, and the whole `.ci/run` on a machine of two cores to about 75 minutes. These two figures are estimates, not measured runs. The next lever is the sequencer of `search` and `energy` through `d_cosim`, about 40% of their devices (3,494 of the sequencer's transistors), with the switched rail's drop then judged by the header's own bench. A first trial of `d_cosim` with Icarus on a four-bit test module gave no output events, and it was not pursued further.
+The configurations of the drawn word and the replica took under a minute more. The sum is over the budget, and it stays open in `signoff/pending`. With eight runs at once each run is slower than alone: a `critical` run at ss_cold took 16 to 21 s alone against 20.9 s on average in the CI run, and a `search` run at ff_hot 522 s with two others beside it against 598 to 654 s. Scaled by these ratios, the same work one run at a time comes to about 145 core-minutes, and the whole `.ci/run` on a machine of two cores to about 75 minutes. These two figures are estimates, not measured runs.
+
+Since 8d8f639 the sequencer of `search` and `energy` runs in Icarus (see Sequencer in cosimulation), which takes 3,494 transistors out of those decks, and the switched rail is judged by `sleep_rail` at ss_cold. The runs below were made with `signoff sim` on 5a3d4bf, and those with the gate netlist on 2fc2380, with up to three of them at once beside other jobs on the machine. For `energy`, that deck was run from the run folder of the cosimulated one, with the gate netlist, its initial state and the default `trtol` put back.
+
+| Run | Gate netlist | Sequencer in Icarus |
+|---|---|---|
+| `search`, tt | 10.6 min, `margin` 652.4 mV | 7.8 min, 652.1 mV |
+| `search`, tt, 1.0 V | 11.2 min, 592.7 mV | 7.7 min, 594.7 mV |
+| `search`, ss_cold | 704.3 mV in the `.ci/run` of 02ff6c6 | 6.2 min, 705.9 mV |
+| `energy`, tt | 6.4 min, `per_search` 1.864 pJ | 3.5 min, 1.870 pJ |
+| `sleep_rail`, ss_cold | | 6.0 min |
+
+Every whole-macro run printed `errors = 0`. The `standby` deck, which now includes the gate netlist itself, printed `idd` 1.303 uA, `t_wake` 9.13 ns and `wake_peak` 6.30 mA at ff_hot in 6.5 min on 5a3d4bf, the figures of the `.ci/run` of 02ff6c6. Run again from the run folders of the two tt searches, started together, the tt search took 10.1 min with the gate netlist and 5.7 min in cosimulation, 44% less, with the same margins as above. The search energy rose by 0.007 pJ (0.4%): 0.003 pJ in P0, 0.001 pJ in P1 and 0.003 pJ in P2 and P3, while the window stayed at 1.212 ns. The sequencer's outputs now come as straight 90 ps ramps, and the figure depends on those edges: with 150 ps edges, in one more run of the cosimulated deck, it came to 1.861 pJ. Scaled by these runs, the six `search` runs and `energy` would take about 38 core-minutes in place of 67, and `sleep_rail` adds about 6, so the whole run with its planted faults would come to about 140 core-minutes. That is an estimate, and the run time stays open in `signoff/pending` until a `.ci/run` has measured it.

@@ -88,7 +88,8 @@ The project holds three more rows of its own. `margin_schematic_1v08` holds the 
 | Search energy with WIN low | tt, 1.2 V | 2.63 pJ | | Extracted, one `signoff sim` run of 02ff6c6 |
 | Rail within 2% of VDDL after SLEEP falls | ff_hot | 9.1 ns | | Schematic |
 | Peak current from VDDL in a wake | ff_hot | 6.3 mA | | Schematic |
-| Average and deepest drop of the logic's rail at 400 MHz | every corner | 0.94% (fs_hot), 4.29% (tt, 1.0 V) | 0.72%, 3.12% (tt) | Schematic |
+| Average and deepest drop of the logic's rail at 400 MHz (`rail_drop`, `rail_droop`) | ss_cold, header bench | 1.14%, 4.02% | | Schematic, one `signoff sim` run of 5a3d4bf |
+| The same in the whole macro, with the gate netlist | every corner | 0.94% (fs_hot), 4.29% (tt, 1.0 V) | 0.72%, 3.12% (tt) | Schematic |
 
 ## Area
 

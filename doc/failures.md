@@ -57,3 +57,9 @@ Each entry is a failure met while the first cut was designed, with its cause and
 
 - With the replica-ended window, the model's margin came out 52.5 mV above the transistors' at tt. The model started each line at 0 V when its charger's gate passed half of VDD, while the transistor line sat near -20 mV after the MLP and MLC edges and its charger was fully on only about 50 ps later. The whole-P1 window had hidden this, since the matched line had settled near VDD by its end. The model now starts each line at its own level in the transient when the gate has fallen to a tenth of VDD, and the error at tt is 5.4 mV.
 - With the replica line, its window latch, the static-threshold copy and the full-phase project row, the sign-off run of `tcam.toml` came to 167 core-minutes in the `.ci/run` of a8bc794, each run's wall time summed with eight at once, against a budget of 150. The critical row now ends at 11.3 ns, just after its latches' hold check, in place of 12 ns, which left every figure the same. The search-line driver fault moved from eleven critical runs to six runs of the drawn word's bench, and the `.ci/run` of 02ff6c6 came to 163 core-minutes. A 60 ps step cap on the whole-macro decks saved only 11% at ff_hot and moved the search margin by 2.2 mV, so the 40 ps cap stays. The run is still over the budget, and it is listed open until the sequencer of `search` and `energy` runs through `d_cosim`.
+
+## Sequencer in cosimulation
+
+- A four-bit module with vector ports, behind an ADC and a DAC bridge in `d_cosim` with Icarus, gave no output event, as in the first trial. The module had no `timescale`, so Icarus ran it in whole seconds. The shim advances Icarus in steps of the design's finest precision, so in a run of nanoseconds it never got past time 0 and the logic never saw an input. With `timescale 1ns / 1ps` the same deck gave every output edge. The sequencer's wrapper now sets the timescale, and the RTL is compiled after it.
+- With a `d_cosim` delay of 1 ps, a 25 ns trial of the sequencer behind its bridges printed two "time reversal" errors from the Icarus shim and warnings of an output scheduled with an impossible delay. Icarus runs to the end of each step, and an output more than the delay before that end made `d_cosim` cut the step back. The retried step ended short of the output, so Icarus was ahead of ngspice. The delay is now 50 ps, above the 40 ps step cap of the whole-macro decks, so an output always falls within it and no step is cut. The same trial, the whole-macro runs and `tests/test_cosim.py` print no such message.
+- ngspice cuts `trtol` from 7 to 1 in a deck with any XSPICE device. The first cosimulated energy run at tt gave 1.855 pJ per search, with 0.119 pJ in P2 and P3 against 0.123 pJ in a run of the same deck with `set xtrtol=7`, which gave 1.866 pJ. The search and energy decks now keep 7, as the decks with the gate netlist have it.
