@@ -38,22 +38,22 @@ The datasheet, `doc/datasheet.md`, gives the pins, the timing, every row of the 
 
 ## Results
 
-In the `.ci/run` of commit 02ff6c6 on a clean clone, 2026-12-23, `signoff run` ended with `SIGNOFF PASS` on all three configurations (`tcam`, `tcam_word` and `tcam_replica`), with every planted fault caught. Every binding row of the specification is met, and so are both stretch rows: the search energy is 1.86 pJ against the stretch bar of 2.5 pJ, and the whole macro searches right at 1.0 V. The datasheet gives the figures.
+In the `.ci/run` of commit 5ce0a72 on a clean clone, 2026-12-23, `signoff run` ended with `SIGNOFF PASS` on all three configurations (`tcam`, `tcam_word` and `tcam_replica`), with every planted fault caught, in 23 minutes on eight cores. Every binding row of the specification is met, and so are both stretch rows: the search energy is 1.87 pJ against the stretch bar of 2.5 pJ, and the whole macro searches right at 1.0 V. The datasheet gives the figures.
 
 | Row of the specification | Limit | Worst figure | Source |
 |---|---|---|---|
 | Correct address at 100 MHz, typical and every corner | 0 wrong bits | 0 at every corner | array with the extracted word 0 and replica |
 | Sensing margin at the end of test-charge, 1.08 V | at least 200 mV | 499.5 mV (ff_hot, 85 C) | two extracted words |
 | Wrong decisions in 100 mismatch samples, ss_cold, -20 and 85 C | 0 | 0 in 200 | schematic words |
-| Sense failure rate per line per search, 1.08 V | at most 1e-6 | 2.3e-39 (ff_hot, 85 C) | race model |
+| Sense failure rate per line per search, 1.08 V | at most 1e-6 | 1.5e-20 (ff_hot, 85 C) | race model |
 | Model margin against the transistors, tt | at most 25 mV | 5.2 mV | race model |
-| Search energy, tt, 1.2 V | at most 4 pJ (stretch 2.5 pJ) | 1.86 pJ | array with the extracted word 0 and replica |
+| Search energy, tt, 1.2 V | at most 4 pJ (stretch 2.5 pJ) | 1.87 pJ | array with the extracted word 0 and replica |
 | Standby current, ff_hot | at most 2 uA | 1.30 uA | array with the extracted word 0 and replica |
 | Correct function at 1.0 V, stretch | 0 wrong bits | 0 | array with the extracted word 0 and replica |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL and gate netlist in Icarus |
 | Sequencer through the stock flow | 0 violations, slack at least 0 | 0, +0.169 ns slow, +0.114 ns fast | routed layout |
 
-Two items stay open in `signoff/pending`, which CI prints: the sign-off run time (see Run time) and a transistor deck that writes each of the sixteen addresses through the sequencer.
+Two items stay open in `signoff/pending`, which CI prints: a transistor deck that writes each of the sixteen addresses through the sequencer, and a split of the search energy by block group (see Test-charge window). The project's own rows hold the switched rail's drop (1.14%, at most 2%) and droop (4.02%, at most 5%) at ss_cold and the wake's peak current (6.30 mA, at most 10 mA) at ff_hot.
 
 ## Test-charge window
 
@@ -70,7 +70,7 @@ With WIN low the window is the whole of P1, less the delay of that gate after ML
 
 The window must end late enough for the slowest matched line of a die. The slack needed is 4.75 sigma of a line's crossing time plus 3 sigma of the replica's, taken linearly because the replica is one draw per die and its error is common to every line. The race model computes both spreads at every corner from the kit's four mismatch terms (see Race model). The critical row measures the slack that the drawn replica gives the drawn matched line in the same run, from the line's crossing of its controllers' static threshold to the MLC fall. This measured slack contains the systematic difference between the replica and the lines, since both are extracted.
 
-The critical row and the race model at 1.08 V, in the `.ci/run` of 02ff6c6 (extracted rows, WIN high). `window` runs from MLC rising to MLC falling at the controllers, `slack` from the matched line crossing its controllers' static threshold to the MLC fall, and `needed` is the model's 4.75 sigma of a line's crossing plus 3 sigma of the replica's.
+The critical row and the race model at 1.08 V, in the `.ci/run` of 5ce0a72 (extracted rows, WIN high). `window` runs from MLC rising to MLC falling at the controllers, `slack` from the matched line crossing its controllers' static threshold to the MLC fall, and `needed` is the model's 4.75 sigma of a line's crossing plus 3 sigma of the replica's.
 
 | Corner | Temperature | window (ns) | slack (ns) | needed (ns) | matched line above threshold (mV) | missing line below it (mV) | margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -89,9 +89,9 @@ The replica gives about three times the slack needed at every point (2.7 to 3.3 
 
 In the 100 mismatch samples of the critical row at ss_cold, where the replica draws its own mismatch, the window's spread was 36 ps at -20 C and 35 ps at 85 C, and the slack never fell below 0.53 ns.
 
-The energy per search at tt, 1.2 V, was 1.86 pJ with the replica window (1.21 ns on average at the controllers) in the `.ci/run` of 02ff6c6, and 2.63 pJ with WIN low (2.26 ns) in one `signoff sim signoff/tcam.toml energy --corner tt --at win=0` run of the same commit. Taken as a fixed part plus the missing lines' crowbar power times the window, the two runs give 0.73 pJ per ns of window and a fixed part of 0.98 pJ. The slope also holds the replica's own charge to VDD in the run with WIN low (an estimated 0.1 pJ), so the crowbar alone is a little lower. By phase, the replica window takes 0.54 pJ in P0, 1.21 pJ in P1 and 0.12 pJ in P2 and P3, against 0.52, 1.59 and 0.52 pJ with WIN low. With WIN low the MLC fall comes about 0.3 ns into P2, so part of the crowbar falls there.
+The energy per search at tt, 1.2 V, was 1.87 pJ with the replica window (1.21 ns on average at the controllers) in the `.ci/run` of 5ce0a72, and 2.62 pJ with WIN low (2.24 ns) in one `signoff sim signoff/tcam.toml energy --corner tt --at win=0` run of the same commit. Taken as a fixed part plus the missing lines' crowbar power times the window, the two runs give 0.73 pJ per ns of window and a fixed part of 0.99 pJ. The slope also holds the replica's own charge to VDD in the run with WIN low (an estimated 0.1 pJ), so the crowbar alone is a little lower. By phase, the replica window takes 0.54 pJ in P0, 1.21 pJ in P1 and 0.12 pJ in P2 and P3, against 0.52, 1.59 and 0.51 pJ with WIN low. With WIN low the MLC fall comes about 0.3 ns into P2, so part of the crowbar falls there.
 
-The energy bench splits its figure by phase and not by block, because every block of the array shares the macro's VDD pin and ngspice can measure the current into a subcircuit's pin only at the top level of a deck.
+The energy bench splits its figure by phase and not by block group, because every block of the array shares the macro's VDD pin, the drawn word gives its controller and sense amplifier one supply, and ngspice can measure the current into a subcircuit's pin only at the top level of a deck. The split by block stays open in `signoff/pending`.
 
 ## Sleep, wake and power-up
 
@@ -99,18 +99,18 @@ The sequencer runs on VDDS, a rail switched from VDDL by `tcam_sleep`: a 300 um 
 
 The host's rules for sleep, wake, power-up and a reset during a write are in the datasheet, under Sleep, wake and power-up.
 
-| Wake figure (`standby` bench, ff_hot in the `.ci/run` of 02ff6c6, ss_cold in one `signoff sim` run at that corner on c1f5a43, before the replica) | ss_cold | ff_hot |
+| Wake figure (`standby` bench, ff_hot in the `.ci/run` of 5ce0a72, ss_cold in one `signoff sim` run at that corner on c1f5a43, before the replica) | ss_cold | ff_hot |
 |---|---|---|
 | Rail within 2% of VDDL after SLEEP falls | 20.1 ns | 9.1 ns |
 | Peak current from VDDL | 2.73 mA | 6.30 mA |
 
 The header, the rail and the logic have not changed since c1f5a43, and the window logic and the replica sit on VDD. The 30 ns rule leaves about 9 ns of room after the main header is fully on at ss_cold (21.1 ns after SLEEP falls in the header's own wake bench, see `doc/crossings.md`). The ss_cold run drew 0.05 uA in sleep. Its VDDL current read -0.5 nA, a small current flowing back into the VDDL source.
 
-While the sequencer runs at 400 MHz, its current pulls the switched rail below VDDL. The `sleep_rail` bench runs the gate netlist behind the header, and two project rows of `signoff/tcam.toml` hold the rail at ss_cold: `rail_drop`, the average drop over twelve cycles, at most 2% of VDDL, and `rail_droop`, the deepest point, at most 5%. One `signoff sim signoff/tcam.toml sleep_rail --corner ss_cold` run on 5a3d4bf printed 1.14% and 4.02%, with 0.75 mA on average and 2.63 mA at the peak from VDDL. The whole-macro `search` no longer shows the drop, because its sequencer runs in Icarus and draws nothing from the rail. With the gate netlist in the macro, the drop was at most 0.94% and the droop at most 4.29% over the corners in the `.ci/run` of 02ff6c6.
+While the sequencer runs at 400 MHz, its current pulls the switched rail below VDDL. The `sleep_rail` bench runs the gate netlist behind the header, and two project rows of `signoff/tcam.toml` hold the rail at ss_cold: `rail_drop`, the average drop over twelve cycles, at most 2% of VDDL, and `rail_droop`, the deepest point, at most 5%. The `.ci/run` of 5ce0a72 printed 1.14% and 4.02%, with 0.75 mA on average and 2.63 mA at the peak from VDDL. The whole-macro `search` no longer shows the drop, because its sequencer runs in Icarus and draws nothing from the rail. With the gate netlist in the macro, the drop was at most 0.94% and the droop at most 4.29% over the corners in the `.ci/run` of 02ff6c6.
 
 ## Layout
 
-One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the `.ci/run` of 02ff6c6), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
+One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, bit 0 next to the charging controller and sense amplifier at the right end. The word is 116 um by 5.4 um, 625 um2 (`tcam_word.area_um2` in the `.ci/run` of 5ce0a72), of which each bit takes 6.4 um by 5.1 um. `make word` renders the picture below from the script's GDS.
 
 ![The controller end of the drawn word: bits 1 and 0, the charging controller and the sense amplifier](doc/tcam_word.png)
 
@@ -122,7 +122,7 @@ In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever
 
 The replica line of the replica-timed window is drawn by the same script, run with `--replica`. It keeps the word's sixteen bits, so its line has the word's wiring and neighbours, but in every half bit the data device's gate poly is tied across to the VSS side strap in place of the latch node, so no compare stack can conduct. Past bit 0 the word's controller and sense amplifier are replaced by the six devices of `tcam_rctrl`. The pre-discharge device and the charger sit next to the line's end, as in the word, followed by the inverter that drives the charger's gate from MLC and, last, the detector. The line's Metal3 ends at the charger's drain, and a Metal1 track takes it on to the detector's gate. It carries 20.7 fF of extracted wiring, against the word's 21.7 fF. The periphery is 5.45 um wide, and the replica is 109 um by 5.4 um, 587 um2 (`tcam_replica.area_um2`). WL is still a pin, which the array ties low.
 
-`signoff/tcam_replica.toml` (kind analog) checks the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against `spice/tcam_replica.spice` with its leaf cells, C-only extraction and the `replica` bench. Its binding row requires DETB, the detector's output, to fall within 1.6 ns of MLC rising at the replica, at 1.08 V, -20 and 85 C. At the slow corner MLC reaches the controllers about 0.4 ns into P1, and the latch and MLC gate after the detector take about 0.3 ns, so the window still ends within P1 there. `signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below. The `.ci/run` of 02ff6c6 printed the same figures.
+`signoff/tcam_replica.toml` (kind analog) checks the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against `spice/tcam_replica.spice` with its leaf cells, C-only extraction and the `replica` bench. Its binding row requires DETB, the detector's output, to fall within 1.6 ns of MLC rising at the replica, at 1.08 V, -20 and 85 C. At the slow corner MLC reaches the controllers about 0.4 ns into P1, and the latch and MLC gate after the detector take about 0.3 ns, so the window still ends within P1 there. `signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below. The `.ci/run` of 5ce0a72 printed the same figures.
 
 | Corner | Temperature | `det_time` (ns) | `v_det` (mV) | `v_stop` (mV) |
 |---|---|---|---|---|
@@ -221,20 +221,20 @@ Where the replica ends the window, the lines are judged with the replica 3 sigma
 
 The model leaves out the fall of MLC itself, which couples into the line through 0.23 fF of drawn wiring and the controller's gate, a few millivolts at the instant of the measure. It also takes Q(V) at nominal for every mismatch term.
 
-The race model at 1.08 V in the `.ci/run` of 02ff6c6, with the replica 3 sigma early. `margin error` is the distance of the model's margin from the transistors' in the model's own window transient, at the nominal window. `sigma` is the spread of each line's distance from its threshold.
+The race model at 1.08 V in the `.ci/run` of 5ce0a72, with the replica 3 sigma early. `margin error` is the distance of the model's margin from the transistors' in the model's own window transient, at the nominal window. `sigma` is the spread of each line's distance from its threshold. The matched line's sigma used is the modelled one times 1.418, as below.
 
-| Corner | Temperature | margin, model (mV) | margin error (mV) | matched line: above, sigma (mV) | missing line: below, sigma (mV) | failure rate |
+| Corner | Temperature | margin, model (mV) | margin error (mV) | matched line: above, sigma used, sigma modelled (mV) | missing line: below, sigma (mV) | failure rate |
 |---|---|---|---|---|---|---|
-| tt | -20 C | 651.4 | 7.3 | 303.2, 19.6 | 316.2, 16.3 | 2.3e-54 |
-| tt | 85 C | 570.5 | 5.5 | 259.6, 18.4 | 282.9, 15.5 | 1.6e-45 |
-| ss_cold | -20 C | 697.8 | 7.4 | 332.8, 18.7 | 336.4, 17.5 | 2.1e-71 |
-| ss_cold | 85 C | 638.5 | 7.8 | 295.7, 18.8 | 315.0, 16.0 | 3.2e-56 |
-| sf_cold | -20 C | 644.3 | 7.4 | 311.5, 19.0 | 305.1, 19.2 | 2.7e-57 |
-| sf_cold | 85 C | 582.4 | 4.9 | 274.3, 18.4 | 281.1, 17.1 | 9.4e-51 |
-| fs_hot | -20 C | 639.8 | 6.6 | 290.9, 20.0 | 314.7, 14.8 | 2.1e-48 |
-| fs_hot | 85 C | 547.5 | 6.4 | 244.5, 18.2 | 275.3, 14.8 | 2.0e-41 |
-| ff_hot | -20 C | 586.8 | 4.8 | 265.4, 19.8 | 288.2, 15.9 | 3.9e-41 |
-| ff_hot | 85 C | 501.5 | 2.1 | 231.0, 17.7 | 244.2, 15.6 | 2.3e-39 |
+| tt | -20 C | 651.4 | 7.3 | 303.2, 27.8, 19.6 | 316.2, 16.3 | 4.7e-28 |
+| tt | 85 C | 570.5 | 5.5 | 259.6, 26.1, 18.4 | 282.9, 15.5 | 1.2e-23 |
+| ss_cold | -20 C | 697.8 | 7.4 | 332.8, 26.5, 18.7 | 336.4, 17.5 | 1.5e-36 |
+| ss_cold | 85 C | 638.5 | 7.8 | 295.7, 26.6, 18.8 | 315.0, 15.9 | 5.6e-29 |
+| sf_cold | -20 C | 644.3 | 7.4 | 311.5, 26.9, 19.0 | 305.1, 19.2 | 2.4e-31 |
+| sf_cold | 85 C | 582.4 | 4.9 | 274.3, 26.0, 18.4 | 281.1, 17.1 | 3.0e-26 |
+| fs_hot | -20 C | 639.8 | 6.6 | 290.9, 28.3, 20.0 | 314.7, 14.8 | 4.5e-25 |
+| fs_hot | 85 C | 547.5 | 6.4 | 244.5, 25.8, 18.2 | 275.3, 14.8 | 1.4e-21 |
+| ff_hot | -20 C | 586.8 | 4.8 | 265.4, 28.1, 19.8 | 288.2, 15.9 | 1.9e-21 |
+| ff_hot | 85 C | 501.5 | 2.1 | 231.0, 25.1, 17.7 | 244.2, 15.6 | 1.5e-20 |
 
 At tt and 1.2 V the model's margin is 651.2 mV against 646.0 mV on transistors, an error of 5.2 mV (`model_agreement`). The model's static threshold matches the one that the critical row takes from its tied inverter to 0.1 mV at every corner, and its settled miss level matches the free line of `noise.sp` within 0.3 mV.
 
@@ -248,7 +248,7 @@ The 100-sample mismatch runs of the critical row at ss_cold give a measured spre
 | Matched line above the threshold | 26.5 | 18.7 | 26.3 | 18.8 |
 | Window (ps) | 36 | 22 (replica alone) | 35 | 23 (replica alone) |
 
-The threshold and the missing line agree. The matched line spreads about 60% more on transistors than in the model. The model holds the window fixed while it moves the lines' devices, and takes the window's own spread from the replica's charger and detector alone, while on transistors the window also moves with the replica's other devices, the window latch, the MLC gate and the sequencer's flops. The matched line is still rising at about 0.44 V/ns when the window ends at ss_cold, 85 C, so the measured window spread of 35 ps alone gives it about 15 mV, which together with the model's 13.2 mV makes 20.3 mV of the measured 22.0 mV. The measured spread of the matched line's distance from the threshold still puts its mean 13.6 sigma from a wrong decision at -20 C and 12.2 sigma at 85 C, and its lowest sample was 252.5 mV. The model's failure rate is therefore an estimate of the right order, not a bound, and the specification's 1e-6 is met by many orders of magnitude either way.
+The threshold and the missing line agree. The matched line spreads about 60% more on transistors than in the model. The model holds the window fixed while it moves the lines' devices, and takes the window's own spread from the replica's charger and detector alone, while on transistors the window also moves with the replica's other devices, the window latch, the MLC gate and the sequencer's flops. The matched line is still rising at about 0.44 V/ns when the window ends at ss_cold, 85 C, so the measured window spread of 35 ps alone gives it about 15 mV, which together with the model's 13.2 mV makes 20.3 mV of the measured 22.0 mV. The measured spread of the matched line's distance from the threshold still puts its mean 13.6 sigma from a wrong decision at -20 C and 12.2 sigma at 85 C, and its lowest sample was 252.5 mV. The failure rate therefore takes the larger, measured spread for the matched line. Its modelled sigma is scaled at every corner by 1.418, the larger of the two ratios at ss_cold (26.46 mV over 18.66 mV at -20 C, 26.26 mV over 18.77 mV at 85 C, from the `.ci/run` of 02ff6c6, whose circuits are those of 5ce0a72), and the model prints both sigmas and says so as it runs. The missing line's measured spread (17.1 and 15.6 mV) is no larger than the model's (17.5 and 16.0 mV), so it is taken as modelled. The scale is a recorded figure, so it must be measured again when the window or the lines change. With it the worst failure rate is 1.5e-20, at ff_hot, 85 C.
 
 ## Logic bench
 
@@ -278,7 +278,7 @@ SLEEP is not a pin of the sequencer, so `sleep_and_wake` uses it only to time th
 
 The reset test (`benches/logic/tcam_seq_reset.sv`) drives RST_N from 1 to 0 with the clock stopped and every input unknown. It counts the unknown output bits in reset, after the release and at every falling edge of the five slots that follow (idle, write, search and invalidate). It then resets again in P1 of a write, makes the inputs unknown, and checks in reset and over four more slots. Each bit is tested with `^bit === 1'bx`, because `$isunknown` gives wrong answers in Icarus 13.
 
-`signoff sim signoff/tcam.toml logic --corner tt` on commit 5233907 printed `failures = 0` (250,669 checks on the RTL and 252,969 on the gate netlist, of which 2,859 and 2,884 in `sleep_and_wake`) and `unknown_outputs = 0` (42 checks on each). The command took 8.0 s on one core. The `.ci/run` of 02ff6c6, before the sleep case, printed no failure in 247,810 and 250,085 checks.
+`signoff sim signoff/tcam.toml logic --corner tt` on commit 5233907 printed `failures = 0` (250,669 checks on the RTL and 252,969 on the gate netlist, of which 2,859 and 2,884 in `sleep_and_wake`) and `unknown_outputs = 0` (42 checks on each). The command took 8.0 s on one core. The `.ci/run` of 5ce0a72 printed the same counts.
 
 Note that the RTL lowers MLP and raises MLC at the same clock edge, and the simulation has no delays, so this bench cannot show which of the two moves first. At the array, MLC comes from a NOR gate with MLP at one input, so it cannot rise before MLP has fallen.
 
@@ -317,7 +317,7 @@ Four settings differ from the platform's defaults. The platform's routing tracks
 
 ### Results
 
-`signoff sim signoff/tcam.toml flow --corner tt` on commit 8e4705a, with an empty `HOME`, printed the figures below, and the `.ci/run` of 02ff6c6 printed the same. The run took 64 s of wall time and 85 s of CPU time on two threads. Earlier runs of the same configuration printed the same figures.
+`signoff sim signoff/tcam.toml flow --corner tt` on commit 8e4705a, with an empty `HOME`, printed the figures below, and the `.ci/run` of 5ce0a72 printed the same. The run took 64 s of wall time and 85 s of CPU time on two threads. Earlier runs of the same configuration printed the same figures.
 
 | Row of the specification | Limit | Figure | Binding path |
 |---|---|---|---|
@@ -325,13 +325,13 @@ Four settings differ from the platform's defaults. The platform's routing tracks
 | Slack at the slow corner (`flow_slack_slow`) | at least 0 ns | 0.169 ns | removal of `RST_N` (setup 0.182 ns, `OP[1]` to `KEY[9]`) |
 | Slack at the fast corner (`flow_slack_fast`) | at least 0 ns | 0.114 ns | hold within the phase counter |
 
-The flow times the cells at the slow corner's full supply, 1.08 V. On the chip the sequencer runs from the switched rail, which at ss_cold sits 0.79% below VDDL on average and dips up to 4.22% below it at the clock edges (`search` at ss_cold in the `.ci/run` of 02ff6c6), so the slow slack of 0.169 ns, 6.8% of the period, is taken at a slightly higher supply than the logic sees. The 5% late derate on every cell stands in part for that difference. No timing run at the lower rail was made.
+The flow times the cells at the slow corner's full supply, 1.08 V. On the chip the sequencer runs from the switched rail, which at ss_cold sits 1.14% below VDDL on average and dips up to 4.02% below it at the clock edges (`sleep_rail` in the `.ci/run` of 5ce0a72), so the slow slack of 0.169 ns, 6.8% of the period, is taken at a slightly higher supply than the logic sees. The 5% late derate on every cell stands in part for that difference. No timing run at the lower rail was made.
 
 The layout is 160.7 um square, with a core of 15,154 um2 at 54% utilisation. It holds 525 cells: 63 flops, 208 logic gates and inverters, 232 buffers from the flow's port buffering and repair, and 22 clock-tree cells.
 
 ## Planted faults
 
-`signoff run` applies each planted fault to a copy of the project and reruns the item that it names. A run counts the fault caught only when that item fails. All four were caught in the `.ci/run` of 02ff6c6.
+`signoff run` applies each planted fault to a copy of the project and reruns the item that it names. A run counts the fault caught only when that item fails. All four were caught in the `.ci/run` of 5ce0a72.
 
 | Fault | Patch | Configuration and item |
 |---|---|---|
@@ -346,29 +346,29 @@ The charger fault changes the schematic and the layout script alike, as a sizing
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see `doc/failures.md`). A 60 ps cap, tried on the search deck at ff_hot, ran 11% faster and moved its margin by 2.2 mV, and was not kept. `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
 
-The `.ci/run` of 02ff6c6 took 29 minutes of wall time on eight cores. The sum of each simulation's wall time, with eight running at once, was 157 core-minutes in `signoff run signoff/tcam.toml` and 6 more in its planted faults, against the budget of 150:
+The `.ci/run` of 5ce0a72 took 23 minutes of wall time on eight cores. The sum of each simulation's wall time, with eight running at once, was 137.4 core-minutes in `signoff run signoff/tcam.toml`, 6.9 more in its planted faults and under a minute in the two drawn configurations, about 146 core-minutes in all against the budget of 150:
 
 | Bench | Runs | Each | Total (core-minutes) |
 |---|---|---|---|
-| `critical` | 220 | 16 to 30 s | 76.7 |
-| `search` | 6 | 10.0 to 10.9 min | 61.9 |
-| `standby` | 1 | 6.7 min | 6.7 |
-| `energy` | 1 | 5.2 min | 5.2 |
-| `race_model` | 11 | 24 to 32 s | 4.9 |
-| `flow` | 1 | 88 s on two threads | 2.9 |
-| `logic` | 1 | 11 s | 0.2 |
-| planted faults of `tcam.toml` | 13 | | 6.0 |
+| `critical` | 220 | 18 to 33 s | 79.7 |
+| `search` | 6 | 5.8 to 6.3 min | 35.8 |
+| `standby` | 1 | 7.3 min | 7.3 |
+| `sleep_rail` | 1 | 5.4 min | 5.4 |
+| `race_model` | 11 | 21 to 26 s | 4.3 |
+| `energy` | 1 | 3.3 min | 3.3 |
+| `flow` | 1 | 97 s on two threads | 3.2 |
+| `logic` | 1 | 7 s | 0.1 |
+| planted faults of `tcam.toml` | 13 | | 6.9 |
 
-The configurations of the drawn word and the replica took under a minute more. The sum is over the budget, and it stays open in `signoff/pending`. With eight runs at once each run is slower than alone: a `critical` run at ss_cold took 16 to 21 s alone against 20.9 s on average in the CI run, and a `search` run at ff_hot 522 s with two others beside it against 598 to 654 s. Scaled by these ratios, the same work one run at a time comes to about 145 core-minutes, and the whole `.ci/run` on a machine of two cores to about 75 minutes. These two figures are estimates, not measured runs.
+With eight runs at once each run is slower than alone: a `critical` run at ss_cold took 16 to 21 s alone against 21.7 s on average in the CI run. Only about 4 core-minutes are left, which is less than the spread of the same work from one run to the next on this machine, so a slow run can go over. On two cores the same 146 core-minutes would take about 73 minutes, an estimate that no run has measured.
 
-Since 8d8f639 the sequencer of `search` and `energy` runs in Icarus (see Sequencer in cosimulation), which takes 3,494 transistors out of those decks, and the switched rail is judged by `sleep_rail` at ss_cold. The runs below were made with `signoff sim` on 5a3d4bf, and those with the gate netlist on 2fc2380, with up to three of them at once beside other jobs on the machine. For `energy`, that deck was run from the run folder of the cosimulated one, with the gate netlist, its initial state and the default `trtol` put back.
+The `.ci/run` of 02ff6c6, with the sequencer's gate netlist in `search` and `energy`, took 163 core-minutes (`search` 61.9 and `energy` 5.2 of them). Since 8d8f639 the sequencer of those two decks runs in Icarus (see Sequencer in cosimulation), which takes 3,494 transistors out of them, and the switched rail is judged by `sleep_rail` at ss_cold. The figures stayed within a few millivolts and 0.4%:
 
-| Run | Gate netlist | Sequencer in Icarus |
+| Figure | Gate netlist, `.ci/run` of 02ff6c6 | Sequencer in Icarus, `.ci/run` of 5ce0a72 |
 |---|---|---|
-| `search`, tt | 10.6 min, `margin` 652.4 mV | 7.8 min, 652.1 mV |
-| `search`, tt, 1.0 V | 11.2 min, 592.7 mV | 7.7 min, 594.7 mV |
-| `search`, ss_cold | 704.3 mV in the `.ci/run` of 02ff6c6 | 6.2 min, 705.9 mV |
-| `energy`, tt | 6.4 min, `per_search` 1.864 pJ | 3.5 min, 1.870 pJ |
-| `sleep_rail`, ss_cold | | 6.0 min |
+| `search` margin, tt, ss_cold, sf_cold, fs_hot, ff_hot (mV) | 652.4, 704.3, 647.8, 545.5, 550.4 | 652.1, 705.9, 647.6, 545.3, 552.9 |
+| `search` margin, tt, 1.0 V (mV) | 592.7 | 594.7 |
+| `search` run, each | 10.0 to 10.9 min | 5.8 to 6.3 min |
+| `energy` `per_search` (pJ) | 1.864 | 1.870 |
 
-Every whole-macro run printed `errors = 0`. The `standby` deck, which now includes the gate netlist itself, printed `idd` 1.303 uA, `t_wake` 9.13 ns and `wake_peak` 6.30 mA at ff_hot in 6.5 min on 5a3d4bf, the figures of the `.ci/run` of 02ff6c6. Run again from the run folders of the two tt searches, started together, the tt search took 10.1 min with the gate netlist and 5.7 min in cosimulation, 44% less, with the same margins as above. The search energy rose by 0.007 pJ (0.4%): 0.003 pJ in P0, 0.001 pJ in P1 and 0.003 pJ in P2 and P3, while the window stayed at 1.212 ns. The sequencer's outputs now come as straight 90 ps ramps, and the figure depends on those edges: with 150 ps edges, in one more run of the cosimulated deck, it came to 1.861 pJ. Scaled by these runs, the six `search` runs and `energy` would take about 38 core-minutes in place of 67, and `sleep_rail` adds about 6, so the whole run with its planted faults would come to about 140 core-minutes. That is an estimate, and the run time stays open in `signoff/pending` until a `.ci/run` has measured it.
+Every whole-macro run printed `errors = 0`. The search energy rose by 0.007 pJ: 0.003 pJ in P0, 0.001 pJ in P1 and 0.003 pJ in P2 and P3, while the window stayed at 1.212 ns. The sequencer's outputs now come as straight 90 ps ramps, and the figure depends on those edges: with 150 ps edges, in one more `signoff sim` run of the cosimulated deck on 5a3d4bf, it came to 1.861 pJ.

@@ -33,7 +33,7 @@ Davlo is a 16-word by 16-bit ternary CAM macro on IHP SG13G2, built from sg13_lv
 ```
 
 
-Every figure below comes from the `.ci/run` of commit 02ff6c6 on a clean clone, 2026-12-23, except where a row names another run. "Extracted" means the drawn word and the drawn replica line with their C-only extraction, the other fifteen words of the array being their schematic with the drawn word's extracted match-line wiring (21.7 fF). "Schematic" means schematic netlists with estimated wire loads. "Model" means the match-line race model, which takes its parameters from block benches of the extracted rows.
+Every figure below comes from the `.ci/run` of commit 5ce0a72 on a clean clone, 2026-12-23, except where a row names another run. "Extracted" means the drawn word and the drawn replica line with their C-only extraction, the other fifteen words of the array being their schematic with the drawn word's extracted match-line wiring (21.7 fF). "Schematic" means schematic netlists with estimated wire loads. "Model" means the match-line race model, which takes its parameters from block benches of the extracted rows.
 
 ## Pins
 
@@ -61,6 +61,8 @@ Every figure below comes from the `.ci/run` of commit 02ff6c6 on a clean clone, 
 | Temperature | -20 | 27 | 85 | C |
 | CLK | | 400 | 400 | MHz |
 | Search rate (one slot of four cycles) | | 100 | 100 | MHz |
+
+The rows of the specification are judged at the five corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C), sf_cold (sf, 1.08 V, -20 C), fs_hot (fs, 1.08 V, 85 C) and ff_hot (ff, 1.32 V, 85 C), and the margin rows at 1.08 V and both ends of the temperature range at each of them. Outside CI, the shortest bench of each block was also run at the crossings that these corners leave out (`doc/crossings.md`, run of aa5f261): every block worked with fast transistors at 1.08 V and 85 C and at 1.32 V and -20 C, and the sleep header with its MIM capacitor and resistors at the opposite end from its transistors. No bench has run slow transistors at 1.32 V or fast transistors at 1.08 V and -20 C, so those combinations rest on the trends of the corners around them.
 
 ## Timing
 
@@ -106,19 +108,19 @@ Each row of the specification, with its limit, its worst figure and where that o
 | Wrong stored, match and address bits, whole array (`search_typical`, `search_corners`) | 100 MHz, five searches, three writes and an invalidate, every corner | 0 | 0 (tt, 1.2 V) | 0 | n/a | Extracted |
 | Sensing margin, matched minus worst one-bit miss at the MLC fall (`margin_1v08`) | 1.08 V, -20 and 85 C, every corner, WIN high | 499.5 mV (ff_hot, 85 C) | 644.4 mV (tt, -20 C), 565.1 mV (tt, 85 C) | at least 200 mV | 299.5 mV | Extracted |
 | Wrong decisions of the critical row in mismatch (`mismatch_1v08`) | ss_cold, 1.08 V, 100 samples at -20 C and 100 at 85 C | 0 of 200 | | 0 | n/a | Schematic |
-| Sense failure rate per line per search (`fail_rate_1v08`) | 1.08 V, -20 and 85 C, every corner, replica 3 sigma early | 2.3e-39 (ff_hot, 85 C) | 2.3e-54 (tt, -20 C) | at most 1e-6 | FAILRATE_LEFT | Model |
+| Sense failure rate per line per search (`fail_rate_1v08`) | 1.08 V, -20 and 85 C, every corner, replica 3 sigma early | 1.5e-20 (ff_hot, 85 C) | 4.7e-28 (tt, -20 C) | at most 1e-6 | 13.8 decades | Model |
 | Model margin against the transistors (`model_agreement`) | tt, 1.2 V | 5.2 mV | | at most 25 mV | 19.8 mV | Model against extracted |
-| Search energy from VDD (`search_energy`) | tt, 1.2 V, fifteen words one bit off, eight key bits toggling | 1.86 pJ | | at most 4 pJ | 2.14 pJ | Extracted |
-| Search energy, stretch (`search_energy_stretch`) | as above | 1.86 pJ | | at most 2.5 pJ | 0.64 pJ | Extracted |
+| Search energy from VDD (`search_energy`) | tt, 1.2 V, fifteen words one bit off, eight key bits toggling | 1.87 pJ | | at most 4 pJ | 2.13 pJ | Extracted |
+| Search energy, stretch (`search_energy_stretch`) | as above | 1.87 pJ | | at most 2.5 pJ | 0.63 pJ | Extracted |
 | Standby current, VDD and VDDL (`standby_current`) | ff_hot, 1.32 V, 85 C, clock stopped, asleep | 1.30 uA (VDD 1.17, VDDL 0.13) | | at most 2 uA | 0.70 uA | Extracted word 0 and replica, schematic elsewhere |
 | Wrong bits at 1.0 V, stretch (`search_1v0`) | tt, 1.0 V | 0 | | 0 | n/a | Extracted |
-| Failed checks of the sequencer's bench (`logic_bench`) | RTL and gate netlist in Icarus | 0 of 497,895 | | 0 | n/a | Logic |
+| Failed checks of the sequencer's bench (`logic_bench`) | RTL and gate netlist in Icarus | 0 of 503,638 | | 0 | n/a | Logic |
 | Unknown outputs after reset (`logic_reset`) | RTL and gate netlist in Icarus | 0 | | 0 | n/a | Logic |
 | Routing and DRC violations (`flow_routed`) | stock OpenROAD flow | 0 | | 0 | n/a | Layout of the sequencer |
 | Worst slack, slow corner (`flow_slack_slow`) | 1.08 V, 125 C, 5% derate | +0.169 ns | | at least 0 | 0.169 ns | Layout of the sequencer |
 | Worst slack, fast corner (`flow_slack_fast`) | 1.32 V, -40 C, 5% derate | +0.114 ns | | at least 0 | 0.114 ns | Layout of the sequencer |
 
-The project holds three more rows of its own. `margin_schematic_1v08` holds the schematic words of the critical row to the same 200 mV, since fifteen of the sixteen words in the array are schematic (worst 502.7 mV at ff_hot, 85 C). `margin_full_phase_1v08` holds the margin with WIN low at every corner (worst 700.2 mV at ss_cold, 85 C). The drawn word's configuration holds the matched all-care line's crossing to 1.7 ns after MLC rises at 1.08 V (worst 1.62 ns at ss_cold, 85 C), and the replica's holds its detector to 1.6 ns (worst 1.53 ns at ss_cold, 85 C).
+The project holds more rows of its own. `margin_schematic_1v08` holds the schematic words of the critical row to the same 200 mV, since fifteen of the sixteen words in the array are schematic (worst 502.7 mV at ff_hot, 85 C). `margin_full_phase_1v08` holds the margin with WIN low at every corner (worst 700.2 mV at ss_cold, 85 C). The drawn word's configuration holds the matched all-care line's crossing to 1.7 ns after MLC rises at 1.08 V (worst 1.62 ns at ss_cold, 85 C), and the replica's holds its detector to 1.6 ns (worst 1.53 ns at ss_cold, 85 C). `rail_drop` and `rail_droop` hold the switched rail at 400 MHz at ss_cold to 2% and 5% below VDDL (1.14% and 4.02%), and `wake_peak` holds the wake's current from VDDL to 10 mA at ff_hot (6.30 mA).
 
 | Design figure | Conditions | Worst | Typical | Source |
 |---|---|---|---|---|
@@ -127,10 +129,10 @@ The project holds three more rows of its own. `margin_schematic_1v08` holds the 
 | Matched line above its controllers' static threshold at the MLC fall | as above | 253.6 mV (ff_hot, 85 C) | 328.3 mV (tt, -20 C) | Extracted |
 | Missing line below that threshold | as above | 245.9 mV (ff_hot, 85 C) | 316.1 mV (tt, -20 C) | Extracted |
 | Share of dice with a line over 1e-6 | 1.08 V, every corner | below 6.2e-16 | | Model |
-| Search energy with WIN low | tt, 1.2 V | 2.63 pJ | | Extracted, one `signoff sim` run of 02ff6c6 |
+| Search energy with WIN low | tt, 1.2 V | 2.62 pJ | | Extracted, one `signoff sim` run of 5ce0a72 |
 | Rail within 2% of VDDL after SLEEP falls | ff_hot | 9.1 ns | | Schematic |
 | Peak current from VDDL in a wake | ff_hot | 6.3 mA | | Schematic |
-| Average and deepest drop of the logic's rail at 400 MHz (`rail_drop`, `rail_droop`) | ss_cold, header bench | 1.14%, 4.02% | | Schematic, one `signoff sim` run of 5a3d4bf |
+| Average and deepest drop of the logic's rail at 400 MHz (`rail_drop`, `rail_droop`) | ss_cold, header bench | 1.14%, 4.02% | | Schematic |
 | The same in the whole macro, with the gate netlist | every corner | 0.94% (fs_hot), 4.29% (tt, 1.0 V) | 0.72%, 3.12% (tt) | Schematic |
 
 ## Area and floorplan
@@ -140,7 +142,7 @@ The project holds three more rows of its own. `margin_schematic_1v08` holds the 
 | Drawn word: 16 bits, controller and sense amplifier | 116 by 5.4 um | 625 um2 | `tcam_word.area_um2` |
 | Drawn replica line: 16 dummy bits, charger and detector | 109 by 5.4 um | 587 um2 | `tcam_replica.area_um2` |
 | Bit | 6.4 by 5.1 um | 32.6 um2 | layout script |
-| Sequencer, placed and routed by the stock flow | 160.7 by 160.7 um, core at 54% | 25,800 um2 | flow, `.ci/run` of 02ff6c6 |
+| Sequencer, placed and routed by the stock flow | 160.7 by 160.7 um, core at 54% | 25,800 um2 | flow, `.ci/run` of 5ce0a72 |
 | Switched rail's MIM capacitors, two of 70 by 70 um | | 9,800 um2 | `tcam_sleep` |
 
 Only the word and the replica line are drawn, so the macro's floorplan below is a plan, with the other blocks' sizes taken from the table. The sixteen words and the replica line tile at the row pitch of 5.1 um into a core of about 116 by 87 um, with the search lines and bitlines running down it on Metal3. The search-line and write drivers sit below it at the bit pitch of 6.4 um, one column per bit, and the word-line gates along its left edge, where each word contacts its word line past bit 15. The phase-line gates, the isolation gates and the window latch sit along the right edge, beside the controllers and the replica's detector, so that MLC, MLP and LE reach every controller over about 56 um.
@@ -180,4 +182,4 @@ The search energy at tt, 1.2 V, by phase, with the replica window and with the w
 
 ![Energy by phase](energy.png)
 
-The plots are made by `doc/plots.py` from the run folders of the `.ci/run` above and of the WIN-low energy run.
+The plots are made by `doc/plots.py` from the run folders of the `.ci/run` above and of the energy run with WIN low on the same commit.
