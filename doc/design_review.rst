@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A header sized for leakage drops far more than 2% under the logic's current at 400 MHz, and a wake at ff_hot pulls tens of mA into the empty rail.
      - high
      - Budgets for the rail's drop and droop and the wake's peak current, a MIM decap on the switched rail, and a trickle device switched on first.
-     - ``search`` keeps the gate netlist on transistors behind the header at every corner and prints the rail's average drop and deepest droop, ss_cold included. The wake's peak current and t_wake are printed by ``standby`` at ff_hot and were recorded at ss_cold (see the README).
+     - The project rows ``rail_drop`` and ``rail_droop`` on the header's own bench (``sleep_rail``), which runs the sequencer's gate netlist behind the header at 400 MHz at ss_cold. ``search`` runs the sequencer in Icarus since the run time was cut, and ``standby`` keeps the gate netlist on transistors. The project row ``wake_peak`` holds the wake's peak current at ff_hot, and t_wake was recorded at ss_cold (see the README).
    * - R13
      - A reset in the middle of a write leaves a word that holds part of the old rule and part of the new one.
      - medium
