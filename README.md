@@ -238,7 +238,7 @@ The race model at 1.08 V in the `.ci/run` of 5ce0a72, with the replica 3 sigma e
 
 At tt and 1.2 V the model's margin is 651.2 mV against 646.0 mV on transistors, an error of 5.2 mV (`model_agreement`). The model's static threshold matches the one that the critical row takes from its tied inverter to 0.1 mV at every corner, and its settled miss level matches the free line of `noise.sp` within 0.3 mV.
 
-The 100-sample mismatch runs of the critical row at ss_cold give a measured spread to hold the model's against. The two are taken from different runs (the model at nominal with one-sigma moves, the critical row over 100 random draws of every device), so a measured spread within about 15% of the model's is as close as 100 samples can show.
+The 100-sample mismatch runs of the critical row at ss_cold give a measured spread to hold the model's against. The figures below are from the `.ci/run` of 5ce0a72, whose critical runs printed exactly what those of 02ff6c6 did. The two are taken from different runs (the model at nominal with one-sigma moves, the critical row over 100 random draws of every device), so a measured spread within about 15% of the model's is as close as 100 samples can show.
 
 | Spread at ss_cold, 1.08 V (mV, one sigma) | -20 C, measured | -20 C, model | 85 C, measured | 85 C, model |
 |---|---|---|---|---|
