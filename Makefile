@@ -11,6 +11,7 @@ export TMPDIR ?= /tmp
 CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep tcam_rcell tcam_rctrl
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
 STATES := build/benches/standby_state.spice
+CASES := build/benches/search_case.spice build/benches/energy_case.spice build/benches/standby_case.spice
 COSIM := build/cosim/tcam_seq.vvp
 
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
@@ -18,7 +19,7 @@ REPLICA := build/layout/tcam_replica.gds build/netlists/tcam_replica.spice build
 
 .PHONY: all netlists word replica test search clean crossings logic
 
-all: netlists word replica $(STATES) $(COSIM)
+all: netlists word replica $(CASES) $(STATES) $(COSIM)
 
 netlists: $(NETLISTS)
 
@@ -70,6 +71,10 @@ build/netlists/tcam_seq.spice: build/syn/tcam_seq.v scripts/verilog_to_spice.py
 $(COSIM): spice/tcam_seq_cosim.sv rtl/tcam_seq.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ spice/tcam_seq_cosim.sv rtl/tcam_seq.sv
+
+# stimulus, stored table and expected results of each whole-macro bench, from its case
+build/benches/%_case.spice: tests/cases/%.txt scripts/deck.py scripts/tcam_ref.py
+	$(PYTHON) scripts/deck.py $< --include $@
 
 # initial state of the sequencer's flops for the standby deck
 build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scripts/deck.py scripts/tcam_ref.py

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-macro ngspice decks from a case file.
+"""Stimulus, stored table and expected results of a whole-macro bench, from a case file.
 
 A case file lists the initial table and the commands, one slot each:
 
@@ -12,12 +12,17 @@ A case file lists the initial table and the commands, one slot each:
 
 Patterns are written bit 15 first with 0, 1 and x. A word that is not
 preset holds the never-match state. Slot 0 is idle and each command runs
-one slot after the one before. A search or energy run starts in the last
-cycle of slot 0, with the sequencer's RTL in Icarus started in P3. A
-standby run keeps the sequencer's gate netlist on transistors. It starts
-asleep with the logic's rail empty, wakes, and releases the reset at the
-start of slot 0. `--deck` writes the ngspice deck, `--state` the initial
-conditions of the standby deck's flops, which depend on the gate netlist
+one slot after the one before; an idle slot closes the run. A search or
+energy run starts in the last cycle of slot 0. A standby run starts
+asleep, wakes, and releases the reset at the start of slot 0.
+
+The benches (benches/search.sp, energy.sp and standby.sp) are written by
+hand. Each includes what follows from its case, which `--include` writes:
+the PWL sources of OP, DATA, CARE and WORD, the initial conditions of the
+stored table, and a control block that holds the expected results as
+vectors (search_at, want_K, stored_W and stored_at, and counted_at for
+energy), which the bench's checks loop over. `--state` writes the initial
+conditions of the standby bench's flops, which depend on the gate netlist
 and so are made at build time.
 """
 import argparse
@@ -35,26 +40,8 @@ SETTLE_NS = 2.0
 TAIL_NS = 2.5
 SLEEP_NS = 40.0
 WAKE_NS = 30.0
-STEP_PS = 100
-MAX_STEP_PS = 40
-TRTOL = 7
 EDGE_PS = 100
-CLOCK_EDGE_PS = 80
-INPUT_OHMS = 1000
-CLOCK_OHMS = 50
 DUT = "xdut"
-
-
-def wrap(words, first):
-    """SPICE line of words from `first` on, continued with + under 100 characters a line."""
-    lines, line = [], first
-    for word in words:
-        if len(line) + len(word) + 1 > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 class Case:
@@ -151,55 +138,15 @@ def pwl(values, kind="search"):
 def sources(case):
     commands = case.commands[1:] + [("idle",)]
     per_slot = [inputs_of(command) for command in commands]
-    out = ["* inputs, each through a source resistance"]
+    out = ["* inputs, each through the bench's source resistance r_input"]
     for pin in per_slot[0]:
         values = [levels[pin] for levels in per_slot]
         out.append(f"v{pin.lower()} s_{pin.lower()} 0 pwl({pwl(values, case.kind)})")
-        out.append(f"r{pin.lower()} s_{pin.lower()} {pin} {INPUT_OHMS}")
+        out.append(f"r{pin.lower()} s_{pin.lower()} {pin} {{r_input}}")
     return out
 
 
-def clock(kind, end):
-    """Clock with its first rising edge at the end of the first cycle of slot 0, or of the run."""
-    first = max(slot_start(0, kind), 0.0) + CYCLE_NS
-    high = CYCLE_NS / 2 - CLOCK_EDGE_PS / 1000
-    delay = first - CLOCK_EDGE_PS / 2000
-    out = ["* clock, stopped until the first cycle of slot 0 ends"]
-    out.append(f"vclk s_clk 0 pulse(0 {{vdd}} {delay:g}n {CLOCK_EDGE_PS}p {CLOCK_EDGE_PS}p {high:g}n {CYCLE_NS:g}n)")
-    out.append(f"rclk s_clk CLK {CLOCK_OHMS}")
-    return out
-
-
-def power_pins(kind):
-    """SLEEP and RST_N, each driven straight from its source."""
-    out = ["* sleep and reset",
-           "* Both pins are driven straight from their sources. Behind a resistor, the first step of",
-           "* the uic run pulls a pin to about half the supply, which would clear the flops' state."]
-    if kind != "standby":
-        return out + ["vsleep SLEEP 0 0", "vrst RST_N 0 {vdd}"]
-    wake, release = SLEEP_NS, slot_start(0, kind)
-    edge = EDGE_PS / 1000
-    return out + [
-        "* The macro sleeps with RST_N low, wakes when SLEEP falls, and leaves reset after t_wake.",
-        f"vsleep SLEEP 0 pwl(0 {{vdd}} {wake:g}n {{vdd}} {wake + edge:g}n 0)",
-        f"vrst RST_N 0 pwl(0 0 {release - edge:g}n 0 {release:g}n {{vdd}})"]
-
-
-def window_pin():
-    """WIN, held at its level through the whole run, asleep too."""
-    return ["* test-charge window: 1 ends it at the replica's crossing, 0 keeps the whole of P1",
-            ".param win=1", "vwin WIN 0 {win*vdd}"]
-
-
-def macro_pins():
-    pins = ["vdd_array", "vdd_logic", "vss", "CLK", "RST_N", "SLEEP", "WIN", "OP_1", "OP_0"] + [f"DATA_{bit}" for bit in reversed(range(16))]
-    pins += [f"CARE_{bit}" for bit in reversed(range(16))] + [f"WORD_{bit}" for bit in reversed(range(4))]
-    pins += ["READY"] + [f"MATCH_{bit}" for bit in reversed(range(16))] + ["HIT"]
-    return pins + [f"ADDR_{bit}" for bit in reversed(range(4))]
-
-
-# Word 0 and the replica line are drawn and run extracted, flat, where an inner net x3/d1
-# becomes x3_d1.
+# Word 0 is drawn and runs extracted, flat, where an inner net x3/d1 becomes x3_d1.
 DRAWN_WORD = 0
 
 
@@ -230,194 +177,73 @@ def initial_cells(case):
     return out
 
 
-def initial_window():
-    """Replica line discharged with its charger off, and the window logic reset by MLP."""
-    array = f"{DUT}.xarray"
-    return ["* replica line discharged, window logic reset by MLP",
-            f".ic v({array}.xrep.rml)=0 v({array}.xrep.xctrl_g)={{vdd}} v({array}.detb)={{vdd}}",
-            f".ic v({array}.crossed)=0 v({array}.done)=0 v({array}.done_b)={{vdd}} v({array}.ended)={{vdd}}"]
+def end_time(case):
+    """End of the run in ns: the closing idle slot and 2.5 ns more."""
+    return slot_start(len(case.commands), case.kind) + TAIL_NS
 
 
-def checks(case, end):
-    """Control lines that count wrong bits and find the worst margin."""
+def seconds(ns):
+    return f"{ns:g}e-9"
+
+
+def searches(case):
+    """(slot, key, match vector, hit, address) of each search, and the table at the end."""
     table = tcam_ref.Table()
     table.words = list(case.table.words)
-    out, margins, number = [], [], 0
-    out.append("let errors = 0")
+    found = []
     for slot, command in enumerate(case.commands):
         if command[0] == "write":
             table.write(command[1], command[2])
         if command[0] == "invalidate":
             table.invalidate(command[1])
-        if command[0] != "search":
-            continue
-        number += 1
-        vector, hit, address = table.search(command[1])
-        start = slot_start(slot, case.kind)
-        # margin at the MLC fall at the controllers
-        out.append(f"meas tran t_mlc{number} when v({DUT}.xarray.mlc)=$&half fall=1 "
-                   f"from={start + 3:g}n to={start + 8:g}n")
-        for word in range(tcam_ref.WORDS):
-            out.append(f"meas tran ml{number}_{word} find v({DUT}.xarray.xw{word}.ml) at=$&t_mlc{number}")
-        kept = [f"$&ml{number}_{word}" for word in range(16) if tcam_ref.matches(table.words[word], command[1])]
-        lost = [f"$&ml{number}_{word}" for word in range(16) if not tcam_ref.matches(table.words[word], command[1])]
-        if kept and lost:
-            out.append(f"compose kept{number} values {' '.join(kept)}")
-            out.append(f"compose lost{number} values {' '.join(lost)}")
-            out.append(f"let margin{number} = 1000*(vecmin(kept{number}) - vecmax(lost{number}))")
-            margins.append(f"$&margin{number}")
-        # outputs after the edge that ends the search slot
-        at = slot_start(slot + 1, case.kind) + SETTLE_NS
-        expected = {f"MATCH_{word}": vector[word] for word in range(16)} | {"HIT": hit}
-        expected |= {f"ADDR_{bit}": address >> bit & 1 for bit in range(4)}
-        for pin, level in expected.items():
-            name = f"o{number}_{pin.lower()}"
-            out.append(f"meas tran {name} find v({pin}) at={at:g}n")
-            out.append(f"let errors = errors + ({name} {'lt' if level else 'gt'} half)")
-    out.append("* stored bits at the end")
-    for word in range(tcam_ref.WORDS):
-        for bit in range(16):
-            d1, d2 = tcam_ref.cell_nodes(tcam_ref.bit(table.words[word], bit))
-            for node, level in (("d1", d1), ("d2", d2)):
-                name = f"s{word}_{bit}_{node}"
-                out.append(f"meas tran {name} find {cell_node(word, bit, node)} at={end - TAIL_NS + SETTLE_NS:g}n")
-                out.append(f"let errors = errors + ({name} {'lt' if level else 'gt'} half)")
-    out.append("print errors")
-    if margins:
-        out.append(f"compose margins values {' '.join(margins)}")
-        out.append("let margin = vecmin(margins)")
-        out.append("print margin")
-    return out
+        if command[0] == "search":
+            found.append((slot, command[1], *table.search(command[1])))
+    return found, table
 
 
-def deck(case):
-    title = {"search": "Whole-macro search", "energy": "Search energy", "standby": "Standby current"}[case.kind]
-    end = slot_start(len(case.commands), case.kind) + TAIL_NS
-    out = [title, "", f"* generated by scripts/deck.py from {case.path.as_posix()}; edit those", ""]
-    out += [".include ../spice/tcam_word.spice", ".include ../build/netlists/tcam_word_schematic.spice",
-            ".include ../spice/tcam_replica.spice",
-            ".include ../spice/tcam_array.spice",
-            ".include ../spice/tcam16x16.spice", ""]
-    out += sequencer(case.kind) + [""]
-    out += [".param vdd=1.2", "", "* supplies; no net is named after a parameter, or ngspice may read it as one"]
-    out += ["vvdd vdd_array 0 {vdd}", "vvddl vdd_logic 0 {vdd}", "vvss vss 0 0", ""]
-    out += ["* macro", wrap(macro_pins(), DUT) + " tcam16x16", ""]
-    out += ["* outputs into the next stage's pins, 10 fF each"]
-    for pin in ["READY"] + [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]:
-        out.append(f"cl_{pin.lower()} {pin} vss 10f")
-    out += ["", *clock(case.kind, end), "", *power_pins(case.kind), "", *window_pin(), ""]
-    out += sources(case) + [""]
-    out += initial_cells(case) + [""]
-    out += initial_window() + [""]
-    if case.kind == "standby":
-        out += ["* logic rail empty, as after a long sleep, and the array isolated", f".ic v({DUT}.vdds)=0",
-                f".ic v({DUT}.xarray.iso)={{vdd}} v({DUT}.isob)=0 v({DUT}.xarray.mlp)={{vdd}}", ""]
-    else:
-        out += ["* logic rail up, and the array idle", f".ic v({DUT}.vdds)={{vdd}}",
-                f".ic v({DUT}.xarray.iso)=0 v({DUT}.isob)={{vdd}} v({DUT}.xarray.mlp)={{vdd}}", ""]
-    # The whole state is set above, so the run starts from it without an operating point,
-    # which takes longer than the run itself on this many latches.
-    # Cap the internal step at 40 ps. With 100 ps steps the solver can settle a word-line
-    # edge on the other stable state of idle cells, which flipped 45 cells at ff_hot.
-    out += [f".tran {STEP_PS}p {end:g}n 0 {MAX_STEP_PS}p uic", "", ".control", *saves(case)]
-    if case.kind != "standby":
-        out += ["* ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. Keep 7, so that the",
-                "* array is integrated as in the decks with the gate netlist.",
-                f"set xtrtol={TRTOL}"]
-    out += ["run", "meas tran vdd_level find v(vdd_array) at=1n", "let half = vdd_level/2"]
-    # every deck checks the stored table and the search results; a figure of a run
-    # that got them wrong is not printed, so its row fails
-    out += checks(case, end)
-    if case.kind == "energy":
-        out += energy(case)
-    if case.kind == "standby":
-        out += standby()
-    out += [".endc", "", ".end", ""]
-    return "\n".join(out)
-
-
-def sequencer(kind):
-    """The sequencer: its gate netlist for standby, its RTL in Icarus for the other decks."""
-    if kind == "standby":
-        return ["* sequencer on transistors, for the logic's leakage and wake current",
-                ".include ../build/netlists/tcam_seq.spice", f".include ../build/benches/{kind}_state.spice"]
-    return ["* sequencer RTL in Icarus, so the switched rail carries no logic current",
-            ".include ../spice/tcam_seq_cosim.spice"]
-
-
-def only_if_clean(figures, message):
-    """Print figures only from a run whose checks found no wrong bit."""
-    return ["if errors eq 0", f"  print {figures}", "else", f"  echo {message}", "end"]
-
-
-def energy(case):
-    """Energy from VDD per counted search, whole and by phase."""
-    slots = [slot for slot, command in enumerate(case.commands) if command[0] == "search"][1:]
+def counted(case, found):
+    """Slots of the searches that the energy bench counts: every one after the first, back to back."""
+    slots = [slot for slot, *_ in found][1:]
     if not slots or slots != list(range(slots[0], slots[0] + len(slots))):
         sys.exit(f"{case.path}: energy needs back-to-back searches after the first")
-    out = ["* search energy from VDD; the first search starts from idle and is left out"]
-    # phase parts: P0 holds the search-line swing, P1 the test charge of every line
-    parts = {"p0": (0, 1), "p1": (1, 2), "p23": (2, 4)}
-    for name, (first, last) in parts.items():
-        terms = []
-        for slot in slots:
-            begin = slot_start(slot) + first * CYCLE_NS
-            out.append(f"meas tran q_{name}_{slot} integ i(vvdd) from={begin:g}n to={begin + (last - first) * CYCLE_NS:g}n")
-            terms.append(f"q_{name}_{slot}")
-        out.append(f"let per_search_{name} = -1e12*({' + '.join(terms)})*vdd_level/{len(slots)}")
-    out.append("let per_search = per_search_p0 + per_search_p1 + per_search_p23")
-    # test-charge window at the controllers, for the fit of energy against window
-    terms = []
-    for slot in slots:
-        begin = slot_start(slot) + CYCLE_NS
-        out.append(f"meas tran mlc_rise_{slot} when v({DUT}.xarray.mlc)=$&half rise=1 from={begin:g}n to={begin + CYCLE_NS:g}n")
-        out.append(f"meas tran mlc_fall_{slot} when v({DUT}.xarray.mlc)=$&half fall=1 from={begin:g}n to={begin + 2 * CYCLE_NS:g}n")
-        terms.append(f"mlc_fall_{slot} - mlc_rise_{slot}")
-    out.append(f"let window = 1e9*({' + '.join(terms)})/{len(slots)}")
-    return out + only_if_clean("per_search per_search_p0 per_search_p1 per_search_p23 window",
-                               "energy: wrong bits in the run, so per_search is not given")
+    return slots
 
 
-def standby():
-    """Sleep current, the wake and the clamp that holds the array through it."""
-    wake, release = SLEEP_NS, slot_start(0, "standby")
-    out = ["* sleep current, settled over the last 20 ns of the sleep",
-           "* The logic's rail starts empty, so the header holds off the whole supply and the VDDL",
-           "* figure is an upper bound of the settled one.",
-           f"meas tran i_vdd avg i(vvdd) from={wake - 20:g}n to={wake:g}n",
-           f"meas tran i_vddl avg i(vvddl) from={wake - 20:g}n to={wake:g}n",
-           "let idd_vdd = -1e6*i_vdd", "let idd_vddl = -1e6*i_vddl", "let idd = idd_vdd + idd_vddl",
-           "* wake: peak current from VDDL, and the rail within 2% of VDDL before RST_N rises",
-           f"meas tran i_wake min i(vvddl) from={wake:g}n to={release:g}n",
-           "let wake_peak = -1e3*i_wake",
-           "let rail_good = 0.98*vdd_level",
-           f"meas tran t_rail when v({DUT}.vdds)=$&rail_good cross=1 from={wake:g}n",
-           f"let t_wake = 1e9*t_rail - {wake:g}",
-           f"let errors = errors + (t_wake gt {WAKE_NS:g})",
-           "* clamp: no array line may leave its idle level before the reset is released"]
-    lines = [f"wl_{word}" for word in range(tcam_ref.WORDS)] + ["we", "se", "mlc", "le"]
-    for line in lines:
-        out.append(f"meas tran top_{line} max v({DUT}.xarray.{line}) from=1n to={release:g}n")
-        out.append(f"let errors = errors + (top_{line} gt 0.1*vdd_level)")
-    out.append(f"meas tran bottom_mlp min v({DUT}.xarray.mlp) from=1n to={release:g}n")
-    out.append("let errors = errors + (bottom_mlp lt 0.9*vdd_level)")
-    return out + only_if_clean("idd_vdd idd_vddl idd t_wake wake_peak",
-                               "standby: wrong bits or a released clamp in the run, so idd is not given")
+def expected(case):
+    """Control block that holds the expected results as vectors, for the bench's checks."""
+    found, table = searches(case)
+    if not found:
+        sys.exit(f"{case.path}: no search to check")
+    out = [".control", "* expected results, read by the checks of the bench", "* start of each search's slot, s",
+           "compose search_at values " + " ".join(seconds(slot_start(slot, case.kind)) for slot, *_ in found),
+           "* outputs of each search: MATCH_0 to MATCH_15, HIT, then ADDR_0 to ADDR_3"]
+    for number, (slot, key, vector, hit, address) in enumerate(found):
+        words = [str(word) for word in range(tcam_ref.WORDS) if vector[word]]
+        matching = f"word {words[0]} matches" if len(words) == 1 else f"words {' '.join(words)} match"
+        result = f"{matching}, address {address}" if hit else "no word matches"
+        out.append(f"* search {number} at {slot_start(slot, case.kind):g} ns, key {key}: {result}")
+        levels = vector + [hit] + [address >> bit & 1 for bit in range(4)]
+        out.append(f"compose want_{number} values " + " ".join(str(level) for level in levels))
+    stored_at = end_time(case) - TAIL_NS + SETTLE_NS
+    out.append(f"* stored table at {stored_at:g} ns, in the closing idle slot: d1 and d2 of bit 0, then of bit 1, ...")
+    for word in range(tcam_ref.WORDS):
+        pattern = table.words[word]
+        levels = [level for bit in range(16) for level in tcam_ref.cell_nodes(tcam_ref.bit(pattern, bit))]
+        out.append(f"* word {word}: {pattern if table.valid(word) else 'invalid'}")
+        out.append(f"compose stored_{word} values " + " ".join(str(level) for level in levels))
+    out.append(f"let stored_at = {seconds(stored_at)}")
+    if case.kind == "energy":
+        out.append("* start of each counted search's slot; the first search starts from idle and is left out")
+        out.append("compose counted_at values " + " ".join(seconds(slot_start(slot)) for slot in counted(case, found)))
+    return out + [".endc"]
 
 
-def saves(case):
-    nodes = {"energy": ["vvdd#branch"], "standby": ["vvdd#branch", "vvddl#branch"]}.get(case.kind, [])
-    if case.kind == "standby":
-        nodes.append(f"{DUT}.vdds")
-        nodes += [f"{DUT}.xarray.{line}" for line in ["we", "se", "mlc", "le", "mlp"]]
-        nodes += [f"{DUT}.xarray.wl_{word}" for word in range(tcam_ref.WORDS)]
-    nodes += ["vdd_array", f"{DUT}.xarray.mlc"] + [f"{DUT}.xarray.xw{word}.ml" for word in range(16)]
-    nodes += [f"MATCH_{bit}" for bit in range(16)] + ["HIT"] + [f"ADDR_{bit}" for bit in range(4)]
-    cells = [word_net(word, f"x{bit}", node) for word in range(16) for bit in range(16) for node in ("d1", "d2")]
-    lines = []
-    for start in range(0, len(nodes + cells), 8):
-        lines.append("save " + " ".join((nodes + cells)[start:start + 8]))
-    return lines
+def include(case):
+    """The bench's include: stimulus, stored table and expected results."""
+    out = [f"* {case.kind} bench: stimulus, stored table and expected results of {case.path.as_posix()}",
+           f"* generated by scripts/deck.py from {case.path.as_posix()}; edit that, not this", ""]
+    out += sources(case) + [""] + initial_cells(case) + [""] + expected(case)
+    return "\n".join(out) + "\n"
 
 
 def state(case, netlist):
@@ -461,14 +287,16 @@ MASTER_NODE_B = "net6"
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("case")
-    parser.add_argument("--deck")
+    parser.add_argument("--include", help="the bench's include: stimulus, stored table and expected results")
     parser.add_argument("--state")
     parser.add_argument("--seq", help="gate netlist of tcam_seq, for --state")
     args = parser.parse_args()
     case = Case(args.case)
-    if args.deck:
-        Path(args.deck).write_text(deck(case))
-        print(f"deck: wrote {args.deck}")
+    if args.include:
+        text = include(case)
+        Path(args.include).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.include).write_text(text)
+        print(f"deck: wrote {args.include}")
     if args.state:
         if not args.seq:
             sys.exit("--state needs --seq")

@@ -30,14 +30,6 @@ def test_slots_start_after_the_last_cycle_of_slot_0():
 def test_standby_slots_start_after_the_wake():
     # 40 ns asleep and 30 ns for the wake, then slot 0 starts as RST_N rises
     assert [deck.slot_start(slot, "standby") for slot in range(2)] == [70.0, 80.0]
-    text = "\n".join(deck.power_pins("standby"))
-    assert "vsleep SLEEP 0 pwl(0 {vdd} 40n {vdd} 40.1n 0)" in text
-    assert "vrst RST_N 0 pwl(0 0 69.9n 0 70n {vdd})" in text
-
-
-def test_clock_starts_with_slot_0():
-    assert "pulse(0 {vdd} 2.46n" in deck.clock("search", 50)[1]
-    assert "pulse(0 {vdd} 72.46n" in deck.clock("standby", 90)[1]
 
 
 FLOPS = ["xphase_0", "xphase_1", "xready", "xwrite_window", "xwe", "xse", "xmlc", "xle"]
@@ -108,44 +100,56 @@ def test_write_inputs():
     assert (levels["DATA_5"], levels["CARE_5"]) == (0, 0)
 
 
-def test_margin_sets_follow_the_table(tmp_path):
-    text = "kind search\npreset 0 " + "1" * 16 + "\npreset 1 " + "1" * 15 + "0\nsearch " + "1" * 16 + "\n"
-    lines = deck.checks(case(tmp_path, text), 3)
-    kept = next(line for line in lines if line.startswith("compose kept")).split()[3:]
-    lost = next(line for line in lines if line.startswith("compose lost")).split()[3:]
-    assert "$&ml1_0" in kept and "$&ml1_1" not in kept
-    assert lost[0] == "$&ml1_1" and len(lost) == 15
-    # words that are not preset hold the never-match state
-    assert "$&ml1_15" not in kept
+def vectors(lines):
+    """Values of every vector that an include composes, and of its one let."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["compose"]:
+            found[words[1]] = [float(word) for word in words[3:]]
+        if words[:1] == ["let"]:
+            found[words[1]] = [float(words[3])]
+    return found
 
 
 def test_expected_outputs(tmp_path):
     text = "kind search\npreset 4 " + "x" * 16 + "\npreset 9 " + "x" * 16 + "\nsearch " + "0" * 16 + "\n"
-    lines = deck.checks(case(tmp_path, text), 3)
-    joined = "\n".join(lines)
-    # valid words 4 and 9 match; address 4 = 0100
-    assert "errors + (o1_match_4 lt half)" in joined
-    assert "errors + (o1_match_9 lt half)" in joined
-    assert "errors + (o1_match_5 gt half)" in joined
-    assert "errors + (o1_addr_2 lt half)" in joined
-    assert "errors + (o1_addr_0 gt half)" in joined
-    assert "errors + (o1_hit lt half)" in joined
+    want = vectors(deck.expected(case(tmp_path, text)))["want_0"]
+    # valid words 4 and 9 match; HIT, and address 4 = 0100, bit 0 first; the other words hold
+    # the never-match state
+    assert [word for word in range(16) if want[word]] == [4, 9]
+    assert want[16:] == [1, 0, 0, 1, 0]
+
+
+def test_search_slots(tmp_path):
+    text = "kind search\npreset 0 " + "1" * 16 + "\nidle\nsearch " + "1" * 16 + "\nsearch " + "0" * 16 + "\n"
+    found = vectors(deck.expected(case(tmp_path, text)))
+    # searches in slots 2 and 3, which start at 12.5 and 22.5 ns; the run ends 2.5 ns into slot 4,
+    # and the stored bits are read 2 ns into it
+    assert found["search_at"] == pytest.approx([12.5e-9, 22.5e-9])
+    assert found["want_1"][0] == 0 and found["want_1"][16] == 0
+    assert deck.end_time(case(tmp_path, text)) == 35.0
+    assert found["stored_at"] == pytest.approx([34.5e-9])
 
 
 def test_written_word_is_checked_as_written(tmp_path):
-    text = "kind search\npreset 2 " + "1" * 16 + "\nwrite 2 " + "0" * 16 + "\n"
-    joined = "\n".join(deck.checks(case(tmp_path, text), 3))
-    assert "errors + (s2_0_d1 lt half)" in joined
-    assert "errors + (s2_0_d2 gt half)" in joined
+    text = "kind search\npreset 2 " + "1" * 16 + "\nwrite 2 " + "0" * 15 + "x\nsearch " + "0" * 16 + "\n"
+    stored = vectors(deck.expected(case(tmp_path, text)))["stored_2"]
+    # d1 and d2 of bit 0 (x) first, then of bit 1 (0)
+    assert stored[:4] == [0, 0, 1, 0]
+    assert len(stored) == 32
 
 
 def test_invalidated_word_holds_both_codes(tmp_path):
     text = "kind search\npreset 2 " + "1" * 16 + "\ninvalidate 2\nsearch " + "1" * 16 + "\n"
-    joined = "\n".join(deck.checks(case(tmp_path, text), 3))
-    assert "errors + (s2_7_d1 lt half)" in joined
-    assert "errors + (s2_7_d2 lt half)" in joined
-    assert "errors + (o1_match_2 gt half)" in joined
-    assert "errors + (o1_hit gt half)" in joined
+    found = vectors(deck.expected(case(tmp_path, text)))
+    assert found["stored_2"] == [1] * 32
+    assert found["want_0"] == [0] * 21
+
+
+def test_a_case_without_a_search_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        deck.expected(case(tmp_path, "kind search\nwrite 2 " + "1" * 16 + "\n"))
 
 
 @pytest.mark.parametrize("text", [
@@ -159,7 +163,7 @@ def test_invalidated_word_holds_both_codes(tmp_path):
 def test_garbled_case_fails(tmp_path, text):
     path = tmp_path / "case.txt"
     path.write_text(text)
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(path), "--deck", str(tmp_path / "x.sp")],
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), str(path), "--include", str(tmp_path / "x.sp")],
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "x.sp").exists()
@@ -178,14 +182,6 @@ def test_state_needs_its_flops(tmp_path, name, flops, missing):
     assert missing in done.stderr
 
 
-@pytest.mark.parametrize("name", ["search", "energy", "standby"])
-def test_committed_decks_are_current(name, tmp_path):
-    made = tmp_path / f"{name}.sp"
-    subprocess.run([sys.executable, str(ROOT / "scripts" / "deck.py"), f"tests/cases/{name}.txt", "--deck", str(made)],
-                   check=True, cwd=ROOT, capture_output=True)
-    assert made.read_text() == (ROOT / "benches" / f"{name}.sp").read_text()
-
-
 @pytest.mark.parametrize("name, figure", [("energy", "print per_search per_search_p0 per_search_p1 per_search_p23 window"),
                                           ("standby", "print idd_vdd idd_vddl idd t_wake wake_peak")])
 def test_figure_only_after_a_clean_run(name, figure):
@@ -195,25 +191,14 @@ def test_figure_only_after_a_clean_run(name, figure):
     assert lines.index("print errors") < at
 
 
-def test_energy_parts_cover_the_counted_slots(tmp_path):
+def test_energy_counts_every_search_after_the_first(tmp_path):
     text = "kind energy\npreset 0 " + "x" * 16 + "\n" + ("search " + "0" * 16 + "\n") * 3
-    lines = deck.energy(case(tmp_path, text))
-    # searches in slots 2 and 3 are counted; slot 2 runs from 12.5 to 22.5 ns
-    assert "meas tran q_p0_2 integ i(vvdd) from=12.5n to=15n" in lines
-    assert "meas tran q_p1_2 integ i(vvdd) from=15n to=17.5n" in lines
-    assert "meas tran q_p23_3 integ i(vvdd) from=27.5n to=32.5n" in lines
-    assert "let per_search_p1 = -1e12*(q_p1_2 + q_p1_3)*vdd_level/2" in lines
+    found = vectors(deck.expected(case(tmp_path, text)))
+    # searches in slots 1 to 3; those in slots 2 and 3, from 12.5 and 22.5 ns, are counted
+    assert found["counted_at"] == pytest.approx([12.5e-9, 22.5e-9])
 
 
 def test_energy_needs_back_to_back_searches(tmp_path):
     text = "kind energy\npreset 0 " + "x" * 16 + "\n" + ("search " + "0" * 16 + "\n") * 2 + "idle\nsearch " + "1" * 16 + "\n"
     with pytest.raises(SystemExit):
-        deck.energy(case(tmp_path, text))
-
-
-def test_standby_checks_the_clamp(tmp_path):
-    lines = deck.standby()
-    assert "meas tran top_wl_15 max v(xdut.xarray.wl_15) from=1n to=70n" in lines
-    assert "let errors = errors + (top_we gt 0.1*vdd_level)" in lines
-    assert "let errors = errors + (bottom_mlp lt 0.9*vdd_level)" in lines
-    assert "let errors = errors + (t_wake gt 30)" in lines
+        deck.expected(case(tmp_path, text))
