@@ -119,7 +119,6 @@ end
 * array is integrated as in the decks with the gate netlist.
 set xtrtol=7
 run
-
 .endc
 
 * wrong outputs and stored bits, and the margin of each search

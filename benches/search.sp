@@ -115,7 +115,6 @@ end
 * array is integrated as in the decks with the gate netlist.
 set xtrtol=7
 run
-
 .endc
 
 * wrong outputs and stored bits, and the margin of each search

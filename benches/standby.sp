@@ -119,7 +119,6 @@ foreach w $&words
   end
 end
 run
-
 .endc
 
 * wrong outputs and stored bits, and the margin of each search

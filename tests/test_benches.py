@@ -17,6 +17,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import deck  # noqa: E402
+from netlist_nodes import logical_lines  # noqa: E402
 
 BENCHES = ["search", "energy", "standby"]
 
@@ -25,16 +26,6 @@ def read(path):
     if not path.exists():
         pytest.fail(f"{path} is missing; run make all first")
     return path.read_text()
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def frame(name):

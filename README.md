@@ -118,7 +118,7 @@ A bit is two halves, each one SRAM latch with its compare stack, the second mirr
 
 `signoff/tcam_word.toml` (kind analog) checks the drawn word at tt, ss_cold and ff_hot: the kit's DRC deck, LVS against `spice/tcam_word.spice` with its leaf cells, C-only extraction, and the `word` bench on the extraction. Its binding row holds the matched all-care line's crossing of its controller's threshold to the plan's 1.7 ns after MLC rises, at 1.08 V, -20 and 85 C, at each of the three corners. A second row requires the word's own sense amplifier to decide that line as a match.
 
-In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever a deck names `tcam_word`: word 0 of the array in `search`, `energy` and `standby`, and the margin pair of `critical`. The other fifteen words of the array, and the decision pair of `critical`, are `tcam_word_schematic`, the same schematic with the drawn word's extracted match-line wiring lumped on its line in place of the former 16 fF estimate. The replica line runs extracted in every deck that names `tcam_replica`. The extraction names an inner net of word 0 as `x3_d1`, and one of the replica as `xctrl_g`, so the deck generator writes the initial conditions of both with those names.
+In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever a deck names `tcam_word`: word 0 of the array in `search`, `energy` and `standby`, and the margin pair of `critical`. The other fifteen words of the array, and the decision pair of `critical`, are `tcam_word_schematic`, the same schematic with the drawn word's extracted match-line wiring lumped on its line in place of the former 16 fF estimate. The replica line runs extracted in every deck that names `tcam_replica`. The extraction names an inner net of word 0 as `x3_d1`, and one of the replica as `xctrl_g`, so the deck generator writes the initial conditions of both, and the benches' checks read word 0's cells, by those names.
 
 The replica line of the replica-timed window is drawn by the same script, run with `--replica`. It keeps the word's sixteen bits, so its line has the word's wiring and neighbours, but in every half bit the data device's gate poly is tied across to the VSS side strap in place of the latch node, so no compare stack can conduct. Past bit 0 the word's controller and sense amplifier are replaced by the six devices of `tcam_rctrl`. The pre-discharge device and the charger sit next to the line's end, as in the word, followed by the inverter that drives the charger's gate from MLC and, last, the detector. The line's Metal3 ends at the charger's drain, and a Metal1 track takes it on to the detector's gate. It carries 20.7 fF of extracted wiring, against the word's 21.7 fF. The periphery is 5.45 um wide, and the replica is 109 um by 5.4 um, 587 um2 (`tcam_replica.area_um2`). WL is still a pin, which the array ties low.
 
@@ -147,7 +147,7 @@ Pass the project's own tests, as CI does (`make` installs the Python packages th
 
     make test
 
-`make all` netlists the eight leaf cells from `xschem/`, draws the word and the replica line (`layout/tcam_word.py`, see Layout) and extracts both, synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, compiles the RTL for cosimulation (`build/cosim/tcam_seq.vvp`), and writes the initial state of the standby bench into `build/`. The word, replica, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `make replica` draws the replica line, writes its schematic for LVS and extracts it. `make logic` runs the sequencer's bench and `make flow` its place and route. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
+`make all` netlists the eight leaf cells from `xschem/`, draws the word and the replica line (`layout/tcam_word.py`, see Layout) and extracts both, synthesises `rtl/tcam_seq.sv` onto the kit's standard cells, converts the gate netlist to SPICE, compiles the RTL for cosimulation (`build/cosim/tcam_seq.vvp`), and writes into `build/benches/` the stimulus, stored table and expected results of each whole-macro bench and the initial state of the standby bench's flops. The word, replica, array and macro netlists above the leaf cells are hand-written in `spice/`. `make word` draws the word into `build/layout/`, renders `doc/tcam_word.png` from it, extracts it with `signoff extract`, and writes the schematic word with the extracted match-line wiring (`scripts/word_schematic.py`). `make replica` draws the replica line, writes its schematic for LVS and extracts it. `make logic` runs the sequencer's bench and `make flow` its place and route. `.ci/run` builds everything from a clean clone, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, runs `make test` and prints its wall time and core count.
 
 You run one bench at one corner while you work with `signoff sim signoff/tcam.toml BENCH --corner tt`. It also runs the bench at the `at` points of every row that reads it. Add `--samples 0` for `critical`, or it runs the 200 mismatch samples as well.
 
@@ -174,7 +174,11 @@ The datasheet plots are made by `doc/plots.py` from the run folders of a `signof
 | `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold, printed only if it crossed), `v_match` at the MLC fall, `wrong` (the latch's decision 0.7 ns after LE falls, with ML pre-discharged again) |
 | `replica` (in `signoff/tcam_replica.toml`) | The drawn replica line alone, extracted, behind the array's edge gates for MLP and MLC and sixteen search-line drivers, with the gate loads of the sixteen words. MLC is high for 1.9 ns | `det_time` (ns from MLC rising at the replica to DETB falling), `v_det` (the line at that instant, mV) and `v_stop` (the line 0.5 ns after MLC falls, mV), printed only if DETB was high before MLC rose |
 
-The three whole-macro decks are written by `scripts/deck.py` from their case files, and `make test` checks that the committed decks are current. Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer in P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. WIN is held by a source at `{win*vdd}`. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck before the replica), so the 20 to 40 ns average is above the settled value too.
+The three whole-macro benches are hand-written decks in the manner of `critical`: title and includes, supplies and source resistances, the macro with its output loads, the clock, sleep, reset and WIN pins, `.tran`, and a control block. What follows from each case file is written by `scripts/deck.py` into `build/benches/KIND_case.spice`, which `make all` builds and the bench includes: the PWL sources of OP, DATA, CARE and WORD, the initial conditions of the stored table, and the expected results as vectors (`search_at`, `want_K` with the 21 outputs of search K, `stored_W` with d1 and d2 of each bit of word W, `stored_at`, and `counted_at` for `energy`). The checks, shared by the three benches in `benches/macro_checks.spice`, loop over that table with `foreach` and `{$w}` substitution in the node names: each search's sixteen match lines at the MLC fall, its outputs 2 ns after the clock edge that ends its slot, and the 512 stored nodes at the end. Each check counts in `errors` until it passes, so an entry of the wrong length or a node that can't be read counts too. `make test` checks that each bench and its include agree (`tests/test_benches.py`): the run lasts as long as the case, every entry has the length that the checks read and is read, and every node that the bench, the checks or the include name exists in the netlists of the run, with word 0 and the replica line as extracted.
+
+Until 385a718, `scripts/deck.py` wrote the whole benches, with one `meas` and one `let` line per node: 5,361 of the 16,124 lines of the project's text files. One `signoff sim signoff/tcam.toml BENCH --corner tt` run of each bench on 02f31c8, with the generated decks, and one on 385a718, with the frames, printed the same value under every name but one (704 names in `search` at tt and again at 1.0 V, 686 in `energy`, 582 in `standby`: every measure, `errors`, `per_search` and its three parts, `window`, `idd` and its two parts, `t_wake` and `wake_peak`). Only `margin` moved, by under 0.001 mV (652.08 to 652.0792 mV in `search` at tt, 644.799 to 644.7995 mV in `energy`): the generated decks composed its two sets of lines from `$&` substitutions, which carry six significant digits, and the checks now take the measured values. In a scratch copy of the project with one stored level of word 5 deliberately wrong in the energy bench's include, the bench printed `errors = 1` and no `per_search`, so both energy rows failed.
+
+Every deck starts from initial conditions on its storage nodes, without an operating point. A search or energy run starts in the last cycle of an idle slot, with the sequencer in P3, so the first command is registered at the first clock edge (2.5 ns). SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. WIN is held by a source at `{win*vdd}`. The standby deck's sleep current is taken with the logic's rail empty, so the whole supply sits across the header and the VDDL figure is an upper bound. The VDD current is still falling slowly over the averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck before the replica), so the 20 to 40 ns average is above the settled value too.
 
 `critical` checks the latches' decisions in P3 and again 0.5 ns after MLP rises for the next slot, when the matched lines have fallen through VDD/2 (0.36 ns after MLP at ss_cold, 85 C), and it ends at 11.3 ns. Ending the run there in place of 12 ns left every figure the same and took about 15% off a run in one comparison on an idle machine.
 

@@ -47,6 +47,8 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - With the supplies fixed, the tt search still reported 26 to 33 wrong bits, every one a preset word that no longer matched or an address bit that followed from it. The reset pin was fed through 1 kOhm and held high. The first step of a `uic` run pulled it to about 0.5 V (the coupling of 78 reset gates against a node that starts from its initial condition), and it took about 0.3 ns to recover, long enough to clear the preset valid bits. An initial condition on the pin did not help. The pin is now driven straight from its source, since these decks never use the reset.
 - The first cut's `signoff run` took about 330 core-minutes against a budget of 150: six `search` runs of 27 to 29 minutes and 210 `critical` runs of about 41 s. In 20 ns trials of the search deck at tt, most of the time went into loading the devices and into the sparse solver's reorder and factor steps. The KLU solver halved a trial (404 s to 204 s), and `reltol=3e-3`, `vntol=1e-5` and a 100 ps print step cut it from 526 s to 404 s before that. The search case went from eleven commands to eight and starts in the last cycle of slot 0 (130 ns to 85 ns). The critical row lost its write drivers, which add devices but no decision, and starts from initial conditions without an operating point (about 41 s to 13 s a run). The margin moved by less than 1 mV at each step.
 
+- The first run of the standby bench as a hand-written frame stopped with "indexing a scalar (search_at)". ngspice 45 can't index a vector of one entry, and the standby case has a single search. The checks now walk the search starts, and the energy bench its counted starts, with `foreach` over the vector, and a case of one search runs as one of five does.
+
 ## Replica-timed window
 
 - The first break-before-make gate for MLC was an AND4 of MLCI, ISOB, the inverse of MLP and the window enable. At ss_cold, 85 C, MLC then rose 0.21 ns after MLP fell and the controllers' gates fell 0.15 ns later, so the window opened 1.0 ns into P1. A replica-ended window came out within 20 ps of the end of P1. MLC is now a NOR2 of MLP and a NAND3 of MLCI, ISOB and the latch, one gate after MLP falls, and the whole-P1 window at ss_cold, 85 C, is 2.12 ns.
