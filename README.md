@@ -38,7 +38,7 @@ The datasheet, `doc/datasheet.md`, gives the pins, the timing, every row of the 
 
 ## Results
 
-In the `.ci/run` of commit 5ce0a72 on a clean clone, 2026-12-23, `signoff run` ended with `SIGNOFF PASS` on all three configurations (`tcam`, `tcam_word` and `tcam_replica`), with every planted fault caught, in 23 minutes on eight cores. Every binding row of the specification is met, and so are both stretch rows: the search energy is 1.87 pJ against the stretch bar of 2.5 pJ, and the whole macro searches right at 1.0 V. The datasheet gives the figures.
+In the `.ci/run` of commit 5ce0a72 on a clean clone, 2026-12-23, `signoff run` ended with `SIGNOFF PASS` on all three configurations (`tcam`, `tcam_word` and `tcam_replica`), with every planted fault caught, in 23 minutes on eight cores, and so did that of b93259b, with the whole-macro benches as plain decks, in 19 minutes. Every binding row of the specification is met, and so are both stretch rows: the search energy is 1.87 pJ against the stretch bar of 2.5 pJ, and the whole macro searches right at 1.0 V. The datasheet gives the figures.
 
 | Row of the specification | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -365,6 +365,8 @@ The `.ci/run` of 5ce0a72 took 23 minutes of wall time on eight cores. The sum of
 | planted faults of `tcam.toml` | 13 | | 6.9 |
 
 With eight runs at once each run is slower than alone: a `critical` run at ss_cold took 16 to 21 s alone against 21.7 s on average in the CI run. Only about 4 core-minutes are left, which is less than the spread of the same work from one run to the next on this machine, so a slow run can go over. On two cores the same 146 core-minutes would take about 73 minutes, an estimate that no run has measured.
+
+The `.ci/run` of b93259b, with the whole-macro benches as plain decks, took 19 minutes on eight cores and about 124 core-minutes by the same count: `critical` 68.2, `search` 31.0, `standby` 5.6, `sleep_rail` 4.2, `race_model` 4.0, `energy` 2.6, `flow` 1.3 minutes on two threads, `logic` 0.1, the planted faults of `tcam.toml` 4.4 and the two drawn configurations 1.1. Every figure was that of the run of 5ce0a72, and `margin` within 0.001 mV (see Benches). Most of the 22 core-minutes between the two runs are in `critical`, whose deck did not change, so they are the spread from one run to the next and not a gain of the plain decks.
 
 The `.ci/run` of 02ff6c6, with the sequencer's gate netlist in `search` and `energy`, took 163 core-minutes (`search` 61.9 and `energy` 5.2 of them). Since 8d8f639 the sequencer of those two decks runs in Icarus (see Sequencer in cosimulation), which takes 3,494 transistors out of them, and the switched rail is judged by `sleep_rail` at ss_cold. The figures stayed within a few millivolts and 0.4%:
 
