@@ -122,7 +122,7 @@ In `signoff/tcam.toml` the word has its `layout` key and runs extracted wherever
 
 The replica line of the replica-timed window is drawn by the same script, run with `--replica`. It keeps the word's sixteen bits, so its line has the word's wiring and neighbours, but in every half bit the data device's gate poly is tied across to the VSS side strap in place of the latch node, so no compare stack can conduct. Past bit 0 the word's controller and sense amplifier are replaced by the six devices of `tcam_rctrl`. The pre-discharge device and the charger sit next to the line's end, as in the word, followed by the inverter that drives the charger's gate from MLC and, last, the detector. The line's Metal3 ends at the charger's drain, and a Metal1 track takes it on to the detector's gate. It carries 20.7 fF of extracted wiring, against the word's 21.7 fF. The periphery is 5.45 um wide, and the replica is 109 um by 5.4 um, 587 um2 (`tcam_replica.area_um2`). WL is still a pin, which the array ties low.
 
-`signoff/tcam_replica.toml` (kind analog) checks the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against `spice/tcam_replica.spice` with its leaf cells, C-only extraction and the `replica` bench. Its binding row requires DETB, the detector's output, to fall within 1.6 ns of MLC rising at the replica, at 1.08 V, -20 and 85 C. At the slow corner MLC reaches the controllers about 0.4 ns into P1, and the latch and MLC gate after the detector take about 0.3 ns, so the window still ends within P1 there. `signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below. The `.ci/run` of 5ce0a72 printed the same figures.
+`signoff/tcam_replica.toml` (kind analog) checks the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against `spice/tcam_replica.spice` with its leaf cells, C-only extraction and the `replica` bench. Its binding row requires DETB, the detector's output, to fall within 1.6 ns of MLC rising at the replica, at 1.08 V, -20 and 85 C. At ss_cold the window does not end within P1. In the critical row, at 1.08 V, MLC rises at the controllers 0.88 ns into P1, after the MLP flop, its edge gate and the MLC gate, and with WIN high it falls 0.21 ns (-20 C) and 0.32 ns (85 C) into P2. LE rises at the latches 0.55 ns into P2, 0.34 and 0.23 ns after MLC falls, so the two still do not overlap; with WIN low MLC falls 0.06 ns before LE rises. These times come from one `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0` run of a scratch copy of 28ab471 with two more measures of LE, whose margins were those of the `.ci/run` of b93259b (690.8 and 630.8 mV). In the whole macro at ss_cold, -20 C, where the sequencer's outputs take the tt delays, MLC rose 0.71 ns into P1 and fell 0.03 ns into P2 (`energy` at ss_cold, one `signoff sim` run of 28ab471). `signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below. The `.ci/run` of 5ce0a72 printed the same figures.
 
 | Corner | Temperature | `det_time` (ns) | `v_det` (mV) | `v_stop` (mV) |
 |---|---|---|---|---|
@@ -366,7 +366,7 @@ The `.ci/run` of 5ce0a72 took 23 minutes of wall time on eight cores. The sum of
 
 With eight runs at once each run is slower than alone: a `critical` run at ss_cold took 16 to 21 s alone against 21.7 s on average in the CI run. Only about 4 core-minutes are left, which is less than the spread of the same work from one run to the next on this machine, so a slow run can go over. On two cores the same 146 core-minutes would take about 73 minutes, an estimate that no run has measured.
 
-The `.ci/run` of b93259b, with the whole-macro benches as plain decks, took 19 minutes on eight cores and about 124 core-minutes by the same count: `critical` 68.2, `search` 31.0, `standby` 5.6, `sleep_rail` 4.2, `race_model` 4.0, `energy` 2.6, `flow` 1.3 minutes on two threads, `logic` 0.1, the planted faults of `tcam.toml` 4.4 and the two drawn configurations 1.1. Every figure was that of the run of 5ce0a72, and `margin` within 0.001 mV (see Benches). Most of the 22 core-minutes between the two runs are in `critical`, whose deck did not change, so they are the spread from one run to the next and not a gain of the plain decks.
+The `.ci/run` of b93259b, with the whole-macro benches as plain decks, took 19 minutes on eight cores and about 124 core-minutes by the same count: `critical` 68.2, `search` 31.0, `standby` 5.6, `sleep_rail` 4.2, `race_model` 4.0, `energy` 2.6, `flow` 1.3 minutes on two threads, `logic` 0.1, the planted faults of `tcam.toml` 4.4 and the two drawn configurations 1.1. Every figure that this README and the datasheet give from the run of 5ce0a72 came out the same to the digits given, in the tables of the critical row, the race model, the mismatch spreads and the replica, the rows and design figures of the datasheet, the rail and wake figures, the logic bench's counts, the flow's figures and the areas; the search bench's `margin`, which no row reads, moved by under 0.001 mV (see Benches). Most of the 22 core-minutes between the two runs are in `critical`, whose deck did not change, so they are the spread from one run to the next and not a gain of the plain decks.
 
 The `.ci/run` of 02ff6c6, with the sequencer's gate netlist in `search` and `energy`, took 163 core-minutes (`search` 61.9 and `energy` 5.2 of them). Since 8d8f639 the sequencer of those two decks runs in Icarus (see Sequencer in cosimulation), which takes 3,494 transistors out of them, and the switched rail is judged by `sleep_rail` at ss_cold. The figures stayed within a few millivolts and 0.4%:
 

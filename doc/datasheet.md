@@ -72,7 +72,7 @@ A slot is four CLK cycles, P0 to P3 (10 ns at 400 MHz).
 |---|---|---|---|---|
 | P0 | 1 | 0 | 0 | Key on SL/SLB, match lines held at 0 |
 | P1 | 0 | 1, then 0 | 0 | MLC rises once MLP has fallen, and every line is test-charged. With WIN high, MLC falls when the replica line crosses, 1.2 to 2.0 ns later at 1.08 V |
-| P2 | 0 | 0 | 1 | Lines above threshold charge to VDD, the rest discharge; latches transparent |
+| P2 | 0 | 0 | 1 | Lines above threshold charge to VDD, the rest discharge; latches transparent. At ss_cold, 1.08 V, MLC falls only 0.21 to 0.32 ns into P2, and LE rises 0.55 ns into it (critical row, see the README) |
 | P3 | 0 | 0 | 0 | Latches hold |
 
 `MATCH`, `HIT` and `ADDR` change at the rising edge that ends the search slot, so a write or invalidate in the next slot does not change that result. A write drives the bitlines for the whole slot and raises the word line in P1 and P2. The sequencer turns DATA and CARE into two codes per column (D1 for a stored 0, D2 for a stored 1, neither for x, both for an invalidate), and holds them low outside write slots. Outside write slots the bitlines float. In idle slots MLP stays high and SL/SLB are low, so the clock can be stopped after one idle slot.
@@ -128,7 +128,7 @@ The project holds more rows of its own. `margin_schematic_1v08` holds the schema
 | Slack needed, 4.75 sigma of a line's crossing plus 3 sigma of the replica's | as above | 0.23 ns (ss_cold, 85 C) | 0.17 ns (tt, -20 C) | Model |
 | Matched line above its controllers' static threshold at the MLC fall | as above | 253.6 mV (ff_hot, 85 C) | 328.3 mV (tt, -20 C) | Extracted |
 | Missing line below that threshold | as above | 245.9 mV (ff_hot, 85 C) | 316.1 mV (tt, -20 C) | Extracted |
-| Share of dice with a line over 1e-6 | 1.08 V, every corner | below 6.2e-16 | | Model |
+| Share of dice with a line over 1e-6 | 1.08 V, every corner | at most 6.2e-16, the bound of the model's search, which stops at 8 sigma | | Model |
 | Search energy with WIN low | tt, 1.2 V | 2.62 pJ | | Extracted, one `signoff sim` run of 5ce0a72 |
 | Rail within 2% of VDDL after SLEEP falls | ff_hot | 9.1 ns | | Schematic |
 | Peak current from VDDL in a wake | ff_hot | 6.3 mA | | Schematic |
