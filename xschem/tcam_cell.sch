@@ -15,13 +15,13 @@ C {iopin.sym} -300 60 0 0 {name=p5 lab=BL1B}
 C {iopin.sym} -300 100 0 0 {name=p6 lab=BL2}
 C {iopin.sym} -300 140 0 0 {name=p7 lab=BL2B}
 C {iopin.sym} -300 180 0 0 {name=p8 lab=WL}
-C {iopin.sym} -300 220 0 0 {name=p9 lab=VDD}
+C {iopin.sym} -300 220 0 0 {name=p9 lab=VDDC}
 C {iopin.sym} -300 260 0 0 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=MPU1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=d1b}
-C {lab_pin.sym} 120 -130 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} 120 -130 0 1 {name=l3 lab=VDDC}
+C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=VDDC}
 T {minimum pull-up, so that a write flips the cell easily} 210 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MPD1 w=0.20u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l5 lab=d1}
@@ -38,8 +38,8 @@ T {access stronger than the pull-up for writing} 1810 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=MPU1B w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 150 0 1 {name=l13 lab=d1b}
 C {lab_pin.sym} 80 120 0 0 {name=l14 lab=d1}
-C {lab_pin.sym} 120 90 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 120 120 0 1 {name=l16 lab=VDD}
+C {lab_pin.sym} 120 90 0 1 {name=l15 lab=VDDC}
+C {lab_pin.sym} 120 120 0 1 {name=l16 lab=VDDC}
 T {minimum pull-up, so that a write flips the cell easily} 210 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MPD1B w=0.20u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 90 0 1 {name=l17 lab=d1b}
@@ -56,8 +56,8 @@ T {access stronger than the pull-up for writing} 1810 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 340 0 0 {name=MPU2 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l25 lab=d2}
 C {lab_pin.sym} 80 340 0 0 {name=l26 lab=d2b}
-C {lab_pin.sym} 120 310 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 120 340 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 120 310 0 1 {name=l27 lab=VDDC}
+C {lab_pin.sym} 120 340 0 1 {name=l28 lab=VDDC}
 T {as the first half} 210 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=MPD2 w=0.20u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 310 0 1 {name=l29 lab=d2}
@@ -74,8 +74,8 @@ T {as the first half} 1810 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 560 0 0 {name=MPU2B w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 590 0 1 {name=l37 lab=d2b}
 C {lab_pin.sym} 80 560 0 0 {name=l38 lab=d2}
-C {lab_pin.sym} 120 530 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 120 560 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 120 530 0 1 {name=l39 lab=VDDC}
+C {lab_pin.sym} 120 560 0 1 {name=l40 lab=VDDC}
 T {as the first half} 210 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 560 0 0 {name=MPD2B w=0.20u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 530 0 1 {name=l41 lab=d2b}

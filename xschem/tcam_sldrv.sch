@@ -5,12 +5,14 @@ V {}
 S {}
 E {}
 T {Search-line driver} 0 -220 0 0 0.5 0.5 {}
+T {Output stages source from VSL, with their wells on VDD, so a VSL below VDD only raises their threshold} 0 -170 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -120 0 0 {name=p1 lab=D}
 C {iopin.sym} 150 -120 0 0 {name=p2 lab=EN}
 C {iopin.sym} 260 -120 0 0 {name=p3 lab=SL}
 C {iopin.sym} 370 -120 0 0 {name=p4 lab=SLB}
 C {iopin.sym} 480 -120 0 0 {name=p5 lab=VDD}
-C {iopin.sym} 590 -120 0 0 {name=p6 lab=VSS}
+C {iopin.sym} 590 -120 0 0 {name=p6 lab=VSL}
+C {iopin.sym} 700 -120 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=MA1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=l1 lab=N1}
 C {lab_pin.sym} 80 40 0 0 {name=l2 lab=D}
@@ -66,7 +68,7 @@ C {lab_pin.sym} 120 870 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 120 840 0 1 {name=l36 lab=VSS}
 T {SL below 10% within 1 ns of CLK at ss with 25 fF of line, and holds SL low in idle} 190 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 840 0 0 {name=MSP w=1.1u l=0.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 810 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1020 810 0 1 {name=l37 lab=VSL}
 C {lab_pin.sym} 980 840 0 0 {name=l38 lab=N1}
 C {lab_pin.sym} 1020 870 0 1 {name=l39 lab=SL}
 C {lab_pin.sym} 1020 840 0 1 {name=l40 lab=VDD}
@@ -78,7 +80,7 @@ C {lab_pin.sym} 120 1070 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 120 1040 0 1 {name=l44 lab=VSS}
 T {As MSN, for SLB} 190 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1040 0 0 {name=MSBP w=1.1u l=0.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1010 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 1020 1010 0 1 {name=l45 lab=VSL}
 C {lab_pin.sym} 980 1040 0 0 {name=l46 lab=N2}
 C {lab_pin.sym} 1020 1070 0 1 {name=l47 lab=SLB}
 C {lab_pin.sym} 1020 1040 0 1 {name=l48 lab=VDD}
