@@ -422,17 +422,17 @@ def main():
     poly_contact(top, -0.45, 2.155)
     box(top, METAL1, -0.58, 1.97, -0.32, 2.34)
     label(top, METAL1, "WL", -0.45, 2.155)
-    label(top, METAL1, "VDD", 1.0, 4.9)
+    label(top, METAL1, "VDDC", 1.0, 4.9)
     label(top, METAL1, "VSS", 1.0, 0.16)
 
-    # Controller and sense amplifier past bit 0, the match line climbing to Metal3 at the gap
-    start = length + 0.4
+    # Controller and sense amplifier past bit 0, the match line climbing to Metal3 at the gap.
+    # The cells' well is on VDDC and the controller's on VDD, so the two wells stand 1.8 um apart (NW.b1).
+    start = length + 1.5
     box(top, METAL1, length, VSS_RAIL[0], start, VSS_RAIL[1])
-    box(top, METAL1, length, VDD_RAIL[0], start, VDD_RAIL[1])
     box(top, METAL2, length, ML_TRACK[0], start + 0.35, ML_TRACK[1])
     via2(top, start + 0.2, sum(ML_TRACK) / 2)
     _, ports = draw_periphery(layout, top, start, plan)
-    for pin in pins:
+    for pin in pins + ("VDD",):
         layer, x, y = ports[pin]
         label(top, layer, pin, x, y)
 

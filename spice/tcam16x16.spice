@@ -24,7 +24,7 @@ xseq vdds VSS CLK RST_N OP_1 OP_0 DATA_15 DATA_14 DATA_13 DATA_12 DATA_11 DATA_1
 + sei mlpi mlci lei tcam_seq
 
 * array on VDD
-xarray VDD VSS SLEEP RST_N isob WIN key_0 key_1 key_2 key_3 key_4 key_5 key_6 key_7 key_8 key_9 key_10
+xarray VDD VDD VDD VSS SLEEP RST_N isob WIN key_0 key_1 key_2 key_3 key_4 key_5 key_6 key_7 key_8 key_9 key_10
 + key_11 key_12 key_13 key_14 key_15 d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 d1_7 d1_8 d1_9 d1_10 d1_11
 + d1_12 d1_13 d1_14 d1_15 d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 d2_7 d2_8 d2_9 d2_10 d2_11 d2_12 d2_13
 + d2_14 d2_15 wli_0 wli_1 wli_2 wli_3 wli_4 wli_5 wli_6 wli_7 wli_8 wli_9 wli_10 wli_11 wli_12

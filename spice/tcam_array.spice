@@ -1,6 +1,6 @@
 * TCAM array
 
-.subckt tcam_array VDD VSS SLEEP RST_N ISOB WIN KEY_0 KEY_1 KEY_2 KEY_3 KEY_4 KEY_5 KEY_6 KEY_7 KEY_8
+.subckt tcam_array VDD VDDC VSL VSS SLEEP RST_N ISOB WIN KEY_0 KEY_1 KEY_2 KEY_3 KEY_4 KEY_5 KEY_6 KEY_7 KEY_8
 + KEY_9 KEY_10 KEY_11 KEY_12 KEY_13 KEY_14 KEY_15 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D1_7 D1_8 D1_9
 + D1_10 D1_11 D1_12 D1_13 D1_14 D1_15 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D2_7 D2_8 D2_9 D2_10 D2_11
 + D2_12 D2_13 D2_14 D2_15 WLI_0 WLI_1 WLI_2 WLI_3 WLI_4 WLI_5 WLI_6 WLI_7 WLI_8 WLI_9 WLI_10 WLI_11
@@ -48,7 +48,7 @@ xgend ended MLCI ISOB done_b VDD VSS sg13g2_nand3_1
 xgmlc mlc mlp ended VDD VSS sg13g2_nor2_2
 
 * replica line, a seventeenth row on the search lines and bitlines, its word line held low
-xrep VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xrep VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
@@ -57,22 +57,22 @@ xrep VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 s
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 VSS mlp mlc detb tcam_replica
 
 * search-line and write drivers, one column each
-xsl0 KEY_0 se sl_0 slb_0 VDD VSS tcam_sldrv
-xsl1 KEY_1 se sl_1 slb_1 VDD VSS tcam_sldrv
-xsl2 KEY_2 se sl_2 slb_2 VDD VSS tcam_sldrv
-xsl3 KEY_3 se sl_3 slb_3 VDD VSS tcam_sldrv
-xsl4 KEY_4 se sl_4 slb_4 VDD VSS tcam_sldrv
-xsl5 KEY_5 se sl_5 slb_5 VDD VSS tcam_sldrv
-xsl6 KEY_6 se sl_6 slb_6 VDD VSS tcam_sldrv
-xsl7 KEY_7 se sl_7 slb_7 VDD VSS tcam_sldrv
-xsl8 KEY_8 se sl_8 slb_8 VDD VSS tcam_sldrv
-xsl9 KEY_9 se sl_9 slb_9 VDD VSS tcam_sldrv
-xsl10 KEY_10 se sl_10 slb_10 VDD VSS tcam_sldrv
-xsl11 KEY_11 se sl_11 slb_11 VDD VSS tcam_sldrv
-xsl12 KEY_12 se sl_12 slb_12 VDD VSS tcam_sldrv
-xsl13 KEY_13 se sl_13 slb_13 VDD VSS tcam_sldrv
-xsl14 KEY_14 se sl_14 slb_14 VDD VSS tcam_sldrv
-xsl15 KEY_15 se sl_15 slb_15 VDD VSS tcam_sldrv
+xsl0 KEY_0 se sl_0 slb_0 VDD VSL VSS tcam_sldrv
+xsl1 KEY_1 se sl_1 slb_1 VDD VSL VSS tcam_sldrv
+xsl2 KEY_2 se sl_2 slb_2 VDD VSL VSS tcam_sldrv
+xsl3 KEY_3 se sl_3 slb_3 VDD VSL VSS tcam_sldrv
+xsl4 KEY_4 se sl_4 slb_4 VDD VSL VSS tcam_sldrv
+xsl5 KEY_5 se sl_5 slb_5 VDD VSL VSS tcam_sldrv
+xsl6 KEY_6 se sl_6 slb_6 VDD VSL VSS tcam_sldrv
+xsl7 KEY_7 se sl_7 slb_7 VDD VSL VSS tcam_sldrv
+xsl8 KEY_8 se sl_8 slb_8 VDD VSL VSS tcam_sldrv
+xsl9 KEY_9 se sl_9 slb_9 VDD VSL VSS tcam_sldrv
+xsl10 KEY_10 se sl_10 slb_10 VDD VSL VSS tcam_sldrv
+xsl11 KEY_11 se sl_11 slb_11 VDD VSL VSS tcam_sldrv
+xsl12 KEY_12 se sl_12 slb_12 VDD VSL VSS tcam_sldrv
+xsl13 KEY_13 se sl_13 slb_13 VDD VSL VSS tcam_sldrv
+xsl14 KEY_14 se sl_14 slb_14 VDD VSL VSS tcam_sldrv
+xsl15 KEY_15 se sl_15 slb_15 VDD VSL VSS tcam_sldrv
 xwr0 D1_0 D2_0 we bl1_0 bl1b_0 bl2_0 bl2b_0 VDD VSS tcam_wrdrv
 xwr1 D1_1 D2_1 we bl1_1 bl1b_1 bl2_1 bl2b_1 VDD VSS tcam_wrdrv
 xwr2 D1_2 D2_2 we bl1_2 bl1b_2 bl2_2 bl2b_2 VDD VSS tcam_wrdrv
@@ -91,112 +91,112 @@ xwr14 D1_14 D2_14 we bl1_14 bl1b_14 bl2_14 bl2b_14 VDD VSS tcam_wrdrv
 xwr15 D1_15 D2_15 we bl1_15 bl1b_15 bl2_15 bl2b_15 VDD VSS tcam_wrdrv
 
 * words: word 0 is the drawn word, the others its schematic with the extracted match-line wiring
-xw0 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw0 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_0 mlp mlc le MLSO_0 tcam_word
-xw1 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw1 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_1 mlp mlc le MLSO_1 tcam_word_schematic
-xw2 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw2 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_2 mlp mlc le MLSO_2 tcam_word_schematic
-xw3 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw3 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_3 mlp mlc le MLSO_3 tcam_word_schematic
-xw4 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw4 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_4 mlp mlc le MLSO_4 tcam_word_schematic
-xw5 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw5 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_5 mlp mlc le MLSO_5 tcam_word_schematic
-xw6 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw6 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_6 mlp mlc le MLSO_6 tcam_word_schematic
-xw7 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw7 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_7 mlp mlc le MLSO_7 tcam_word_schematic
-xw8 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw8 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_8 mlp mlc le MLSO_8 tcam_word_schematic
-xw9 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw9 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_9 mlp mlc le MLSO_9 tcam_word_schematic
-xw10 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw10 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_10 mlp mlc le MLSO_10 tcam_word_schematic
-xw11 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw11 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_11 mlp mlc le MLSO_11 tcam_word_schematic
-xw12 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw12 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_12 mlp mlc le MLSO_12 tcam_word_schematic
-xw13 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw13 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_13 mlp mlc le MLSO_13 tcam_word_schematic
-xw14 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw14 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
 + bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_14 mlp mlc le MLSO_14 tcam_word_schematic
-xw15 VDD VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
+xw15 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7

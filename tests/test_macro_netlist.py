@@ -69,7 +69,7 @@ def test_array_pins_meet_their_nets():
     ports = subckt_ports(read(ROOT / "spice/tcam_array.spice"), "tcam_array")
     found = instances(read(ROOT / "spice/tcam16x16.spice"), "tcam_array")
     assert len(found) == 1
-    assert mismatches(ports, found[0][1], {}) == []
+    assert mismatches(ports, found[0][1], {"vddc": "vdd", "vsl": "vdd"}) == []
 
 
 def test_each_word_has_its_own_word_line_and_output():

@@ -58,7 +58,7 @@ xdone_b done_b crossed done vdd_array vss sg13g2_nor2_1
 xdone done mlp done_b vdd_array vss sg13g2_nor2_1
 
 * replica line, drawn, on the search lines, with its bitlines at the supply and its word line low
-xrep vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
+xrep vdd_array vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
 + sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
@@ -106,27 +106,27 @@ vkey15 s_key15 0 pwl(0 0 0.25n 0 0.35n {vdd})
 rkey15 s_key15 key15 1k
 
 * search-line drivers
-xsl0 key0 se sl0 slb0 vdd_array vss tcam_sldrv
-xsl1 key1 se sl1 slb1 vdd_array vss tcam_sldrv
-xsl2 key2 se sl2 slb2 vdd_array vss tcam_sldrv
-xsl3 key3 se sl3 slb3 vdd_array vss tcam_sldrv
-xsl4 key4 se sl4 slb4 vdd_array vss tcam_sldrv
-xsl5 key5 se sl5 slb5 vdd_array vss tcam_sldrv
-xsl6 key6 se sl6 slb6 vdd_array vss tcam_sldrv
-xsl7 key7 se sl7 slb7 vdd_array vss tcam_sldrv
-xsl8 key8 se sl8 slb8 vdd_array vss tcam_sldrv
-xsl9 key9 se sl9 slb9 vdd_array vss tcam_sldrv
-xsl10 key10 se sl10 slb10 vdd_array vss tcam_sldrv
-xsl11 key11 se sl11 slb11 vdd_array vss tcam_sldrv
-xsl12 key12 se sl12 slb12 vdd_array vss tcam_sldrv
-xsl13 key13 se sl13 slb13 vdd_array vss tcam_sldrv
-xsl14 key14 se sl14 slb14 vdd_array vss tcam_sldrv
-xsl15 key15 se sl15 slb15 vdd_array vss tcam_sldrv
+xsl0 key0 se sl0 slb0 vdd_array vdd_array vss tcam_sldrv
+xsl1 key1 se sl1 slb1 vdd_array vdd_array vss tcam_sldrv
+xsl2 key2 se sl2 slb2 vdd_array vdd_array vss tcam_sldrv
+xsl3 key3 se sl3 slb3 vdd_array vdd_array vss tcam_sldrv
+xsl4 key4 se sl4 slb4 vdd_array vdd_array vss tcam_sldrv
+xsl5 key5 se sl5 slb5 vdd_array vdd_array vss tcam_sldrv
+xsl6 key6 se sl6 slb6 vdd_array vdd_array vss tcam_sldrv
+xsl7 key7 se sl7 slb7 vdd_array vdd_array vss tcam_sldrv
+xsl8 key8 se sl8 slb8 vdd_array vdd_array vss tcam_sldrv
+xsl9 key9 se sl9 slb9 vdd_array vdd_array vss tcam_sldrv
+xsl10 key10 se sl10 slb10 vdd_array vdd_array vss tcam_sldrv
+xsl11 key11 se sl11 slb11 vdd_array vdd_array vss tcam_sldrv
+xsl12 key12 se sl12 slb12 vdd_array vdd_array vss tcam_sldrv
+xsl13 key13 se sl13 slb13 vdd_array vdd_array vss tcam_sldrv
+xsl14 key14 se sl14 slb14 vdd_array vdd_array vss tcam_sldrv
+xsl15 key15 se sl15 slb15 vdd_array vdd_array vss tcam_sldrv
 
 * drawn words: word 0 holds the key with every bit cared, word 1 misses in bit 7
 * The bitlines are tied to the array supply in place of the floating ones of the array,
 * which no cell sees while its word line is low.
-xw0 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
+xw0 vdd_array vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
 + sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
@@ -136,7 +136,7 @@ xw0 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array wl0 mlp mlc le
 + mlso0 tcam_word
-xw1 vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
+xw1 vdd_array vdd_array vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8
 + sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
 + vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array vdd_array
