@@ -58,6 +58,12 @@ build/netlists/tcam_replica.spice: spice/tcam_replica.spice build/netlists/tcam_
 build/extracted/tcam_replica.spice: build/layout/tcam_replica.gds build/netlists/tcam_replica.spice signoff/tcam_replica.toml
 	signoff extract signoff/tcam_replica.toml tcam_replica -j 2
 
+# drawn array: its schematic for LVS, from the leaf cells up
+ARRAY_LEAVES := $(addprefix build/netlists/,tcam_cell.spice tcam_mlctrl.spice tcam_mlsa.spice tcam_rcell.spice tcam_rctrl.spice tcam_sldrv.spice tcam_wrdrv.spice)
+
+build/netlists/tcam_array.spice: $(ARRAY_LEAVES) spice/tcam_word.spice spice/tcam_replica.spice spice/tcam_array.spice
+	cat $(ARRAY_LEAVES) spice/tcam_word.spice spice/tcam_replica.spice spice/tcam_array.spice > $@
+
 # sequencer: synthesis onto the kit's cells, then a SPICE subcircuit of them
 build/syn/tcam_seq.v: rtl/tcam_seq.sv syn/tcam_seq.tcl
 	@mkdir -p build/syn

@@ -90,7 +90,7 @@ xwr13 D1_13 D2_13 we bl1_13 bl1b_13 bl2_13 bl2b_13 VDD VSS tcam_wrdrv
 xwr14 D1_14 D2_14 we bl1_14 bl1b_14 bl2_14 bl2b_14 VDD VSS tcam_wrdrv
 xwr15 D1_15 D2_15 we bl1_15 bl1b_15 bl2_15 bl2b_15 VDD VSS tcam_wrdrv
 
-* words: word 0 is the drawn word, the others its schematic with the extracted match-line wiring
+* words, all drawn
 xw0 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
@@ -104,228 +104,104 @@ xw1 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_1 mlp mlc le MLSO_1 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_1 mlp mlc le MLSO_1 tcam_word
 xw2 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_2 mlp mlc le MLSO_2 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_2 mlp mlc le MLSO_2 tcam_word
 xw3 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_3 mlp mlc le MLSO_3 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_3 mlp mlc le MLSO_3 tcam_word
 xw4 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_4 mlp mlc le MLSO_4 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_4 mlp mlc le MLSO_4 tcam_word
 xw5 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_5 mlp mlc le MLSO_5 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_5 mlp mlc le MLSO_5 tcam_word
 xw6 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_6 mlp mlc le MLSO_6 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_6 mlp mlc le MLSO_6 tcam_word
 xw7 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_7 mlp mlc le MLSO_7 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_7 mlp mlc le MLSO_7 tcam_word
 xw8 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_8 mlp mlc le MLSO_8 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_8 mlp mlc le MLSO_8 tcam_word
 xw9 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_9 mlp mlc le MLSO_9 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_9 mlp mlc le MLSO_9 tcam_word
 xw10 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_10 mlp mlc le MLSO_10 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_10 mlp mlc le MLSO_10 tcam_word
 xw11 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_11 mlp mlc le MLSO_11 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_11 mlp mlc le MLSO_11 tcam_word
 xw12 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_12 mlp mlc le MLSO_12 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_12 mlp mlc le MLSO_12 tcam_word
 xw13 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_13 mlp mlc le MLSO_13 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_13 mlp mlc le MLSO_13 tcam_word
 xw14 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_14 mlp mlc le MLSO_14 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_14 mlp mlc le MLSO_14 tcam_word
 xw15 VDD VDDC VSS sl_0 slb_0 sl_1 slb_1 sl_2 slb_2 sl_3 slb_3 sl_4 slb_4 sl_5 slb_5 sl_6 slb_6 sl_7 slb_7
 + sl_8 slb_8 sl_9 slb_9 sl_10 slb_10 sl_11 slb_11 sl_12 slb_12 sl_13 slb_13 sl_14 slb_14 sl_15
 + slb_15 bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3
 + bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7
 + bl1b_7 bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10 bl2_10
 + bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13
-+ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_15 mlp mlc le MLSO_15 tcam_word_schematic
++ bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15 bl2_15 bl2b_15 wl_15 mlp mlc le MLSO_15 tcam_word
 
-* wire loads, 0.2 fF/um on a cell 5 um wide and 3.5 um high
-* SL, SLB and the bitlines, 16 rows of 56 um
-csl_0 sl_0 VSS 11f
-cslb_0 slb_0 VSS 11f
-cbl1_0 bl1_0 VSS 11f
-cbl1b_0 bl1b_0 VSS 11f
-cbl2_0 bl2_0 VSS 11f
-cbl2b_0 bl2b_0 VSS 11f
-csl_1 sl_1 VSS 11f
-cslb_1 slb_1 VSS 11f
-cbl1_1 bl1_1 VSS 11f
-cbl1b_1 bl1b_1 VSS 11f
-cbl2_1 bl2_1 VSS 11f
-cbl2b_1 bl2b_1 VSS 11f
-csl_2 sl_2 VSS 11f
-cslb_2 slb_2 VSS 11f
-cbl1_2 bl1_2 VSS 11f
-cbl1b_2 bl1b_2 VSS 11f
-cbl2_2 bl2_2 VSS 11f
-cbl2b_2 bl2b_2 VSS 11f
-csl_3 sl_3 VSS 11f
-cslb_3 slb_3 VSS 11f
-cbl1_3 bl1_3 VSS 11f
-cbl1b_3 bl1b_3 VSS 11f
-cbl2_3 bl2_3 VSS 11f
-cbl2b_3 bl2b_3 VSS 11f
-csl_4 sl_4 VSS 11f
-cslb_4 slb_4 VSS 11f
-cbl1_4 bl1_4 VSS 11f
-cbl1b_4 bl1b_4 VSS 11f
-cbl2_4 bl2_4 VSS 11f
-cbl2b_4 bl2b_4 VSS 11f
-csl_5 sl_5 VSS 11f
-cslb_5 slb_5 VSS 11f
-cbl1_5 bl1_5 VSS 11f
-cbl1b_5 bl1b_5 VSS 11f
-cbl2_5 bl2_5 VSS 11f
-cbl2b_5 bl2b_5 VSS 11f
-csl_6 sl_6 VSS 11f
-cslb_6 slb_6 VSS 11f
-cbl1_6 bl1_6 VSS 11f
-cbl1b_6 bl1b_6 VSS 11f
-cbl2_6 bl2_6 VSS 11f
-cbl2b_6 bl2b_6 VSS 11f
-csl_7 sl_7 VSS 11f
-cslb_7 slb_7 VSS 11f
-cbl1_7 bl1_7 VSS 11f
-cbl1b_7 bl1b_7 VSS 11f
-cbl2_7 bl2_7 VSS 11f
-cbl2b_7 bl2b_7 VSS 11f
-csl_8 sl_8 VSS 11f
-cslb_8 slb_8 VSS 11f
-cbl1_8 bl1_8 VSS 11f
-cbl1b_8 bl1b_8 VSS 11f
-cbl2_8 bl2_8 VSS 11f
-cbl2b_8 bl2b_8 VSS 11f
-csl_9 sl_9 VSS 11f
-cslb_9 slb_9 VSS 11f
-cbl1_9 bl1_9 VSS 11f
-cbl1b_9 bl1b_9 VSS 11f
-cbl2_9 bl2_9 VSS 11f
-cbl2b_9 bl2b_9 VSS 11f
-csl_10 sl_10 VSS 11f
-cslb_10 slb_10 VSS 11f
-cbl1_10 bl1_10 VSS 11f
-cbl1b_10 bl1b_10 VSS 11f
-cbl2_10 bl2_10 VSS 11f
-cbl2b_10 bl2b_10 VSS 11f
-csl_11 sl_11 VSS 11f
-cslb_11 slb_11 VSS 11f
-cbl1_11 bl1_11 VSS 11f
-cbl1b_11 bl1b_11 VSS 11f
-cbl2_11 bl2_11 VSS 11f
-cbl2b_11 bl2b_11 VSS 11f
-csl_12 sl_12 VSS 11f
-cslb_12 slb_12 VSS 11f
-cbl1_12 bl1_12 VSS 11f
-cbl1b_12 bl1b_12 VSS 11f
-cbl2_12 bl2_12 VSS 11f
-cbl2b_12 bl2b_12 VSS 11f
-csl_13 sl_13 VSS 11f
-cslb_13 slb_13 VSS 11f
-cbl1_13 bl1_13 VSS 11f
-cbl1b_13 bl1b_13 VSS 11f
-cbl2_13 bl2_13 VSS 11f
-cbl2b_13 bl2b_13 VSS 11f
-csl_14 sl_14 VSS 11f
-cslb_14 slb_14 VSS 11f
-cbl1_14 bl1_14 VSS 11f
-cbl1b_14 bl1b_14 VSS 11f
-cbl2_14 bl2_14 VSS 11f
-cbl2b_14 bl2b_14 VSS 11f
-csl_15 sl_15 VSS 11f
-cslb_15 slb_15 VSS 11f
-cbl1_15 bl1_15 VSS 11f
-cbl1b_15 bl1b_15 VSS 11f
-cbl2_15 bl2_15 VSS 11f
-cbl2b_15 bl2b_15 VSS 11f
-* word lines, 16 cells of 80 um
-cwl_0 wl_0 VSS 16f
-cwl_1 wl_1 VSS 16f
-cwl_2 wl_2 VSS 16f
-cwl_3 wl_3 VSS 16f
-cwl_4 wl_4 VSS 16f
-cwl_5 wl_5 VSS 16f
-cwl_6 wl_6 VSS 16f
-cwl_7 wl_7 VSS 16f
-cwl_8 wl_8 VSS 16f
-cwl_9 wl_9 VSS 16f
-cwl_10 wl_10 VSS 16f
-cwl_11 wl_11 VSS 16f
-cwl_12 wl_12 VSS 16f
-cwl_13 wl_13 VSS 16f
-cwl_14 wl_14 VSS 16f
-cwl_15 wl_15 VSS 16f
-* phase lines down the controller column, 56 um, and enables along the driver row, 80 um
-* The window logic sits beside the replica's detector, so its nets are short.
-cmlp mlp VSS 11f
-cmlc mlc VSS 11f
-cle le VSS 11f
-cse se VSS 16f
-cwe we VSS 16f
-* isolation along the edge, 140 um
-cisob ISOB VSS 28f
 .ends tcam_array
