@@ -120,26 +120,30 @@ WORD_PERIPHERY = {
     "columns": COLUMNS,
     "pad_track": PAD_TRACK,
     "strips": {"MLP": (2.65 + 0.15, [0]), "MLC": (4.80 + 0.66, [4]), "LE": (8.05 + 0.15, [0, 4]),
-               "MLSO": (11.35 + 0.66, [0])},
+               "MLSO": (11.35 + 0.66, [0], (1.3, 2.2))},
+    "outputs": {"MLSO": 2.0},
     "width": 12.55,
     "charger": 2.65 + 0.66,
     "sense": 5.85 + 0.15,
 }
 
-# Replica controller, with the charger next to the line's end and the detector last
+# Replica controller on the word's frame: its charger, MLP and MLC strips sit where a word has
+# them, and DETB leaves through the bottom edge only.
 REPLICA_PERIPHERY = {
     "columns": [
         # M1, M2
-        (1.13, ("0.5", "0.13", "VSS", ("MLP", 0), "ML"), ("0.45", "0.3", "VDD", ("g", 3), "ML"), -0.17),
+        (2.65, ("0.5", "0.13", "VSS", ("MLP", 0), "ML"), ("0.45", "0.3", "VDD", ("g", 3), "ML"), -0.17),
         # M6, M5
-        (2.25, ("0.3", "0.13", "VSS", ("MLC", 4), "g"), ("0.15", "0.13", "VDD", ("MLC", 4), "g"), -0.06),
+        (5.31, ("0.3", "0.13", "VSS", ("MLC", 4), "g"), ("0.15", "0.13", "VDD", ("MLC", 4), "g"), -0.06),
         # MDN, MDP
-        (3.35, ("0.6", "0.26", "VSS", ("ML", 2), "DETB"), ("0.3", "1.0", "VDD", ("ML", 2), "DETB"), 0.0),
+        (8.75, ("0.6", "0.26", "VSS", ("ML", 2), "DETB"), ("0.3", "1.0", "VDD", ("ML", 2), "DETB"), 0.0),
     ],
     "pad_track": {"ML": 2, "g": 3, "DETB": 1},
-    "strips": {"MLP": (1.13 + 0.15, [0]), "MLC": (2.25 + 0.15, [4]), "DETB": (3.35 + 1.53, [1])},
-    "width": 5.45,
-    "charger": 1.13 + 0.66,
+    "strips": {"MLP": (2.65 + 0.15, [0]), "MLC": (5.31 + 0.15, [4]),
+               "DETB": (8.75 + 1.53, [1], (0.0, TRACKS[1] + 0.3))},
+    "outputs": {},
+    "width": 12.55,
+    "charger": 2.65 + 0.66,
     "sense": None,
 }
 
@@ -245,15 +249,24 @@ def draw_periphery(layout, cell, x0, plan):
     for first, second in holds.values():
         box(METAL1, first.left, first.bottom, second.right, first.top)
 
-    # Port strips
+    # Port strips, full height unless limited
     ports = {}
-    for net, (offset, tracks) in plan["strips"].items():
+    x_right = x0 + plan["width"]
+    for net, (offset, tracks, *extent) in plan["strips"].items():
         x = x0 + offset
-        box(METAL2, x - 0.1, 0.0, x + 0.1, HEIGHT)
+        bottom, top = extent[0] if extent else (0.0, HEIGHT)
+        box(METAL2, x - 0.1, bottom, x + 0.1, top)
         for track in tracks:
             via1(x, TRACKS[track], tall=False)
             join(net, track, x)
-        ports[net] = (METAL2, round(x, 3), HEIGHT - 0.3)
+        ports[net] = (METAL2, round(x, 3), round((bottom + top) / 2 if extent else HEIGHT - 0.3, 3))
+
+    # Outputs leave on Metal3 through the right edge
+    for net, y in plan["outputs"].items():
+        x = x0 + plan["strips"][net][0]
+        box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        box(METAL3, x - 0.145, y - 0.12, x_right, y + 0.12)
+        ports[net] = (METAL3, round(x_right - 0.1, 3), y)
 
     # Match line on Metal3, dropping to the charger drains and, in a word, the sense inverter
     charger = x0 + plan["charger"]
@@ -274,7 +287,6 @@ def draw_periphery(layout, cell, x0, plan):
         box(METAL1, min(xs) - 0.145, y - 0.105, max(xs) + 0.145, y + 0.105)
 
     # Rails and well ties
-    x_right = x0 + plan["width"]
     box(METAL1, x0, 0.0, x_right, 0.32)
     box(METAL1, x0, HEIGHT - 0.36, x_right, HEIGHT - 0.04)
 
@@ -391,29 +403,27 @@ def label(top, layer, name, x, y):
     top.shapes(LABELS[layer]).insert(pya.DText(name, x, y))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the match-line word, or its replica line")
-    parser.add_argument("--replica", action="store_true",
-                        help="data gates on VSS and the replica controller, into tcam_replica.gds")
-    replica = parser.parse_args().replica
+def draw_word(replica, labels=True):
+    """Draw the word, or the replica line, as a cell; return it with its pin places"""
     name = "tcam_replica" if replica else "tcam_word"
     plan = REPLICA_PERIPHERY if replica else WORD_PERIPHERY
-    pins = ("MLP", "MLC", "DETB") if replica else ("MLP", "MLC", "LE", "MLSO")
+    pins = ["WL", "VDDC", "VSS", "VDD", "MLP", "MLC"] + (["DETB"] if replica else ["LE", "MLSO"])
 
     half, columns = draw_half(name, replica)
     bit = draw_bit(half, name)
     top = layout.create_cell(name)
+    places = {}
 
     # Bit 0 next to the controller, on the right
     for index in range(BITS):
         x = (BITS - 1 - index) * BIT
         top.insert(pya.DCellInstArray(bit.cell_index(), pya.DTrans(x, 0)))
-        label(top, METAL3, f"SL_{index}", x + columns["SL"], 2.6)
-        label(top, METAL3, f"SLB_{index}", x + BIT - columns["SL"], 2.6)
-        label(top, METAL3, f"BL1_{index}", x + columns["BL"], 2.6)
-        label(top, METAL3, f"BL1B_{index}", x + columns["BLB"], 2.6)
-        label(top, METAL3, f"BL2_{index}", x + BIT - columns["BL"], 2.6)
-        label(top, METAL3, f"BL2B_{index}", x + BIT - columns["BLB"], 2.6)
+        places[f"SL_{index}"] = (METAL3, x + columns["SL"], 2.6)
+        places[f"SLB_{index}"] = (METAL3, x + BIT - columns["SL"], 2.6)
+        places[f"BL1_{index}"] = (METAL3, x + columns["BL"], 2.6)
+        places[f"BL1B_{index}"] = (METAL3, x + columns["BLB"], 2.6)
+        places[f"BL2_{index}"] = (METAL3, x + BIT - columns["BL"], 2.6)
+        places[f"BL2B_{index}"] = (METAL3, x + BIT - columns["BLB"], 2.6)
     length = BITS * BIT
     draw_row(top, length)
 
@@ -421,9 +431,9 @@ def main():
     box(top, POLY, -0.6, WL_POLY[0], 0.0, WL_POLY[1])
     poly_contact(top, -0.45, 2.155)
     box(top, METAL1, -0.58, 1.97, -0.32, 2.34)
-    label(top, METAL1, "WL", -0.45, 2.155)
-    label(top, METAL1, "VDDC", 1.0, 4.9)
-    label(top, METAL1, "VSS", 1.0, 0.16)
+    places["WL"] = (METAL1, -0.45, 2.155)
+    places["VDDC"] = (METAL1, 1.0, 4.9)
+    places["VSS"] = (METAL1, 1.0, 0.16)
 
     # Controller and sense amplifier past bit 0, the match line climbing to Metal3 at the gap.
     # The cells' well is on VDDC and the controller's on VDD, so the two wells stand 1.8 um apart (NW.b1).
@@ -432,12 +442,23 @@ def main():
     box(top, METAL2, length, ML_TRACK[0], start + 0.35, ML_TRACK[1])
     via2(top, start + 0.2, sum(ML_TRACK) / 2)
     _, ports = draw_periphery(layout, top, start, plan)
-    for pin in pins + ("VDD",):
-        layer, x, y = ports[pin]
-        label(top, layer, pin, x, y)
+    places.update({pin: ports[pin] for pin in pins if pin in ports})
+
+    if labels:
+        for pin in [name for name in places if name.startswith(("SL", "BL"))] + pins:
+            label(top, *places[pin][:1], pin, *places[pin][1:])
+    return top, places
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the match-line word, or its replica line")
+    parser.add_argument("--replica", action="store_true",
+                        help="data gates on VSS and the replica controller, into tcam_replica.gds")
+    replica = parser.parse_args().replica
+    top, _ = draw_word(replica)
 
     os.makedirs("build/layout", exist_ok=True)
-    gds = f"build/layout/{name}.gds"
+    gds = f"build/layout/{top.name}.gds"
     layout.write(gds)
     print(f"wrote {gds}")
     if not replica:
@@ -455,4 +476,5 @@ def picture(gds, png, frame):
     print(f"wrote {png}")
 
 
-main()
+if __name__ == "__main__":
+    main()
