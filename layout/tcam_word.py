@@ -290,16 +290,17 @@ def draw_periphery(layout, cell, x0, plan):
     box(METAL1, x0, 0.0, x_right, 0.32)
     box(METAL1, x0, HEIGHT - 0.36, x_right, HEIGHT - 0.04)
 
-    # Start the well 0.65 um in, so it clears the array's own well band by the 0.62 um spacing.
-    box(NWELL, x0 + 0.65, NWELL_Y, x_right, HEIGHT + 0.19)
-    box(ACTIV, x0 + 0.6, 0.03, x_right - 0.1, 0.33)
-    box(PSD, x0 + 0.57, 0.0, x_right - 0.07, 0.36)
-    box(ACTIV, x0 + 0.89, HEIGHT - 0.35, x_right - 0.24, HEIGHT - 0.05)
+    # The ties sit on the same centre lines as the cells' own (0.11 and 4.92 um), so that rows
+    # mirrored about those lines overlay their ties exactly.
+    box(NWELL, x0 + 0.65, NWELL_Y, x_right, 5.32)
+    box(ACTIV, x0 + 0.6, -0.04, x_right - 0.1, 0.26)
+    box(PSD, x0 + 0.57, -0.07, x_right - 0.07, 0.29)
+    box(ACTIV, x0 + 0.89, 4.77, x_right - 0.24, 5.07)
     x = x0 + 0.7
     while x + 0.33 < x_right:
-        box(CONT, x, 0.1, x + 0.16, 0.26)
+        box(CONT, x, 0.03, x + 0.16, 0.19)
         if x > x0 + 0.95 and x + 0.47 < x_right:
-            box(CONT, x, HEIGHT - 0.28, x + 0.16, HEIGHT - 0.12)
+            box(CONT, x, 4.84, x + 0.16, 5.0)
         x += 0.4
     ports["VSS"] = (METAL1, x0 + 0.2, 0.16)
     ports["VDD"] = (METAL1, x0 + 0.2, round(HEIGHT - 0.2, 3))
