@@ -36,7 +36,7 @@ foreach slot_start $&search_at
   let t_mlc = t_mlc_{$&k}
   let levels = vector(16)
   foreach w $&words
-    meas tran ml_{$&k}_{$w} find v(xdut.xarray.xw{$w}.ml) at=$&t_mlc
+    meas tran ml_{$&k}_{$w} find v(xdut.xarray.xw{$w}_ml) at=$&t_mlc
     let levels[$w] = ml_{$&k}_{$w}
   end
   * margin: the lowest matching line minus the highest missing one, where both kinds occur
@@ -68,16 +68,12 @@ end
 
 * stored table at the end: the writes, the invalidate, and every other word kept
 foreach w $&words
-  set join = "."
-  if $w eq 0
-    set join = "_"
-  end
   let errors = errors + 1
   let errors = errors - (length(stored_{$w}) eq 32)
   let stored = stored_{$w}
   foreach b $&bits
-    meas tran d1_{$w}_{$b} find v(xdut.xarray.xw{$w}.x{$b}{$join}d1) at=$&stored_at
-    meas tran d2_{$w}_{$b} find v(xdut.xarray.xw{$w}.x{$b}{$join}d2) at=$&stored_at
+    meas tran d1_{$w}_{$b} find v(xdut.xarray.xw{$w}_x{$b}_d1) at=$&stored_at
+    meas tran d2_{$w}_{$b} find v(xdut.xarray.xw{$w}_x{$b}_d2) at=$&stored_at
     let errors = errors + 2
     let errors = errors - right(d1_{$w}_{$b}, stored[2*$b])
     let errors = errors - right(d2_{$w}_{$b}, stored[2*$b + 1])

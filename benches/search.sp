@@ -100,15 +100,11 @@ let words = vector(16)
 let bits = vector(16)
 * match lines, outputs and every stored node, and nothing else
 save vdd_array xdut.xarray.mlc HIT ADDR_0 ADDR_1 ADDR_2 ADDR_3
-* Word 0 is drawn and runs extracted, flat, so the net d1 of its bit 3 is x3_d1, not x3.d1.
+* The array runs extracted, flat, so the net d1 of bit 3 of word 5 is xw5_x3_d1.
 foreach w $&words
-  save xdut.xarray.xw{$w}.ml MATCH_{$w}
-  set join = "."
-  if $w eq 0
-    set join = "_"
-  end
+  save xdut.xarray.xw{$w}_ml MATCH_{$w}
   foreach b $&bits
-    save xdut.xarray.xw{$w}.x{$b}{$join}d1 xdut.xarray.xw{$w}.x{$b}{$join}d2
+    save xdut.xarray.xw{$w}_x{$b}_d1 xdut.xarray.xw{$w}_x{$b}_d2
   end
 end
 * ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices. Keep 7, so that the

@@ -107,15 +107,11 @@ let bits = vector(16)
 * every stored node, and nothing else
 save vvdd#branch vvddl#branch xdut.vdds xdut.xarray.we xdut.xarray.se xdut.xarray.mlc
 save xdut.xarray.le xdut.xarray.mlp vdd_array HIT ADDR_0 ADDR_1 ADDR_2 ADDR_3
-* Word 0 is drawn and runs extracted, flat, so the net d1 of its bit 3 is x3_d1, not x3.d1.
+* The array runs extracted, flat, so the net d1 of bit 3 of word 5 is xw5_x3_d1.
 foreach w $&words
-  save xdut.xarray.wl_{$w} xdut.xarray.xw{$w}.ml MATCH_{$w}
-  set join = "."
-  if $w eq 0
-    set join = "_"
-  end
+  save xdut.xarray.wl_{$w} xdut.xarray.xw{$w}_ml MATCH_{$w}
   foreach b $&bits
-    save xdut.xarray.xw{$w}.x{$b}{$join}d1 xdut.xarray.xw{$w}.x{$b}{$join}d2
+    save xdut.xarray.xw{$w}_x{$b}_d1 xdut.xarray.xw{$w}_x{$b}_d2
   end
 end
 run

@@ -146,13 +146,9 @@ def sources(case):
     return out
 
 
-# Word 0 is drawn and runs extracted, flat, where an inner net x3/d1 becomes x3_d1.
-DRAWN_WORD = 0
-
-
+# The array is drawn and runs extracted, flat, where an inner net xw5/x3/d1 becomes xw5_x3_d1.
 def word_net(word, *path):
-    joiner = "_" if word == DRAWN_WORD else "."
-    return f"{DUT}.xarray.xw{word}.{joiner.join(path)}"
+    return f"{DUT}.xarray." + "_".join((f"xw{word}",) + path)
 
 
 def cell_node(word, bit, node):
@@ -170,7 +166,7 @@ def initial_cells(case):
                 lines.append(f"{cell_node(word, bit, node)}={'{vdd}' if level else 0}")
         out.append(f"* word {word}: {pattern if case.table.valid(word) else 'invalid'}")
         # match line discharged, controller idle, latch holding a miss
-        out.append(f".ic v({DUT}.xarray.xw{word}.ml)=0 v({word_net(word, 'xctrl', 'inv')})={{vdd}} "
+        out.append(f".ic v({word_net(word, 'ml')})=0 v({word_net(word, 'xctrl', 'inv')})={{vdd}} "
                    f"v({word_net(word, 'xctrl', 'g')})={{vdd}} v({word_net(word, 'xsa', 'latch')})={{vdd}}")
         for start in range(0, len(lines), 4):
             out.append(".ic " + " ".join(lines[start:start + 4]))
