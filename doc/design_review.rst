@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding of that first round (R1 to R8) was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending is listed in ``signoff/pending`` and has not been made yet. Findings R9 to R14 come from a second round, held after the first cut had been measured with block benches at the typical, slow and fast corners, and they gave rise to the power-gated revision of the plan. Findings R15 to R19 come from a third round, on the plan of the replica-timed window.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. Each finding of that first round (R1 to R8) was shown with a failing case worked by hand from the kit's model cards, cell netlists and Liberty files; none of them was simulated during the review. The table gives the fix that the plan took and the test or run that covers it. A run marked pending has not been made yet. Those of the first three rounds are listed in ``signoff/pending``, and those of the fourth wait for the parts that they test to be built. Findings R9 to R14 come from a second round, held after the first cut had been measured with block benches at the typical, slow and fast corners, and they gave rise to the power-gated revision of the plan. Findings R15 to R19 come from a third round, on the plan of the replica-timed window. Findings R20 to R24 come from a fourth round, on the plan beyond the specification (the rails, the array drawn whole, low-swing search lines and drowsy retention), read against the figures of the ``.ci/run`` of d6205e6 by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - A spread built from threshold and mobility terms alone leaves out the width and length offsets that the kit draws per device, and can overstate the sigma of the race by a factor that turns 1e-6 into 1e-3.
      - high
      - The model takes all four per-device terms, each found by perturbing that device in its block bench, and the measured spread of the 100-sample ``critical`` run is held against it.
-     - ``fail_rate_1v08`` from the race model, which perturbs each of the four terms of the charger, the inverter and the missing stack one sigma at a time in its block benches; the model's unit tests; the comparison of the model's spread with the 100-sample ``critical`` runs at ss_cold, recorded in the README, whose larger matched-line spread the failure rate uses.
+     - ``fail_rate_1v08`` from the race model, which perturbs each of the four terms of the charger, the inverter and the missing stack one sigma at a time in its block benches; the model's unit tests; the comparison of the model's spread with the 100-sample ``critical`` runs at ss_cold, recorded in the run history, whose larger matched-line spread the failure rate uses.
    * - R5
      - The model's window and capacitance differ from what the controller sees: charging starts only after MLC has passed its buffer and the controller, and the stack devices cut off as the line rises, so a constant capacitance is wrong by 50 to 100 mV.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Registering every input and output gives about 90 flops and a 10,000-device search deck, and sixteen writes make the run last longer than signoff's default limit.
      - high
      - The key and the write data share one register, the sequencer keeps no register that the array holds, ``search`` writes four words and presets twelve, and the other whole-macro benches start from initial conditions.
-     - The timed tt run of ``search``, recorded in the README.
+     - The timed tt run of ``search``, recorded in the run history.
    * - R7
      - With the valid mask applied one edge after the match was registered, a write or invalidate in the slot after a search changed that search's result.
      - medium
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The replica-timed window's saving was overstated: about 0.44 pJ of P1 does not depend on the window, and a window short enough for 0.9 pJ in P1 would end before the nominal matched line crosses.
      - high
      - Energy is taken as a fixed part plus the crowbar power times the window, fitted from runs with two windows. ``done`` is latched, set by the replica's crossing and reset by MLP, and MLC's fall stops the replica's own charger.
-     - ``search_energy`` and ``search_energy_stretch`` in the replica mode; the fit from the runs with WIN high and low, recorded in the README.
+     - ``search_energy`` and ``search_energy_stretch`` in the replica mode; the fit from the runs with WIN high and low, recorded in the run history.
    * - R16
      - The replica's error is common to every line of a die, so a root-sum-square slack lets about 1% of dice exceed the failure rate.
      - high
@@ -111,9 +111,34 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - The run-time table did not add up, and a second mode would have doubled the whole-macro runs.
      - high
      - The replica mode is the default and takes the locked rows. The full-phase mode keeps one project row of ``critical`` at the ten corner and temperature points, without mismatch runs.
-     - The wall time and core count that ``.ci/run`` prints, and the split recorded in the README.
+     - The wall time and core count that ``.ci/run`` prints, and the split recorded in the run history.
    * - R19
      - Two budgets no longer matched the landed circuit: the miss line's 200 mV bar and the energy split.
      - medium
      - The miss line is held by its distance below the threshold, and the energy budget gives the measured split.
      - ``critical`` (``miss_below``) at every corner; ``energy``.
+   * - R20
+     - With low-swing search lines, the search-line device (0.4/0.13 um) of a one-bit miss's conducting stack has its gate at 0.7 VDD. At ff, 1.08 V, 85 C the miss line then settles only 64 to 191 mV below the threshold (115 to 208 mV at 0.75 VDD), against 246 mV at full swing, and at ss_cold the stack sinks less than the charger's current, so only the window's end keeps the line low. Holding 200 mV needs a level near 0.8 to 0.85 VDD, which saves only 0.02 to 0.04 pJ net.
+     - high
+     - The mode is evaluated before it is built, with the race model over the search-line level, the search-line device's width and the charger's current at the ten corner and temperature points, and confirmed on the critical row. It is built only if one point keeps every line 200 mV from its threshold and saves at least 0.1 pJ net. Otherwise the evaluation is recorded as the reason that the mode is not offered.
+     - The race model's evaluation of the low-swing mode over the search-line level, confirmed on ``critical``. Pending, since the mode is not built.
+   * - R21
+     - While ``LSW`` is low the bypass holds ``vsl`` and its reservoir, about 9.6 pF for a 5% droop with sixteen lines rising, at VDD. Once ``LSW`` rises the pass device only sources and idle slots hold the lines low, so nothing removes the 3.1 pC between VDD and the low-swing level at ss_cold. Dumping it costs about 4.1 pJ per change of mode, some 70 searches' saving.
+     - high
+     - The reservoir is disconnected and held at the low-swing level while the mode is off, and only ``vsl`` is pulled down. The cost of a change of mode is counted in the break-even rate.
+     - The settling row of ``vsl`` from ``LSW`` rising at ss_cold, if the mode is built. Not yet run.
+   * - R22
+     - An ``array`` bench at six points, with sixteen writes and sixteen searches in 10 ns slots, takes 21 to 28 minutes a run with extraction, 126 to 168 CPU-minutes. With the whole-macro runs, the low-swing rows and 200 retention samples the plan came to about 330 CPU-minutes against its 170, and reading each rail's settled idle current takes microseconds of simulated time at the 40 ps step.
+     - high
+     - ``array`` runs at tt in CI, with the writes at a short cadence and a few searches. Its other corners and the settled leakage split are a make target whose results are recorded. Retention runs 100 samples at one corner, and the low-swing evaluation runs outside CI.
+     - The CPU-minutes of ``/usr/bin/time -v .ci/run`` on a clean clone, to be recorded in the README with the wall time and core count. ``array`` runs only at tt in CI, and its other corners and the settled leakage split are a make target. The ``array`` bench is not built yet.
+   * - R23
+     - Of the 1.30 uA at ff_hot, 0.13 uA comes from VDDL and the 27 kit gates on VDD that stay on draw at least 0.12 uA, which leaves at most 1.05 uA in the latches. Lowering ``vddc`` by about 0.3 V reduces their subthreshold leakage only through DIBL, by about a factor of 2.1, so drowsy retention reaches about 0.75 uA at best against a goal of 0.5 uA.
+     - medium
+     - The budget is 0.8 uA. The goal of 0.5 uA needs a lower, regulated retention level or the idle periphery switched off as well, decided from the array's split by rail.
+     - The standby row with retention at ff_hot, and the array's split by rail, once drowsy retention is built. Not yet run.
+   * - R24
+     - The fit of 0.99 pJ plus 0.73 pJ per ns of window needs a 0.84 ns window at tt for 1.6 pJ, 31% shorter than the 1.21 ns measured. At the tightest point (ff, 1.08 V, -20 C, with 0.41 ns of slack against 0.15 ns needed) keeping 1.5 times the needed slack allows a cut of 0.185 ns, about 1.73 pJ, and even no spare slack gives 1.68 pJ.
+     - medium
+     - The budget is 1.75 pJ from trimming the window. Lower figures must come from the fixed part, of which P0 is 0.54 pJ, located by the array's split by rail.
+     - ``energy`` at tt, and the ``slack`` of ``critical`` against the race model's ``slack_needed`` at the ten corner and temperature points.

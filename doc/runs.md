@@ -1,0 +1,178 @@
+# Run history
+
+The figures of Davlo come from `.ci/run`, which builds the project from a clean clone and runs `signoff run` on every configuration, and from single `signoff sim` runs made beside it. This page keeps those figures by corner and bench, with the comparisons between runs that the [README](../README.md) and the [datasheet](datasheet.md) rest on. Every figure names the run that made it.
+
+## Run time
+
+Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. Against the default solver and tolerances, these settings moved the `critical` margin at tt by less than 1 mV in the first cut's runs. A 60 ps cap on the internal step, tried on the search deck at ff_hot, ran 11% faster than the 40 ps cap and moved its margin by 2.2 mV, and was not kept. `critical` steps at 40 ps, which moves its margin by 0.6 mV against 20 ps.
+
+The `.ci/run` of 02ff6c6, with the sequencer's gate netlist in `search` and `energy`, took 163 core-minutes (`search` 61.9 and `energy` 5.2 of them). Since 8d8f639 the sequencer of those two decks runs in Icarus, which takes 3,494 transistors out of them (see Sequencer in cosimulation).
+
+The `.ci/run` of 5ce0a72 took 23 minutes of wall time on eight cores. The sum of each simulation's wall time, with eight running at once, was 137.4 core-minutes in `signoff run signoff/tcam.toml`, 6.9 more in its planted faults and under a minute in the two drawn configurations, about 146 core-minutes in all against the budget of 150.
+
+| Bench | Runs | Each | Total (core-minutes) |
+|---|---|---|---|
+| `critical` | 220 | 18 to 33 s | 79.7 |
+| `search` | 6 | 5.8 to 6.3 min | 35.8 |
+| `standby` | 1 | 7.3 min | 7.3 |
+| `sleep_rail` | 1 | 5.4 min | 5.4 |
+| `race_model` | 11 | 21 to 26 s | 4.3 |
+| `energy` | 1 | 3.3 min | 3.3 |
+| `flow` | 1 | 97 s on two threads | 3.2 |
+| `logic` | 1 | 7 s | 0.1 |
+| planted faults of `tcam.toml` | 13 | | 6.9 |
+
+With eight runs at once each run is slower than alone. A `critical` run at ss_cold took 16 to 21 s alone against 21.7 s on average in that run. Only about 4 core-minutes were left, which is less than the spread of the same work from one run to the next on this machine, so a slow run can go over. On two cores the same 146 core-minutes would take about 73 minutes, an estimate that no run has measured.
+
+The `.ci/run` of b93259b, with the whole-macro benches as plain decks, took 19 minutes on eight cores and about 124 core-minutes by the same count: `critical` 68.2, `search` 31.0, `standby` 5.6, `sleep_rail` 4.2, `race_model` 4.0, `energy` 2.6, `flow` 1.3 minutes on two threads, `logic` 0.1, the planted faults of `tcam.toml` 4.4 and the two drawn configurations 1.1. Every figure that the README and the datasheet give from the run of 5ce0a72 came out the same to the digits given, in the tables of the critical row, the race model, the mismatch spreads and the replica, the rows and design figures of the datasheet, the rail and wake figures, the logic bench's counts, the flow's figures and the areas. The search bench's `margin`, which no row reads, moved by under 0.001 mV (see Whole-macro decks). Most of the 22 core-minutes between the two runs are in `critical`, whose deck did not change, so they are the spread from one run to the next and not a gain of the plain decks.
+
+## Test-charge window
+
+The critical row and the race model at 1.08 V, in the `.ci/run` of 5ce0a72 (extracted rows, WIN high). `window` runs from MLC rising to MLC falling at the controllers, `slack` from the matched line crossing its controllers' static threshold to the MLC fall, and `needed` is the model's 4.75 sigma of a line's crossing plus 3 sigma of the replica's.
+
+| Corner | Temperature | window (ns) | slack (ns) | needed (ns) | matched line above threshold (mV) | missing line below it (mV) | margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -20 C | 1.49 | 0.52 | 0.17 | 328.3 | 316.1 | 644.4 |
+| tt | 85 C | 1.55 | 0.54 | 0.20 | 281.2 | 283.9 | 565.1 |
+| ss_cold | -20 C | 1.83 | 0.65 | 0.20 | 355.4 | 335.4 | 690.8 |
+| ss_cold | 85 C | 1.95 | 0.68 | 0.23 | 315.5 | 315.4 | 630.8 |
+| sf_cold | -20 C | 1.44 | 0.50 | 0.16 | 332.6 | 304.7 | 637.4 |
+| sf_cold | 85 C | 1.52 | 0.52 | 0.18 | 295.9 | 281.9 | 577.7 |
+| fs_hot | -20 C | 1.51 | 0.54 | 0.18 | 318.4 | 314.8 | 633.2 |
+| fs_hot | 85 C | 1.56 | 0.56 | 0.21 | 264.7 | 276.4 | 541.1 |
+| ff_hot | -20 C | 1.17 | 0.41 | 0.15 | 292.8 | 289.3 | 582.2 |
+| ff_hot | 85 C | 1.21 | 0.43 | 0.16 | 253.6 | 245.9 | 499.5 |
+
+The replica gives about three times the slack needed at every point (2.7 to 3.3 times). At ss_cold, 85 C, the window still ends 0.17 ns before the end of P1 would end it (2.12 ns with WIN low). At 1.32 V, run outside CI at the crossings (see [Corner crossings](crossings.md)), the window is 0.79 ns at ff, -20 C, and 0.85 ns at ff, 85 C, with 0.27 and 0.31 ns of slack and every decision right.
+
+In the 100 mismatch samples of the critical row at ss_cold, where the replica draws its own mismatch, the window's spread was 36 ps at -20 C and 35 ps at 85 C, and the slack never fell below 0.53 ns.
+
+The times of MLC and LE at ss_cold that the README gives come from one `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0` run of a scratch copy of 28ab471 with two more measures of LE, whose margins were those of the `.ci/run` of b93259b (690.8 and 630.8 mV). In the whole macro at ss_cold, -20 C, where the sequencer's outputs take the tt delays, MLC rose 0.71 ns into P1 and fell 0.03 ns into P2 (`energy` at ss_cold, one `signoff sim` run of 28ab471).
+
+### WIN high against WIN low
+
+The energy per search at tt, 1.2 V, was 1.87 pJ with the replica window (1.21 ns on average at the controllers) in the `.ci/run` of 5ce0a72, and 2.62 pJ with WIN low (2.24 ns) in one `signoff sim signoff/tcam.toml energy --corner tt --at win=0` run of the same commit. Taken as a fixed part plus the missing lines' crowbar power times the window, the two runs give 0.73 pJ per ns of window and a fixed part of 0.99 pJ. The slope also holds the replica's own charge to VDD in the run with WIN low (an estimated 0.1 pJ), so the crowbar alone is a little lower.
+
+By phase, the replica window takes 0.54 pJ in P0, 1.21 pJ in P1 and 0.12 pJ in P2 and P3, against 0.52, 1.59 and 0.51 pJ with WIN low. With WIN low the MLC fall comes about 0.3 ns into P2, so part of the crowbar falls there.
+
+## Replica line
+
+`signoff run signoff/tcam_replica.toml` on commit 5ce487a, after `make clean` and `make all`, passed DRC with no violation, matched 262 devices and 102 ports in LVS, and printed the figures below. The `.ci/run` of 5ce0a72 printed the same figures.
+
+| Corner | Temperature | `det_time` (ns) | `v_det` (mV) | `v_stop` (mV) |
+|---|---|---|---|---|
+| tt | -20 C | 1.142 | 651.3 | 1033.3 |
+| tt | 85 C | 1.215 | 588.6 | 954.6 |
+| ss_cold | -20 C | 1.402 | 704.4 | 985.7 |
+| ss_cold | 85 C | 1.525 | 640.0 | 865.9 |
+| ff_hot | -20 C | 0.906 | 601.1 | 1064.3 |
+| ff_hot | 85 C | 0.954 | 548.5 | 1019.8 |
+
+The bench cuts MLC after 1.9 ns, the row's bar plus the latch and gate, so the line stops below VDD at every corner. In the 0.5 ns after MLC falls through VDD/2 the line still rises by 23 to 64 mV. In a separate 5 ns run of the same deck at ss_cold and ff_hot it then fell by 5 to 9 mV over the next nanosecond, so the charger was off.
+
+## Sleep and wake
+
+The wake run at ss_cold, one `signoff sim` run of the `standby` bench on c1f5a43, drew 0.05 uA in sleep. Its VDDL current read -0.5 nA, a small current flowing back into the VDDL source.
+
+The standby deck's VDD current is still falling slowly over its averaging window (1.13 uA over 20 to 30 ns and 1.09 uA over 30 to 40 ns, in a separate 41 ns run of the ff_hot deck before the replica), so the 20 to 40 ns average is above the settled value.
+
+With the sequencer's gate netlist in the whole-macro `search`, the switched rail's drop was at most 0.94% and its droop at most 4.29% over the corners in the `.ci/run` of 02ff6c6.
+
+## Race model
+
+The race model at 1.08 V in the `.ci/run` of 5ce0a72, with the replica 3 sigma early. `margin error` is the distance of the model's margin from the transistors' in the model's own window transient, at the nominal window. `sigma` is the spread of each line's distance from its threshold. The matched line's sigma used is the modelled one times 1.418, as below.
+
+| Corner | Temperature | margin, model (mV) | margin error (mV) | matched line: above, sigma used, sigma modelled (mV) | missing line: below, sigma (mV) | failure rate |
+|---|---|---|---|---|---|---|
+| tt | -20 C | 651.4 | 7.3 | 303.2, 27.8, 19.6 | 316.2, 16.3 | 4.7e-28 |
+| tt | 85 C | 570.5 | 5.5 | 259.6, 26.1, 18.4 | 282.9, 15.5 | 1.2e-23 |
+| ss_cold | -20 C | 697.8 | 7.4 | 332.8, 26.5, 18.7 | 336.4, 17.5 | 1.5e-36 |
+| ss_cold | 85 C | 638.5 | 7.8 | 295.7, 26.6, 18.8 | 315.0, 15.9 | 5.6e-29 |
+| sf_cold | -20 C | 644.3 | 7.4 | 311.5, 26.9, 19.0 | 305.1, 19.2 | 2.4e-31 |
+| sf_cold | 85 C | 582.4 | 4.9 | 274.3, 26.0, 18.4 | 281.1, 17.1 | 3.0e-26 |
+| fs_hot | -20 C | 639.8 | 6.6 | 290.9, 28.3, 20.0 | 314.7, 14.8 | 4.5e-25 |
+| fs_hot | 85 C | 547.5 | 6.4 | 244.5, 25.8, 18.2 | 275.3, 14.8 | 1.4e-21 |
+| ff_hot | -20 C | 586.8 | 4.8 | 265.4, 28.1, 19.8 | 288.2, 15.9 | 1.9e-21 |
+| ff_hot | 85 C | 501.5 | 2.1 | 231.0, 25.1, 17.7 | 244.2, 15.6 | 1.5e-20 |
+
+At tt and 1.2 V the model's margin is 651.2 mV against 646.0 mV on transistors, an error of 5.2 mV (`model_agreement`). The model's static threshold matches the one that the critical row takes from its tied inverter to 0.1 mV at every corner, and its settled miss level matches the free line of `noise.sp` within 0.3 mV. The noise estimate, the total output noise of the settled missing line, is about 0.5 to 0.7 mV, and it is applied to the matched line as well, since it is a small part of a spread of 15 to 20 mV.
+
+### Model against the mismatch runs
+
+The 100-sample mismatch runs of the critical row at ss_cold give a measured spread to hold the model's against. The figures below are from the `.ci/run` of 5ce0a72, whose critical runs printed exactly what those of 02ff6c6 did. The two are taken from different runs (the model at nominal with one-sigma moves, the critical row over 100 random draws of every device), so a measured spread within about 15% of the model's is as close as 100 samples can show.
+
+| Spread at ss_cold, 1.08 V (mV, one sigma) | -20 C, measured | -20 C, model | 85 C, measured | 85 C, model |
+|---|---|---|---|---|
+| Static threshold | 12.5 | 12.5 | 13.3 | 13.3 |
+| Missing line at the MLC fall | 12.1 | 12.2 | 8.6 | 8.8 |
+| Matched line at the MLC fall | 22.4 | 13.8 | 22.0 | 13.2 |
+| Matched line above the threshold | 26.5 | 18.7 | 26.3 | 18.8 |
+| Window (ps) | 36 | 22 (replica alone) | 35 | 23 (replica alone) |
+
+The threshold and the missing line agree. The matched line spreads about 60% more on transistors than in the model. The model holds the window fixed while it moves the lines' devices, and takes the window's own spread from the replica's charger and detector alone, while on transistors the window also moves with the replica's other devices, the window latch, the MLC gate and the sequencer's flops. The matched line is still rising at about 0.44 V/ns when the window ends at ss_cold, 85 C, so the measured window spread of 35 ps alone gives it about 15 mV, which together with the model's 13.2 mV makes 20.3 mV of the measured 22.0 mV. The measured spread of the matched line's distance from the threshold still puts its mean 13.6 sigma from a wrong decision at -20 C and 12.2 sigma at 85 C, and its lowest sample was 252.5 mV.
+
+The failure rate therefore takes the larger, measured spread for the matched line. Its modelled sigma is scaled at every corner by 1.418, the larger of the two ratios at ss_cold (26.46 mV over 18.66 mV at -20 C, 26.26 mV over 18.77 mV at 85 C, from the `.ci/run` of 02ff6c6, whose circuits are those of 5ce0a72), and the model prints both sigmas and says so as it runs. The missing line's measured spread (17.1 and 15.6 mV) is no larger than the model's (17.5 and 16.0 mV), so it is taken as modelled. With the scale the worst failure rate is 1.5e-20, at ff_hot, 85 C.
+
+## Whole-macro decks
+
+Until 385a718, `scripts/deck.py` wrote the whole benches, with one `meas` and one `let` line per node: 5,361 of the 16,124 lines of the project's text files. One `signoff sim signoff/tcam.toml BENCH --corner tt` run of each bench on 02f31c8, with the generated decks, and one on 385a718, with the frames, printed the same value under every name but one (704 names in `search` at tt and again at 1.0 V, 686 in `energy`, 582 in `standby`, covering every measure, `errors`, `per_search` and its three parts, `window`, `idd` and its two parts, `t_wake` and `wake_peak`). Only `margin` moved, by under 0.001 mV (652.08 to 652.0792 mV in `search` at tt, 644.799 to 644.7995 mV in `energy`), because the generated decks composed its two sets of lines from `$&` substitutions, which carry six significant digits, and the checks now take the measured values.
+
+In a scratch copy of the project with one stored level of word 5 deliberately wrong in the energy bench's include, the bench printed `errors = 1` and no `per_search`, so both energy rows failed.
+
+`critical` checks the latches' decisions in P3 and again 0.5 ns after MLP rises for the next slot, when the matched lines have fallen through VDD/2 (0.36 ns after MLP at ss_cold, 85 C), and it ends at 11.3 ns. Ending the run there in place of 12 ns left every figure the same and took about 15% off a run in one comparison on an idle machine.
+
+## Sequencer in cosimulation
+
+The cosimulated sequencer delays each output so that it lags the clock pin by the gate netlist's delay at tt.
+
+| Outputs | Delay from the clock (ps) |
+|---|---|
+| `MLC`, `LE` | 175 |
+| `WE` | 185 |
+| `READY`, `MLP` | 200 |
+| `SE` | 205 |
+| `KEY` | 220 |
+| `MATCH` | 225 |
+| `HIT` | 350 |
+| `WL` | 355 |
+| `D1`, `D2` | 460 |
+| `ADDR` | 625 |
+
+Each delay is the mean over the output's edges in a 45 ns run of the search deck with the gate netlist at tt, from the clock pin to the output at VDD/2, rounded to 5 ps. The same delays serve at every corner. 116 ps of each is in the bridges: 1 ps in the input bridge, 50 ps in `d_cosim`, half of the 90 ps output edge, and about 20 ps by which the input bridge sees the clock late. It samples its input only at the solver's time points, so it sees the clock at the first point past the midpoint, up to one 40 ps step late. In a 45 ns run of the search deck at tt with this wrapper, the mean lag of each group of outputs came within 6 ps of the gate netlist's. D1 and D2 take one figure, while the gate netlist's delay depends on the path through the write-code logic (319 to 625 ps), so single edges differ by up to 166 ps. They only have to settle before the word line rises in P1.
+
+The figures with the sequencer in Icarus stayed within a few millivolts and 0.4% of those with the gate netlist:
+
+| Figure | Gate netlist, `.ci/run` of 02ff6c6 | Sequencer in Icarus, `.ci/run` of 5ce0a72 |
+|---|---|---|
+| `search` margin, tt, ss_cold, sf_cold, fs_hot, ff_hot (mV) | 652.4, 704.3, 647.8, 545.5, 550.4 | 652.1, 705.9, 647.6, 545.3, 552.9 |
+| `search` margin, tt, 1.0 V (mV) | 592.7 | 594.7 |
+| `search` run, each | 10.0 to 10.9 min | 5.8 to 6.3 min |
+| `energy` `per_search` (pJ) | 1.864 | 1.870 |
+
+Every whole-macro run printed `errors = 0`. The search energy rose by 0.007 pJ: 0.003 pJ in P0, 0.001 pJ in P1 and 0.003 pJ in P2 and P3, while the window stayed at 1.212 ns. The sequencer's outputs now come as straight 90 ps ramps, and the figure depends on those edges. With 150 ps edges, in one more `signoff sim` run of the cosimulated deck on 5a3d4bf, it came to 1.861 pJ.
+
+## Logic bench
+
+`signoff sim signoff/tcam.toml logic --corner tt` on commit 5233907 printed `failures = 0` (250,669 checks on the RTL and 252,969 on the gate netlist, of which 2,859 and 2,884 in `sleep_and_wake`) and `unknown_outputs = 0` (42 checks on each). The command took 8.0 s on one core. The `.ci/run` of 5ce0a72 printed the same counts.
+
+In one run of the bench with the phase counter's reset made synchronous, `sleep_and_wake` alone failed.
+
+## Place and route
+
+`signoff sim signoff/tcam.toml flow --corner tt` on commit 8e4705a, with an empty `HOME`, printed the figures below, and the `.ci/run` of 5ce0a72 printed the same. The run took 64 s of wall time and 85 s of CPU time on two threads. Earlier runs of the same configuration printed the same figures.
+
+| Row of the specification | Limit | Figure | Binding path |
+|---|---|---|---|
+| Routed with no violation (`flow_routed`) | 0 | 0 | |
+| Slack at the slow corner (`flow_slack_slow`) | at least 0 ns | 0.169 ns | removal of `RST_N` (setup 0.182 ns, `OP[1]` to `KEY[9]`) |
+| Slack at the fast corner (`flow_slack_fast`) | at least 0 ns | 0.114 ns | hold within the phase counter |
+
+The slow slack of 0.169 ns is 6.8% of the period. The layout is 160.7 um square, with a core of 15,154 um2 at 54% utilisation. It holds 525 cells: 63 flops, 208 logic gates and inverters, 232 buffers from the flow's port buffering and repair, and 22 clock-tree cells.
+
+With the routing tracks on the cells' grid, detailed routing converged in four passes. With a clock-tree buffer every 100 um in place of 50 um, the root buffer drove all 16 leaf buffers.
+
+## Planted faults
+
+In `signoff sim` runs of a copy of 2fc2380 with the charger fault applied, the critical row's margin stayed above its bar (331 to 671 mV at the ten points), so `margin_1v08` alone would pass it. Its latches decided the missing word as a match at 18 of the 20 points with WIN high or low (`wrong` = 2, at ss_cold too), so `mismatch_1v08` catches it as well, and so does `search_corners`, with 26 wrong bits at sf_cold.
+
+The search-line driver fault was caught by `margin_1v08` until it moved to the drawn word's bench, which drives the word's search lines through the same drivers and costs six short runs in place of eleven runs of the critical row. The word's bench measures its line's crossing only when the line crosses, so that the fault fails the decision rather than voiding the run.
