@@ -17,9 +17,11 @@ COSIM := build/cosim/tcam_seq.vvp
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
 REPLICA := build/layout/tcam_replica.gds build/netlists/tcam_replica.spice build/extracted/tcam_replica.spice
 
-.PHONY: all netlists word replica test search clean crossings logic
+ARRAY := build/layout/tcam_array.gds build/netlists/tcam_array.spice
 
-all: netlists word replica $(CASES) $(STATES) $(COSIM)
+.PHONY: all netlists word replica array test search clean crossings logic
+
+all: netlists word replica array $(CASES) $(STATES) $(COSIM)
 
 netlists: $(NETLISTS)
 
@@ -58,7 +60,12 @@ build/netlists/tcam_replica.spice: spice/tcam_replica.spice build/netlists/tcam_
 build/extracted/tcam_replica.spice: build/layout/tcam_replica.gds build/netlists/tcam_replica.spice signoff/tcam_replica.toml
 	signoff extract signoff/tcam_replica.toml tcam_replica -j 2
 
-# drawn array: its schematic for LVS, from the leaf cells up
+# drawn array, rendered into doc/, and its schematic for LVS from the leaf cells up
+array: $(ARRAY)
+
+build/layout/tcam_array.gds: layout/tcam_array.py layout/tcam_word.py layout/tcam_column.py
+	$(PYTHON_EXE) layout/tcam_array.py
+
 ARRAY_LEAVES := $(addprefix build/netlists/,tcam_cell.spice tcam_mlctrl.spice tcam_mlsa.spice tcam_rcell.spice tcam_rctrl.spice tcam_sldrv.spice tcam_wrdrv.spice)
 
 build/netlists/tcam_array.spice: $(ARRAY_LEAVES) spice/tcam_word.spice spice/tcam_replica.spice spice/tcam_array.spice

@@ -80,7 +80,7 @@ vwin WIN 0 {win*vdd}
 .include ../build/benches/search_case.spice
 
 * replica line discharged, window logic reset by MLP
-.ic v(xdut.xarray.xrep.rml)=0 v(xdut.xarray.xrep.xctrl_g)={vdd} v(xdut.xarray.detb)={vdd}
+.ic v(xdut.xarray.xrep_rml)=0 v(xdut.xarray.xrep_xctrl_g)={vdd} v(xdut.xarray.detb)={vdd}
 .ic v(xdut.xarray.crossed)=0 v(xdut.xarray.done)=0 v(xdut.xarray.done_b)={vdd} v(xdut.xarray.ended)={vdd}
 
 * logic rail up, and the array idle

@@ -352,8 +352,21 @@ def main():
 
     os.makedirs("build/layout", exist_ok=True)
     gds = "build/layout/tcam_array.gds"
-    layout.write(gds, pya.SaveLayoutOptions())
-    print(f"wrote {gds}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    layout.write(gds)
+    frame = top.dbbox()
+    print(f"wrote {gds}, {frame.width():.1f} x {frame.height():.1f} um, {frame.area():.0f} um2")
+    picture(gds, "doc/tcam_array.png", frame)
+
+
+def picture(gds, png, frame):
+    # Render the whole array, down to its devices
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_box(frame.enlarged(1.0, 1.0))
+    view.save_image(png, 1400, round(1400 * (frame.height() + 2) / (frame.width() + 2)))
+    print(f"wrote {png}")
 
 
 if __name__ == "__main__":
