@@ -65,3 +65,10 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - A four-bit module with vector ports, behind an ADC and a DAC bridge in `d_cosim` with Icarus, gave no output event, as in the first trial. The module had no `timescale`, so Icarus ran it in whole seconds. The shim advances Icarus in steps of the design's finest precision, so in a run of nanoseconds it never got past time 0 and the logic never saw an input. With `timescale 1ns / 1ps` the same deck gave every output edge. The sequencer's wrapper now sets the timescale, and the RTL is compiled after it.
 - With a `d_cosim` delay of 1 ps, a 25 ns trial of the sequencer behind its bridges printed two "time reversal" errors from the Icarus shim and warnings of an output scheduled with an impossible delay. Icarus runs to the end of each step, and an output more than the delay before that end made `d_cosim` cut the step back. The retried step ended short of the output, so Icarus was ahead of ngspice. The delay is now 50 ps, above the 40 ps step cap of the whole-macro decks, so an output always falls within it and no step is cut. The same trial, the whole-macro runs and `tests/test_cosim.py` print no such message.
 - ngspice cuts `trtol` from 7 to 1 in a deck with any XSPICE device. The first cosimulated energy run at tt gave 1.855 pJ per search, with 0.119 pJ in P2 and P3 against 0.123 pJ in a run of the same deck with `set xtrtol=7`, which gave 1.866 pJ. The search and energy decks now keep 7, as the decks with the gate netlist have it.
+
+## Drawn array
+
+- The first array tiled each row mirrored about the centre lines of its rails (0.16 and 4.9 um). The cells' ties sit 0.05 um off those lines (0.11 and 4.92 um), so the mirrored contacts overlapped into bars and the mirrored pSD and Activ came within reach of the compare stacks: 4,328 CntB.a1, 1,024 pSD.j and 1,024 Gat.d errors. The controller's ties were moved onto the cells' centre lines and the rows are now mirrored about those, so that each pair of rows overlays its ties exactly.
+- The straps of VDDC (the cells) and VDD (the controllers) could not share a well: NWells on two nets must stand 1.8 um apart (NW.b1). The controller was moved 1.1 um further from bit 0, which adds 0.12 fF to each match line (see Runs, Rails).
+- Via landings on the kit gates' pins put Metal1 beside the pins' neighbours (M1.b), and pin positions taken from the cells' LEF fell off the 5 nm grid. Vias onto a pin now use the pin as their landing, and every via centre is on the grid.
+- The ISOB strap stopped 3.3 um short of the top word's gate, whose B input floated. LVS found one net with one gate pair in the layout only.
