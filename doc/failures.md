@@ -69,6 +69,6 @@ Each entry is a failure met while the first cut was designed, with its cause and
 ## Drawn array
 
 - The first array tiled each row mirrored about the centre lines of its rails (0.16 and 4.9 um). The cells' ties sit 0.05 um off those lines (0.11 and 4.92 um), so the mirrored contacts overlapped into bars and the mirrored pSD and Activ came within reach of the compare stacks: 4,328 CntB.a1, 1,024 pSD.j and 1,024 Gat.d errors. The controller's ties were moved onto the cells' centre lines and the rows are now mirrored about those, so that each pair of rows overlays its ties exactly.
-- The straps of VDDC (the cells) and VDD (the controllers) could not share a well: NWells on two nets must stand 1.8 um apart (NW.b1). The controller was moved 1.1 um further from bit 0, which adds 0.12 fF to each match line (see Runs, Rails).
+- The straps of VDDC (the cells) and VDD (the controllers) could not share a well: NWells on two nets must stand 1.8 um apart (NW.b1). The controller was moved 1.1 um further from bit 0, which adds 0.12 fF to each match line (see the run history, Rails).
 - Via landings on the kit gates' pins put Metal1 beside the pins' neighbours (M1.b), and pin positions taken from the cells' LEF fell off the 5 nm grid. Vias onto a pin now use the pin as their landing, and every via centre is on the grid.
 - The ISOB strap stopped 3.3 um short of the top word's gate, whose B input floated. LVS found one net with one gate pair in the layout only.

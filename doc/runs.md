@@ -26,6 +26,19 @@ With eight runs at once each run is slower than alone. A `critical` run at ss_co
 
 The `.ci/run` of b93259b, with the whole-macro benches as plain decks, took 19 minutes on eight cores and about 124 core-minutes by the same count: `critical` 68.2, `search` 31.0, `standby` 5.6, `sleep_rail` 4.2, `race_model` 4.0, `energy` 2.6, `flow` 1.3 minutes on two threads, `logic` 0.1, the planted faults of `tcam.toml` 4.4 and the two drawn configurations 1.1. Every figure that the README and the datasheet give from the run of 5ce0a72 came out the same to the digits given, in the tables of the critical row, the race model, the mismatch spreads and the replica, the rows and design figures of the datasheet, the rail and wake figures, the logic bench's counts, the flow's figures and the areas. The search bench's `margin`, which no row reads, moved by under 0.001 mV (see Whole-macro decks). Most of the 22 core-minutes between the two runs are in `critical`, whose deck did not change, so they are the spread from one run to the next and not a gain of the plain decks.
 
+## Rails
+
+The cells' latches moved onto VDDC and the search-line drivers' output stages onto VSL in 15ddb71, both tied to VDD in the macro. The change is a relabelling of nets, except in the layout, where the cells' well (VDDC) must stand 1.8 um from the controller's well (VDD), so the controller moved 1.1 um further from bit 0 and the match line gained 1.1 um of Metal2. One `signoff sim` run of `critical` at ss_cold (`--samples 0`) and one of `energy` at tt were made on d6205e6, before the change, and on 15ddb71, after it. The runs before the change gave the `.ci/run` figures of 5ce0a72 to every digit given. A rerun of the same deck gives the same digits, so every difference below comes from the 0.12 fF that the longer match line adds (21.70 to 21.82 fF of extracted wiring).
+
+| Figure | d6205e6 | 15ddb71 |
+|---|---|---|
+| `margin_1v08`, ss_cold, 85 C (mV) | 630.81 | 630.35 |
+| `margin_1v08`, ss_cold, -20 C (mV) | 690.82 | 690.51 |
+| `margin_schematic_1v08`, ss_cold, 85 C (mV) | 645.52 | 645.04 |
+| `margin_full_phase_1v08`, ss_cold, 85 C (mV) | 700.16 | 698.93 |
+| window, ss_cold, 85 C (ns) | 1.9505 | 1.9524 |
+| `search_energy`, tt (pJ) | 1.8704 | 1.8713 |
+
 ## Test-charge window
 
 The critical row and the race model at 1.08 V, in the `.ci/run` of 5ce0a72 (extracted rows, WIN high). `window` runs from MLC rising to MLC falling at the controllers, `slack` from the matched line crossing its controllers' static threshold to the MLC fall, and `needed` is the model's 4.75 sigma of a line's crossing plus 3 sigma of the replica's.
