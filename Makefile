@@ -12,14 +12,15 @@ CELLS := tcam_cell tcam_mlctrl tcam_mlsa tcam_sldrv tcam_wrdrv tcam_sleep tcam_r
 NETLISTS := $(CELLS:%=build/netlists/%.spice) build/netlists/tcam_seq.spice
 STATES := build/benches/standby_state.spice
 CASES := build/benches/search_case.spice build/benches/energy_case.spice build/benches/standby_case.spice
+ARRAY_CASE := build/benches/array_case.spice
 COSIM := build/cosim/tcam_seq.vvp
 
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
 REPLICA := build/layout/tcam_replica.gds build/netlists/tcam_replica.spice build/extracted/tcam_replica.spice
 
-.PHONY: all netlists word replica test search clean crossings logic
+.PHONY: all netlists word replica test search clean crossings logic array-corners
 
-all: netlists word replica $(CASES) $(STATES) $(COSIM)
+all: netlists word replica build/netlists/tcam_array.spice $(CASES) $(ARRAY_CASE) $(STATES) $(COSIM)
 
 netlists: $(NETLISTS)
 
@@ -82,6 +83,10 @@ $(COSIM): spice/tcam_seq_cosim.sv rtl/tcam_seq.sv
 build/benches/%_case.spice: tests/cases/%.txt scripts/deck.py scripts/tcam_ref.py
 	$(PYTHON) scripts/deck.py $< --include $@
 
+# stimulus, initial table and expected results of the array bench
+$(ARRAY_CASE): tests/cases/array.txt scripts/array_deck.py scripts/tcam_ref.py
+	$(PYTHON) scripts/array_deck.py $< $@
+
 # initial state of the sequencer's flops for the standby deck
 build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scripts/deck.py scripts/tcam_ref.py
 	$(PYTHON) scripts/deck.py $< --state $@ --seq build/netlists/tcam_seq.spice
@@ -105,6 +110,10 @@ logic: build/syn/tcam_seq.v build/python.stamp
 
 clean:
 	rm -rf build
+
+# array bench at the slow and fast corners, outside CI
+array-corners: all
+	signoff sim signoff/tcam_array.toml array --corner ss_cold,ff_hot --schematic
 
 # block benches at the corner crossings, outside CI
 crossings: all

@@ -173,6 +173,7 @@ The datasheet plots are made by `doc/plots.py` from the run folders of a `signof
 | `flow` | Command: `flow/run.py`, the stock OpenROAD flow (see Sequencer place and route) | `violations`, `slack_slow`, `slack_fast` |
 | `word` (in `signoff/tcam_word.toml`) | The drawn word alone, extracted, every bit cared and matching, behind the array's edge gates and sixteen search-line drivers, with the gate loads of fifteen more words | `cross_time` (ns from MLC rising at the controller to the matched line crossing its controller's threshold, printed only if it crossed), `v_match` at the MLC fall, `wrong` (the latch's decision 0.7 ns after LE falls, with ML pre-discharged again) |
 | `replica` (in `signoff/tcam_replica.toml`) | The drawn replica line alone, extracted, behind the array's edge gates for MLP and MLC and sixteen search-line drivers, with the gate loads of the sixteen words. MLC is high for 1.9 ns | `det_time` (ns from MLC rising at the replica to DETB falling), `v_det` (the line at that instant, mV) and `v_stop` (the line 0.5 ns after MLC falls, mV), printed only if DETB was high before MLC rose |
+| `array` (in `signoff/tcam_array.toml`) | The array alone from its schematic netlist, driven as the sequencer would drive it, with 10 fF of wire and the sequencer's input gate on each MLSO. Sixteen writes at 1 ns a word, then four searches in full slots at 100 MHz (`tests/cases/array.txt`) | `wrong` (wrong stored bits and decisions), and, only if `wrong` is 0, `e_vdd`, `e_vddc` and `e_vsl` (pJ per search from each rail) |
 
 The three whole-macro benches are hand-written decks in the manner of `critical`: title and includes, supplies and source resistances, the macro with its output loads, the clock, sleep, reset and WIN pins, `.tran`, and a control block. What follows from each case file is written by `scripts/deck.py` into `build/benches/KIND_case.spice`, which `make all` builds and the bench includes: the PWL sources of OP, DATA, CARE and WORD, the initial conditions of the stored table, and the expected results as vectors (`search_at`, `want_K` with the 21 outputs of search K, `stored_W` with d1 and d2 of each bit of word W, `stored_at`, and `counted_at` for `energy`). The checks, shared by the three benches in `benches/macro_checks.spice`, loop over that table with `foreach` and `{$w}` substitution in the node names: each search's sixteen match lines at the MLC fall, its outputs 2 ns after the clock edge that ends its slot, and the 512 stored nodes at the end. Each check counts in `errors` until it passes, so an entry of the wrong length or a node that can't be read counts too. `make test` checks that each bench and its include agree (`tests/test_benches.py`): the run lasts as long as the case, every entry has the length that the checks read and is read, and every node that the bench, the checks or the include name exists in the netlists of the run, with word 0 and the replica line as extracted.
 
@@ -185,6 +186,29 @@ Every deck starts from initial conditions on its storage nodes, without an opera
 Block benches in `benches/blocks/` cover the sleep header at 400 MHz (`sleep_rail`) and through a wake (`sleep_wake`), and one column of write drivers and cells (`write`). They run through `make crossings`, and `sleep_rail` is also a bench of `signoff/tcam.toml` (see Sleep, wake and power-up).
 
 Instance lines with more than 99 nodes carry their supplies first. ngspice 45 can read a later node as a parameter of the same name (`VDD` against `vdd`), which left the first cut's word supply floating. `scripts/netlist_nodes.py` finds such nodes, and `make test` runs it on every netlist and deck, and checks every pin of the hand-written array and macro against its net.
+
+### Array bench
+
+`benches/array.sp` runs `tcam_array` on its own, from the schematic netlist `build/netlists/tcam_array.spice` that `make all` writes, so the array can be judged before its layout is drawn. Each line that the sequencer drives (SEI, WEI, MLPI, MLCI, LEI, WLI, KEY, D1 and D2) comes from a PWL source through 1 kOhm with 100 ps edges, and SLEEP, RST_N and WIN are held by their sources. VDD, VDDC and VSL each have a source of their own, so the bench gives the search energy of each rail. Each MLSO carries 10 fF of wire and the gate that the sequencer's gate netlist puts on it (`sg13g2_mux2_1` or `sg13g2_nor2_1`), fed from a fourth source.
+
+The case writes a different word into each of the sixteen addresses and then searches four times, back to back. Every word misses the key 1010010111000011 in exactly one bit, each in a different position, so that key misses all sixteen words by one bit, and that key with the bit of word 0, 9 or 15 flipped matches that word alone. Words 6 and 11 hold the never-match state in their missing bit, and all words but 0 and 8 hold x bits. Every latch starts at the opposite level of what its write stores, so each of the 512 stored nodes must flip.
+
+A write does not need the sequencer's 10 ns slot, since a cell flips within about 0.2 ns of its word line rising. The bench writes one word every nanosecond. The D codes change at the start of that nanosecond, the word line is raised 0.25 ns later and held for 0.5 ns, and the codes are held for 0.25 ns after it falls. WE rises 0.5 ns ahead of the first codes, because its gate drives all sixteen write drivers and takes about 0.6 ns to rise. The cadence was chosen from runs of the writes alone with the same split of 1:2:1. At tt every bit was written at 0.45 ns a word and none at 0.4 ns, where the word line's 0.2 ns pulse no longer reached the cells, so the bench runs at about twice the shortest cadence that worked. At ss_cold the shortest that worked was 0.7 ns (0.6 ns failed), and at ff_hot 0.4 ns still worked.
+
+The searches follow in full slots, with each line switching at the sequencer's delay after its clock edge at tt (see Sequencer in cosimulation). The bench reads every MLSO at the edge that ends its slot, when the sequencer's match register takes it, and the 512 stored nodes at the end. `wrong` counts every decision and stored level on the wrong side of VDD/2, and a node that can't be read counts as wrong too. The energy of each rail is its source's charge over the four search slots, times VDD, per search.
+
+`scripts/array_deck.py` writes `build/benches/array_case.spice` from the case (`make all`): the PWL sources, the initial conditions of the latches, the expected decisions and stored levels, and the list of the 512 stored nodes that the deck reads. These node names are in that file alone. When the drawn array is extracted, `--flat` gives them the extraction's flat names (`xdut.xw3_x5_d1`).
+
+| Figure (`signoff sim signoff/tcam_array.toml array --schematic`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `wrong` | 0 | 0 | 0 |
+| `e_vdd` (pJ) | 1.098 | 0.916 | 1.308 |
+| `e_vsl` (pJ) | 0.097 | 0.073 | 0.130 |
+| `e_vddc` (pJ) | 0.00015 | 0.00001 | 0.0094 |
+
+The tt run took 3.1 minutes on one core. Most of `e_vsl` comes from the first search, in which SE rises after the writes and one line of every column charges (0.31 pJ at tt, against 0.006 to 0.038 pJ in the three searches that follow). The row `array_wrong` judges the bench at tt. Run the other two corners, outside CI, with:
+
+    make array-corners
 
 ### Sequencer in cosimulation
 
