@@ -94,6 +94,7 @@ The datasheet plots are made by `doc/plots.py` from the run folders of a `signof
 | `flow` | Routing violations and slack of the sequencer (`flow_routed`, `flow_slack_slow`, `flow_slack_fast`) | `signoff/tcam.toml`, `make flow` |
 | `word` | Crossing time and decision of the drawn word's matched line (`cross_time`, `match_decision`) | `signoff/tcam_word.toml` |
 | `replica` | Detector time of the drawn replica line (`det_time`) | `signoff/tcam_replica.toml` |
+| `array` | The drawn array alone, extracted: sixteen writes at 1 ns a word and four searches at 100 MHz, with each rail's search energy (`array_wrong`) | `signoff/tcam_array.toml`, `make array-corners` |
 | `sleep_wake`, `write` | The sleep header through a wake, and one column of write drivers and cells | `make crossings` |
 
 The three whole-macro benches are plain decks. What follows from each case file in `tests/cases/` is written by `scripts/deck.py` into `build/benches/KIND_case.spice`, which the deck includes: the command sources, the initial conditions of the stored table, and the expected results as vectors. The checks in `benches/macro_checks.spice` loop over that table, reading each search's match lines and outputs and the 512 stored nodes at the end, and each counts in `errors` until it passes, so an entry of the wrong length or a node that cannot be read counts too. `make test` checks that each bench and its include agree. Every deck starts from initial conditions on its storage nodes, without an operating point. SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck takes its sleep current with the logic's rail empty and while the VDD current is still falling, so both parts are upper bounds.
