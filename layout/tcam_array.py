@@ -4,6 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tcam_word as word  # noqa: E402
+import tcam_column as column  # noqa: E402
 from tcam_word import layout, pya, METAL1, VIA1, METAL2, VIA2, METAL3, NWELL  # noqa: E402
 
 VIA3 = layout.layer(49, 0)
@@ -31,6 +32,12 @@ ISOB_LEFT = GATE_X + 0.975
 VSS_LEFT = -1.6
 VDDC_LEFT = -1.0
 EDGE_LEFT = -6.6
+
+# Bit columns below the rows: search-line and write drivers, bit i under bit i of every word
+COLUMN_TOP = 0.0
+COLUMN_BOTTOM = COLUMN_TOP - column.HEIGHT
+VSL_BUS = 1.2        # Metal4 over the columns: the sixteen SL stages draw their charge from it at once
+ISOB_RUN = -3.0      # ISOB's Metal4 run to the left edge, below the VSL bus
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -157,6 +164,48 @@ def draw_left_straps(top, rails, bottom):
     label(top, METAL2, "VDDC", VDDC_LEFT, min(rails["VDDC"]))
     label(top, METAL2, "VSS", VSS_LEFT, min(rails["VSS"]))
     label(top, METAL2, "VDD", VDD_LEFT, top_y - 1.0)
+
+
+def draw_columns(top, bottom, exits, track_y):
+    """Sixteen bit columns under the rows, their supplies to the straps and their inputs to the bottom"""
+    cell, pins = column.draw_column(layout)
+    for index in range(word.BITS):
+        x = (word.BITS - 1 - index) * word.BIT
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, COLUMN_BOTTOM)))
+        # KEY, D1 and D2 down to the bottom edge on Metal2
+        for pin in ("KEY", "D1", "D2"):
+            _, px, py = pins[pin]
+            box(top, METAL2, x + px - 0.1, bottom, x + px + 0.1, COLUMN_BOTTOM + 0.3)
+            label(top, METAL2, f"{pin}_{index}", x + px, bottom + 0.2)
+
+    def at(pin):
+        return COLUMN_BOTTOM + pins[pin][2]
+
+    # Supply rails to the left straps: both VSS rails to the VSS strap, both VDD rails to VDD
+    for rail, strap in (("VSS0", VSS_LEFT), ("VSS2", VSS_LEFT), ("VDD1", VDD_LEFT), ("VDD3", VDD_LEFT)):
+        _, low, high = getattr(column, rail)
+        box(top, METAL1, strap - 0.3, COLUMN_BOTTOM + low, 0.0, COLUMN_BOTTOM + high)
+        via(top, 1, strap, COLUMN_BOTTOM + (low + high) / 2)
+
+    # SE and WE from the gate block's channel: down on Metal2, then onto the columns' Metal1 tracks
+    for net, track in (("se", column.S_TRACKS["SE"]), ("we", column.W2_TRACKS["WE"])):
+        x, y = exits[net], COLUMN_BOTTOM + track
+        vertical(top, METAL2, x, y, track_y[net])
+        via(top, 2, x, track_y[net], pads="none")
+        via(top, 1, x, y)
+        horizontal(top, METAL1, y, BITS_END - 0.2, x)
+
+    # VSL: the columns' Metal2 track strapped to a Metal4 bus at every column edge but the last,
+    # whose Metal3 would meet the channel
+    y = at("VSL")
+    box(top, METAL4, -0.5, y - VSL_BUS / 2, BITS_END - 2.0, y + VSL_BUS / 2)
+    box(top, METAL2, -0.3, y - 0.15, 0.0, y + 0.15)
+    for index in range(word.BITS):
+        x = index * word.BIT
+        via(top, 2, x, y, pads="upper")
+        via(top, 3, x, y, pads="none")
+    label(top, METAL4, "VSL", 0.0, y)
+    return {"VSS": COLUMN_BOTTOM + column.VSS0[0], "VDD": COLUMN_BOTTOM + column.VDD3[0]}
 
 
 def draw_right_straps(top, rails, x, bottom, places):
@@ -324,10 +373,11 @@ def main():
         x0 += 0.05
     origin, gate_rails, track_y, gates_right = draw_gate_block(top, x0, strips, exits)
 
-    bottom = origin - 2.0
+    bottom = min(origin - 2.0, COLUMN_BOTTOM - 0.5)
     draw_gate_pins(top, x0, origin, bottom)
     draw_word_line_gates(top, places)
     draw_left_straps(top, rails, bottom)
+    column_rails = draw_columns(top, bottom, exits, track_y)
     right = draw_right_straps(top, rails, max(gates_right, ROW_END + 0.5), bottom, places)
 
     # Gate row rails to the right straps, and VDD across the bottom on Metal4
@@ -341,13 +391,21 @@ def main():
         via(top, 3, x, bottom)
     horizontal(top, METAL4, bottom, VDD_LEFT, vdd_right)
 
-    # ISOB to the left edge on Metal4, up the strap to every word-line gate
+    # The columns' far ends too: their top VDD rail above the gate block, their bottom VSS rail below it
+    for net, strap in (("VDD", vdd_right), ("VSS", vss_right)):
+        y = column_rails[net]
+        box(top, METAL1, BITS_END - 0.2, y - 0.16, strap + 0.3, y + 0.16)
+        via(top, 1, strap, y)
+
+    # ISOB down below the VSL bus and across to the left edge on Metal4, up the strap to every
+    # word-line gate
     y = track_y["ISOB"]
     via(top, 3, exits["ISOB"], y, pads="none")
-    horizontal(top, METAL4, y, ISOB_LEFT, exits["ISOB"])
-    via(top, 3, ISOB_LEFT, y)
-    via(top, 2, ISOB_LEFT, y)
-    vertical(top, METAL2, ISOB_LEFT, y, row_y(WORDS, VSS_CENTRE) + 1.65)
+    vertical(top, METAL4, exits["ISOB"], ISOB_RUN, y)
+    horizontal(top, METAL4, ISOB_RUN, ISOB_LEFT, exits["ISOB"])
+    via(top, 3, ISOB_LEFT, ISOB_RUN)
+    via(top, 2, ISOB_LEFT, ISOB_RUN)
+    vertical(top, METAL2, ISOB_LEFT, ISOB_RUN, row_y(WORDS, VSS_CENTRE) + 1.65)
     label(top, METAL3, "ISOB", exits["ISOB"], y)
 
     os.makedirs("build/layout", exist_ok=True)
