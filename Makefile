@@ -18,7 +18,7 @@ COSIM := build/cosim/tcam_seq.vvp
 WORD := build/layout/tcam_word.gds build/netlists/tcam_word.spice build/netlists/tcam_word_schematic.spice
 REPLICA := build/layout/tcam_replica.gds build/netlists/tcam_replica.spice build/extracted/tcam_replica.spice
 
-ARRAY := build/layout/tcam_array.gds build/netlists/tcam_array.spice
+ARRAY := build/layout/tcam_array.gds build/netlists/tcam_array.spice build/extracted/tcam_array.spice
 
 .PHONY: all netlists word replica array test search clean crossings logic array-corners
 
@@ -69,6 +69,9 @@ build/layout/tcam_array.gds: layout/tcam_array.py layout/tcam_word.py layout/tca
 
 ARRAY_LEAVES := $(addprefix build/netlists/,tcam_cell.spice tcam_mlctrl.spice tcam_mlsa.spice tcam_rcell.spice tcam_rctrl.spice tcam_sldrv.spice tcam_wrdrv.spice)
 
+build/extracted/tcam_array.spice: build/layout/tcam_array.gds build/netlists/tcam_array.spice signoff/tcam_array.toml
+	signoff extract signoff/tcam_array.toml tcam_array -j 2
+
 build/netlists/tcam_array.spice: $(ARRAY_LEAVES) spice/tcam_word.spice spice/tcam_replica.spice spice/tcam_array.spice
 	cat $(ARRAY_LEAVES) spice/tcam_word.spice spice/tcam_replica.spice spice/tcam_array.spice > $@
 
@@ -92,7 +95,7 @@ build/benches/%_case.spice: tests/cases/%.txt scripts/deck.py scripts/tcam_ref.p
 
 # stimulus, initial table and expected results of the array bench
 $(ARRAY_CASE): tests/cases/array.txt scripts/array_deck.py scripts/tcam_ref.py
-	$(PYTHON) scripts/array_deck.py $< $@
+	$(PYTHON) scripts/array_deck.py --flat $< $@
 
 # initial state of the sequencer's flops for the standby deck
 build/benches/%_state.spice: tests/cases/%.txt build/netlists/tcam_seq.spice scripts/deck.py scripts/tcam_ref.py
@@ -120,7 +123,7 @@ clean:
 
 # array bench at the slow and fast corners, outside CI
 array-corners: all
-	signoff sim signoff/tcam_array.toml array --corner ss_cold,ff_hot --schematic
+	signoff sim signoff/tcam_array.toml array --corner ss_cold,ff_hot
 
 # block benches at the corner crossings, outside CI
 crossings: all

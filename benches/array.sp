@@ -4,6 +4,9 @@ Array write and search
 
 .param vdd=1.2
 .param r_input=1k
+* idle: how long the array is held idle after the case, s; above 0, the run reads each rail's leakage
+.param idle=0
+.csparam idle={idle}
 
 * feed each rail from its own source
 vvdd vdd_array 0 {vdd}
@@ -75,7 +78,12 @@ xload_15 load_15 MLSO_15 vss vss vdd_logic vss sg13g2_mux2_1
 let words = vector(16)
 * save the rail currents, outputs and stored nodes
 save vvdd#branch vvddc#branch vvsl#branch vdd_array MLSO_0 MLSO_1 MLSO_2 MLSO_3 MLSO_4 MLSO_5 MLSO_6 MLSO_7 MLSO_8 MLSO_9 MLSO_10 MLSO_11 MLSO_12 MLSO_13 MLSO_14 MLSO_15 $stored_nodes
-run
+if idle > 0
+  let tstop = 58.5e-9 + idle
+  tran 100p $&tstop 0 40p uic
+else
+  run
+end
 
 * find the decision level
 meas tran vdd_level find v(vdd_array) at=1n
@@ -120,6 +128,26 @@ if wrong eq 0
   print e_vdd e_vddc e_vsl
 else
   echo array: wrong bits in the run, so no energy is given
+end
+
+* each rail's leakage in the idle time after the case: 20 to 40 ns in, and its last two quarters
+if idle > 0
+  let end_case = 58.5e-9
+  foreach rail vdd vddc vsl
+    let t1 = end_case + 20e-9
+    let t2 = end_case + 40e-9
+    meas tran early_{$rail} avg i(v{$rail}) from=$&t1 to=$&t2
+    let t1 = end_case + 0.5*idle
+    let t2 = end_case + 0.75*idle
+    meas tran third_{$rail} avg i(v{$rail}) from=$&t1 to=$&t2
+    let t1 = end_case + 0.75*idle
+    let t2 = end_case + idle
+    meas tran last_{$rail} avg i(v{$rail}) from=$&t1 to=$&t2
+    let leak_{$rail}_na = -1e9*last_{$rail}
+    let early_{$rail}_na = -1e9*early_{$rail}
+    let third_{$rail}_na = -1e9*third_{$rail}
+    print leak_{$rail}_na early_{$rail}_na third_{$rail}_na
+  end
 end
 .endc
 

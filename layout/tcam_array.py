@@ -423,7 +423,7 @@ def picture(gds, png, frame):
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
     view.zoom_box(frame.enlarged(1.0, 1.0))
-    view.save_image(png, 1400, round(1400 * (frame.height() + 2) / (frame.width() + 2)))
+    view.save_image(png, 1000, round(1000 * (frame.height() + 2) / (frame.width() + 2)))
     print(f"wrote {png}")
 
 

@@ -189,7 +189,7 @@ def top_scope(name):
 
 def netlists(name):
     """The netlists of a run: hand-written, schematic and, for the drawn cells, extracted."""
-    paths = [ROOT / "spice" / "tcam16x16.spice", ROOT / "spice" / "tcam_array.spice",
+    paths = [ROOT / "spice" / "tcam16x16.spice", ROOT / "build" / "extracted" / "tcam_array.spice",
              ROOT / "build" / "netlists" / "tcam_word_schematic.spice",
              ROOT / "build" / "extracted" / "tcam_word.spice", ROOT / "build" / "extracted" / "tcam_replica.spice"]
     paths += [ROOT / "build" / "netlists" / f"{cell}.spice"
@@ -298,8 +298,8 @@ def test_every_node_exists(name):
     for source in re.findall(r"\b(\w+)#branch", text):
         assert source.lower() in {line.split()[0].lower() for line in text.splitlines() if line[:1].lower() == "v"}
     # the checks read every word's line and every stored node
-    assert len([node for node in nodes if re.fullmatch(r"xdut\.xarray\.xw\d+\.x\d+[._]d[12]", node)]) == 512
-    assert len([node for node in nodes if re.fullmatch(r"xdut\.xarray\.xw\d+\.ml", node)]) == 16
+    assert len([node for node in nodes if re.fullmatch(r"xdut\.xarray\.xw\d+_x\d+_d[12]", node)]) == 512
+    assert len([node for node in nodes if re.fullmatch(r"xdut\.xarray\.xw\d+_ml", node)]) == 16
 
 
 def test_node_check_known_answers():

@@ -72,3 +72,4 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - The straps of VDDC (the cells) and VDD (the controllers) could not share a well: NWells on two nets must stand 1.8 um apart (NW.b1). The controller was moved 1.1 um further from bit 0, which adds 0.12 fF to each match line (see the run history, Rails).
 - Via landings on the kit gates' pins put Metal1 beside the pins' neighbours (M1.b), and pin positions taken from the cells' LEF fell off the 5 nm grid. Vias onto a pin now use the pin as their landing, and every via centre is on the grid.
 - The ISOB strap stopped 3.3 um short of the top word's gate, whose B input floated. LVS found one net with one gate pair in the layout only.
+- The VSL bus's first via stack sat on the left end of the columns' Metal2 track, where Via2 needs a Metal2 end cap (V2.c1). The track now runs 0.3 um past the left column.
