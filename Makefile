@@ -121,9 +121,11 @@ logic: build/syn/tcam_seq.v build/python.stamp
 clean:
 	rm -rf build
 
-# array bench at the slow and fast corners, outside CI
+# array bench at the slow and fast corners, outside CI; at ff_hot the array is then held idle
+# for 200 ns and each rail's leakage read over the last 50 ns
 array-corners: all
-	signoff sim signoff/tcam_array.toml array --corner ss_cold,ff_hot
+	signoff sim signoff/tcam_array.toml array --corner ss_cold
+	signoff sim signoff/tcam_array.toml array --corner ff_hot --at idle=200e-9
 
 # block benches at the corner crossings, outside CI
 crossings: all

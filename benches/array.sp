@@ -114,10 +114,11 @@ end
 let wrong = wrong + (n ne 512) + (length(stored_want) ne 512)
 print wrong
 
-* take each rail's energy per search over the search slots
-let searches = length(search_at)
-let from = search_at[0]
-let to = search_at[searches - 1] + 10e-9
+* take each rail's energy per search over the search slots after the first, in which SE rises
+* after the writes and one line of every column charges
+let searches = length(search_at) - 1
+let from = search_at[1]
+let to = search_at[searches] + 10e-9
 meas tran q_vdd integ i(vvdd) from=$&from to=$&to
 meas tran q_vddc integ i(vvddc) from=$&from to=$&to
 meas tran q_vsl integ i(vvsl) from=$&from to=$&to
@@ -130,13 +131,13 @@ else
   echo array: wrong bits in the run, so no energy is given
 end
 
-* each rail's leakage in the idle time after the case: 20 to 40 ns in, and its last two quarters
+* each rail's leakage in the idle time after the case: its first 20 ns, and its last two quarters,
+* of which the last gives the figure and the one before shows how far it has settled
 if idle > 0
   let end_case = 58.5e-9
   foreach rail vdd vddc vsl
-    let t1 = end_case + 20e-9
-    let t2 = end_case + 40e-9
-    meas tran early_{$rail} avg i(v{$rail}) from=$&t1 to=$&t2
+    let t2 = end_case + 20e-9
+    meas tran first_{$rail} avg i(v{$rail}) from=$&end_case to=$&t2
     let t1 = end_case + 0.5*idle
     let t2 = end_case + 0.75*idle
     meas tran third_{$rail} avg i(v{$rail}) from=$&t1 to=$&t2
@@ -144,9 +145,9 @@ if idle > 0
     let t2 = end_case + idle
     meas tran last_{$rail} avg i(v{$rail}) from=$&t1 to=$&t2
     let leak_{$rail}_na = -1e9*last_{$rail}
-    let early_{$rail}_na = -1e9*early_{$rail}
+    let first_{$rail}_na = -1e9*first_{$rail}
     let third_{$rail}_na = -1e9*third_{$rail}
-    print leak_{$rail}_na early_{$rail}_na third_{$rail}_na
+    print leak_{$rail}_na first_{$rail}_na third_{$rail}_na
   end
 end
 .endc

@@ -34,10 +34,11 @@ VDDC_LEFT = -1.0
 EDGE_LEFT = -6.6
 
 # Bit columns below the rows: search-line and write drivers, bit i under bit i of every word
-COLUMN_TOP = 0.0
+# The columns stand 0.3 um below the replica row, so that a dummy match line fits between them
+COLUMN_TOP = -0.3
 COLUMN_BOTTOM = COLUMN_TOP - column.HEIGHT
 VSL_BUS = 1.2        # Metal4 over the columns: the sixteen SL stages draw their charge from it at once
-ISOB_RUN = -3.0      # ISOB's Metal4 run to the left edge, below the VSL bus
+ISOB_RUN = COLUMN_TOP - 3.0  # ISOB's Metal4 run to the left edge, below the VSL bus
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -181,6 +182,12 @@ def draw_columns(top, bottom, exits, track_y):
     def at(pin):
         return COLUMN_BOTTOM + pins[pin][2]
 
+    # Outputs up across the gap to the replica row's Metal3
+    for index in range(word.BITS):
+        for name in column.OUTPUTS:
+            x = (word.BITS - 1 - index) * word.BIT + pins[name][1]
+            box(top, METAL3, x - 0.1, COLUMN_TOP - 0.2, x + 0.1, 0.2)
+
     # Supply rails to the left straps: both VSS rails to the VSS strap, both VDD rails to VDD
     for rail, strap in (("VSS0", VSS_LEFT), ("VSS2", VSS_LEFT), ("VDD1", VDD_LEFT), ("VDD3", VDD_LEFT)):
         _, low, high = getattr(column, rail)
@@ -206,6 +213,14 @@ def draw_columns(top, bottom, exits, track_y):
         via(top, 3, x, y, pads="none")
     label(top, METAL4, "VSL", 0.0, y)
     return {"VSS": COLUMN_BOTTOM + column.VSS0[0], "VDD": COLUMN_BOTTOM + column.VDD3[0]}
+
+
+def draw_dummy_match_line(top):
+    """A Metal2 line on VSS below the replica row, where a word's neighbour across the shared VSS
+    rail has its match line: the replica's line is then bordered like a word's whose neighbour
+    is a missing line. It runs along the bits and joins the VSS strap."""
+    low, high = 2 * VSS_CENTRE - word.ML_TRACK[1], 2 * VSS_CENTRE - word.ML_TRACK[0]
+    box(top, METAL2, VSS_LEFT - 0.1, low, BITS_END, high)
 
 
 def draw_right_straps(top, rails, x, bottom, places):
@@ -378,6 +393,7 @@ def main():
     draw_word_line_gates(top, places)
     draw_left_straps(top, rails, bottom)
     column_rails = draw_columns(top, bottom, exits, track_y)
+    draw_dummy_match_line(top)
     right = draw_right_straps(top, rails, max(gates_right, ROW_END + 0.5), bottom, places)
 
     # Gate row rails to the right straps, and VDD across the bottom on Metal4

@@ -195,61 +195,71 @@ cmld15 mld15 vss {ml_wire}
 cmlso0 mlso0 vss 10f
 cmlso1 mlso1 vss 10f
 
-* wire loads as in the array, with the gates of 14 more words on each search line
-csl0 sl0 vss {11f + 14*cg_stack}
-cslb0 slb0 vss {11f + 14*cg_stack}
+* wire loads of the drawn array (C-only extraction of tcam_array), less the wiring inside the
+* drawn rows of this bench; with the gates of 14 more words on each search line
+csl0 sl0 vss {23.1f + 14*cg_stack}
+cslb0 slb0 vss {23.1f + 14*cg_stack}
 ckey0 key0 vss 10f
-csl1 sl1 vss {11f + 14*cg_stack}
-cslb1 slb1 vss {11f + 14*cg_stack}
+csl1 sl1 vss {23.1f + 14*cg_stack}
+cslb1 slb1 vss {23.1f + 14*cg_stack}
 ckey1 key1 vss 10f
-csl2 sl2 vss {11f + 14*cg_stack}
-cslb2 slb2 vss {11f + 14*cg_stack}
+csl2 sl2 vss {23.1f + 14*cg_stack}
+cslb2 slb2 vss {23.1f + 14*cg_stack}
 ckey2 key2 vss 10f
-csl3 sl3 vss {11f + 14*cg_stack}
-cslb3 slb3 vss {11f + 14*cg_stack}
+csl3 sl3 vss {23.1f + 14*cg_stack}
+cslb3 slb3 vss {23.1f + 14*cg_stack}
 ckey3 key3 vss 10f
-csl4 sl4 vss {11f + 14*cg_stack}
-cslb4 slb4 vss {11f + 14*cg_stack}
+csl4 sl4 vss {23.1f + 14*cg_stack}
+cslb4 slb4 vss {23.1f + 14*cg_stack}
 ckey4 key4 vss 10f
-csl5 sl5 vss {11f + 14*cg_stack}
-cslb5 slb5 vss {11f + 14*cg_stack}
+csl5 sl5 vss {23.1f + 14*cg_stack}
+cslb5 slb5 vss {23.1f + 14*cg_stack}
 ckey5 key5 vss 10f
-csl6 sl6 vss {11f + 14*cg_stack}
-cslb6 slb6 vss {11f + 14*cg_stack}
+csl6 sl6 vss {23.1f + 14*cg_stack}
+cslb6 slb6 vss {23.1f + 14*cg_stack}
 ckey6 key6 vss 10f
-csl7 sl7 vss {11f + 14*cg_stack}
-cslb7 slb7 vss {11f + 14*cg_stack}
+csl7 sl7 vss {23.1f + 14*cg_stack}
+cslb7 slb7 vss {23.1f + 14*cg_stack}
 ckey7 key7 vss 10f
-csl8 sl8 vss {11f + 14*cg_stack}
-cslb8 slb8 vss {11f + 14*cg_stack}
+csl8 sl8 vss {23.1f + 14*cg_stack}
+cslb8 slb8 vss {23.1f + 14*cg_stack}
 ckey8 key8 vss 10f
-csl9 sl9 vss {11f + 14*cg_stack}
-cslb9 slb9 vss {11f + 14*cg_stack}
+csl9 sl9 vss {23.1f + 14*cg_stack}
+cslb9 slb9 vss {23.1f + 14*cg_stack}
 ckey9 key9 vss 10f
-csl10 sl10 vss {11f + 14*cg_stack}
-cslb10 slb10 vss {11f + 14*cg_stack}
+csl10 sl10 vss {23.1f + 14*cg_stack}
+cslb10 slb10 vss {23.1f + 14*cg_stack}
 ckey10 key10 vss 10f
-csl11 sl11 vss {11f + 14*cg_stack}
-cslb11 slb11 vss {11f + 14*cg_stack}
+csl11 sl11 vss {23.1f + 14*cg_stack}
+cslb11 slb11 vss {23.1f + 14*cg_stack}
 ckey11 key11 vss 10f
-csl12 sl12 vss {11f + 14*cg_stack}
-cslb12 slb12 vss {11f + 14*cg_stack}
+csl12 sl12 vss {23.1f + 14*cg_stack}
+cslb12 slb12 vss {23.1f + 14*cg_stack}
 ckey12 key12 vss 10f
-csl13 sl13 vss {11f + 14*cg_stack}
-cslb13 slb13 vss {11f + 14*cg_stack}
+csl13 sl13 vss {23.1f + 14*cg_stack}
+cslb13 slb13 vss {23.1f + 14*cg_stack}
 ckey13 key13 vss 10f
-csl14 sl14 vss {11f + 14*cg_stack}
-cslb14 slb14 vss {11f + 14*cg_stack}
+csl14 sl14 vss {23.1f + 14*cg_stack}
+cslb14 slb14 vss {23.1f + 14*cg_stack}
 ckey14 key14 vss 10f
-csl15 sl15 vss {11f + 14*cg_stack}
-cslb15 slb15 vss {11f + 14*cg_stack}
+csl15 sl15 vss {23.1f + 14*cg_stack}
+cslb15 slb15 vss {23.1f + 14*cg_stack}
 ckey15 key15 vss 10f
-cmlp mlp vss 11f
-cmlc mlc vss 11f
-cle le vss 11f
-cse se vss 16f
-cwl0 wl0 vss 16f
-cwl1 wl1 vss 16f
+* MLP 39.2, MLC 35.9 and LE 40.8 fF in the array, less 1.7, 1.7 and 2.4 fF inside each drawn word
+* and 1.1 and 1.5 fF of MLP and MLC inside the replica; SE is all in the driver row and the
+* gate block's channel. A word line has 11.8 fF, of which 11.1 fF is inside the drawn word.
+cmlp mlp vss 34.8f
+cmlc mlc vss 31.0f
+cle le vss 36.0f
+cse se vss 44.8f
+cwl0 wl0 vss 0.7f
+cwl1 wl1 vss 0.7f
+* window latch nets in the gate block's channel; DETB less its 0.7 fF inside the replica
+cdetb detb vss 4.4f
+ccrossed crossed vss 3.7f
+cdone done vss 4.9f
+cdone_b done_b vss 6.4f
+cended ended vss 3.3f
 
 * stored words
 .ic v(xw0.x0_d1)=0 v(xw0.x0_d1b)={vdd} v(xw0.x0_d2)={vdd} v(xw0.x0_d2b)=0
