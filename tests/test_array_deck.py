@@ -83,7 +83,7 @@ def test_case_needs_its_kind(tmp_path):
 
 def test_bench_takes_the_current_include(monkeypatch):
     monkeypatch.chdir(ROOT)
-    made = array_deck.include(array_deck.Case(Path("tests") / "cases" / "array.txt"))
+    made = array_deck.include(array_deck.Case(Path("tests") / "cases" / "array.txt"), flat=True)
     built = ROOT / "build" / "benches" / "array_case.spice"
     assert built.exists() and built.read_text() == made, "build/benches is stale; run make all"
     bench = (ROOT / "benches" / "array.sp").read_text()
