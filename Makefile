@@ -121,11 +121,16 @@ logic: build/syn/tcam_seq.v build/python.stamp
 clean:
 	rm -rf build
 
-# array bench at the slow and fast corners, outside CI; at ff_hot the array is then held idle
-# for 200 ns and each rail's leakage read over the last 50 ns
+# array bench at the slow and fast corners, outside CI. At ss_cold the drawn array takes more
+# than 1 ns a write, so it writes at 2 ns a word; at ff_hot the array is held idle for 200 ns
+# after the case and each rail's leakage read over the last 50 ns.
+# Each run's log is kept in build/array-corners.
 array-corners: all
-	signoff sim signoff/tcam_array.toml array --corner ss_cold
+	@mkdir -p build/array-corners
+	signoff sim signoff/tcam_array.toml array --corner ss_cold --at write_ns=2
+	cp build/signoff/tcam_array.sim.array/spec/array/ss_cold*/run.log build/array-corners/ss_cold.log
 	signoff sim signoff/tcam_array.toml array --corner ff_hot --at idle=200e-9
+	cp build/signoff/tcam_array.sim.array/spec/array/ff_hot*/run.log build/array-corners/ff_hot.log
 
 # block benches at the corner crossings, outside CI
 crossings: all

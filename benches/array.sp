@@ -4,8 +4,11 @@ Array write and search
 
 .param vdd=1.2
 .param r_input=1k
-* idle: how long the array is held idle after the case, s; above 0, the run reads each rail's leakage
+* write_ns: the write cadence, ns a word; idle: how long the array is held idle after the case,
+* s, and above 0 the run reads each rail's leakage
+.param write_ns=1
 .param idle=0
+.csparam write_ns={write_ns}
 .csparam idle={idle}
 
 * feed each rail from its own source
@@ -71,19 +74,16 @@ xload_15 load_15 MLSO_15 vss vss vdd_logic vss sg13g2_mux2_1
 .include ../build/benches/array_case.spice
 
 * The internal step is capped at 40 ps, as in the whole-macro decks. With 100 ps steps their
-* solver settled idle cells on the other state at a word-line edge.
+* solver settled idle cells on the other state at a word-line edge. The line below gives the run
+* at the default write_ns and idle; the control block runs it for the given ones.
 .tran 100p 58.5n 0 40p uic
 
 .control
 let words = vector(16)
 * save the rail currents, outputs and stored nodes
 save vvdd#branch vvddc#branch vvsl#branch vdd_array MLSO_0 MLSO_1 MLSO_2 MLSO_3 MLSO_4 MLSO_5 MLSO_6 MLSO_7 MLSO_8 MLSO_9 MLSO_10 MLSO_11 MLSO_12 MLSO_13 MLSO_14 MLSO_15 $stored_nodes
-if idle > 0
-  let tstop = 58.5e-9 + idle
-  tran 100p $&tstop 0 40p uic
-else
-  run
-end
+let tstop = end_at + idle
+tran 100p $&tstop 0 40p uic
 
 * find the decision level
 meas tran vdd_level find v(vdd_array) at=1n
@@ -134,7 +134,7 @@ end
 * each rail's leakage in the idle time after the case: its first 20 ns, and its last two quarters,
 * of which the last gives the figure and the one before shows how far it has settled
 if idle > 0
-  let end_case = 58.5e-9
+  let end_case = end_at
   foreach rail vdd vddc vsl
     let t2 = end_case + 20e-9
     meas tran first_{$rail} avg i(v{$rail}) from=$&end_case to=$&t2

@@ -12,16 +12,16 @@ EDGE_NS = 0.1
 SLOT_NS = 10.0
 CYCLE_NS = 2.5
 
-# A word is written every WRITE_NS, well inside the sequencer's slot. Its codes change first,
-# and its word line rises SETUP_NS later for PULSE_NS. At tt the writes still worked at
-# 0.45 ns a word and failed at 0.4 ns, so this cadence is about twice the shortest.
-# WE rises ahead of the first codes, since its gate drives all sixteen write drivers and
-# takes about 0.6 ns at tt.
-WE_NS = 0.5
-LEAD_NS = 1.0
-WRITE_NS = 1.0
-SETUP_NS = 0.25
-PULSE_NS = 0.5
+# A word is written every write_ns, a parameter of the deck (1 ns by default), well inside the
+# sequencer's slot. Its codes change first, and its word line rises a quarter of it later for
+# half of it. On the schematic array the writes still worked at 0.45 ns a word at tt and failed
+# at 0.4 ns. WE rises half a write ahead of the first codes, since its gate drives all sixteen
+# write drivers. Times of the writes are (fixed ns, ns per write_ns) pairs, and the searches
+# follow the writes in full slots.
+WE_AT = 0.5
+LEAD = 1.0
+SETUP = 0.25
+PULSE = 0.5
 RELEASE_NS = 1.0
 TAIL_NS = 0.5
 
@@ -96,15 +96,20 @@ def parse_pattern(text):
 
 
 def write_start(index):
-    return LEAD_NS + index * WRITE_NS
+    return (0.0, LEAD + index)
+
+
+def later(time, ns=0.0, writes=0.0):
+    return (time[0] + ns, time[1] + writes)
 
 
 def search_start(index):
-    return write_start(WORDS) + RELEASE_NS + index * SLOT_NS
+    return later(write_start(WORDS), RELEASE_NS + index * SLOT_NS)
 
 
-def end_time(case):
-    return search_start(len(case.searches)) + TAIL_NS
+def end_time(case, write_ns=1.0):
+    fixed, writes = later(search_start(len(case.searches)), TAIL_NS)
+    return fixed + writes * write_ns
 
 
 def stored_node(word, bit, node, flat=False):
@@ -114,9 +119,10 @@ def stored_node(word, bit, node, flat=False):
 
 
 def events(case):
-    """Level changes of every input, {pin: [(ns, level), ...]}, from a start at 0."""
+    """Level changes of every input, {pin: [(time, level), ...]}, from a start at 0, each time a
+    (fixed ns, ns per write_ns) pair."""
     changes = {pin: [] for pin in ("SEI", "WEI", "MLCI", "LEI")}
-    changes["MLPI"] = [(0.0, 1)]
+    changes["MLPI"] = [((0.0, 0.0), 1)]
     for bit in range(BITS):
         for pin in (f"KEY_{bit}", f"D1_{bit}", f"D2_{bit}"):
             changes[pin] = []
@@ -124,7 +130,7 @@ def events(case):
         changes[f"WLI_{word}"] = []
 
     # write every word
-    changes["WEI"].append((WE_NS, 1))
+    changes["WEI"].append(((0.0, WE_AT), 1))
     for index, (word, pattern) in enumerate(case.writes):
         start = write_start(index)
         for bit in range(BITS):
@@ -133,7 +139,7 @@ def events(case):
             changes[f"D2_{bit}"].append((start, d2))
             if pattern != tcam_ref.INVALID:
                 changes[f"KEY_{bit}"].append((start, int(tcam_ref.bit(pattern, bit) == "1")))
-        changes[f"WLI_{word}"] += [(start + SETUP_NS, 1), (start + SETUP_NS + PULSE_NS, 0)]
+        changes[f"WLI_{word}"] += [(later(start, writes=SETUP), 1), (later(start, writes=SETUP + PULSE), 0)]
     released = write_start(WORDS)
     changes["WEI"].append((released, 0))
     for bit in range(BITS):
@@ -142,31 +148,43 @@ def events(case):
 
     # search back to back in full slots
     first = search_start(0)
-    changes["SEI"] += [(first + DELAY_NS["SEI"], 1), (search_start(len(case.searches)) + DELAY_NS["SEI"], 0)]
+    changes["SEI"] += [(later(first, DELAY_NS["SEI"]), 1), (later(search_start(len(case.searches)), DELAY_NS["SEI"]), 0)]
     for index, key in enumerate(case.searches):
         start = search_start(index)
         for bit in range(BITS):
-            changes[f"KEY_{bit}"].append((start + DELAY_NS["KEY"], int(tcam_ref.bit(key, bit))))
-        changes["MLPI"] += [(start + CYCLE_NS + DELAY_NS["MLPI"], 0), (start + SLOT_NS + DELAY_NS["MLPI"], 1)]
-        changes["MLCI"] += [(start + CYCLE_NS + DELAY_NS["MLCI"], 1), (start + 2 * CYCLE_NS + DELAY_NS["MLCI"], 0)]
-        changes["LEI"] += [(start + 2 * CYCLE_NS + DELAY_NS["LEI"], 1), (start + 3 * CYCLE_NS + DELAY_NS["LEI"], 0)]
+            changes[f"KEY_{bit}"].append((later(start, DELAY_NS["KEY"]), int(tcam_ref.bit(key, bit))))
+        changes["MLPI"] += [(later(start, CYCLE_NS + DELAY_NS["MLPI"]), 0), (later(start, SLOT_NS + DELAY_NS["MLPI"]), 1)]
+        changes["MLCI"] += [(later(start, CYCLE_NS + DELAY_NS["MLCI"]), 1), (later(start, 2 * CYCLE_NS + DELAY_NS["MLCI"]), 0)]
+        changes["LEI"] += [(later(start, 2 * CYCLE_NS + DELAY_NS["LEI"]), 1), (later(start, 3 * CYCLE_NS + DELAY_NS["LEI"]), 0)]
     return changes
+
+
+def at_one(time):
+    """A time's value in ns at the default cadence of 1 ns a write."""
+    return time[0] + time[1]
+
+
+def spice_time(time):
+    fixed, writes = round(time[0], 4), round(time[1], 4)
+    if not writes:
+        return f"{fixed:g}n"
+    return f"{{{fixed:g}e-9+{writes:g}e-9*write_ns}}"
 
 
 def pwl(changes):
     """PWL text of a pin from its level changes, each a ramp of EDGE_NS."""
-    level = changes[0][1] if changes and changes[0][0] == 0 else 0
-    points = [(0.0, level)]
+    level = changes[0][1] if changes and at_one(changes[0][0]) == 0 else 0
+    points = [((0.0, 0.0), level)]
     for time, new in changes:
         if new == level:
             continue
-        if time < points[-1][0]:
-            raise ValueError(f"a change at {time:g} ns starts before the edge at {points[-1][0]:g} ns has ended")
-        if time > points[-1][0]:
+        if at_one(time) < at_one(points[-1][0]):
+            raise ValueError(f"a change at {at_one(time):g} ns starts before the edge at {at_one(points[-1][0]):g} ns has ended")
+        if at_one(time) > at_one(points[-1][0]):
             points.append((time, level))
-        points.append((time + EDGE_NS, new))
+        points.append((later(time, EDGE_NS), new))
         level = new
-    return " ".join(f"{round(time, 4):g}n {'{vdd}' if value else 0}" for time, value in points)
+    return " ".join(f"{spice_time(time)} {'{vdd}' if value else 0}" for time, value in points)
 
 
 def sources(case):
@@ -195,8 +213,10 @@ def initial_cells(case, flat):
 
 def expected(case, flat):
     table = case.table()
-    out = [".control", "* start of each search slot, s", "compose search_at values "
-           + " ".join(f"{search_start(index):g}e-9" for index in range(len(case.searches)))]
+    writes = search_start(0)[1]
+    out = [".control", "* start of each search slot, s, after the writes at write_ns a word",
+           "compose search_at values " + " ".join(f"{search_start(index)[0]:g}e-9" for index in range(len(case.searches))),
+           f"let search_at = search_at + {writes:g}e-9*write_ns"]
     for index, key in enumerate(case.searches):
         vector = table.search(key)[0]
         found = [str(word) for word in range(WORDS) if vector[word]]
@@ -212,7 +232,10 @@ def expected(case, flat):
             levels += [d1, d2]
     out.append("set stored_nodes = ( " + " ".join(names) + " )")
     out.append("compose stored_want values " + " ".join(str(level) for level in levels))
-    out.append(f"let stored_at = {search_start(len(case.searches)):g}e-9")
+    fixed, writes = search_start(len(case.searches))
+    out.append(f"let stored_at = {fixed:g}e-9 + {writes:g}e-9*write_ns")
+    fixed, writes = later(search_start(len(case.searches)), TAIL_NS)
+    out.append(f"let end_at = {fixed:g}e-9 + {writes:g}e-9*write_ns")
     return out + [".endc"]
 
 

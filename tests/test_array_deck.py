@@ -42,8 +42,11 @@ def test_known_answer():
     assert stored[32 + 2 * 13:32 + 2 * 13 + 2] == ["0", "0"]
     assert ".ic v(xdut.xw6.x15.d1)=0 v(xdut.xw6.x15.d1b)={vdd} v(xdut.xw6.x15.d2)=0 v(xdut.xw6.x15.d2b)={vdd}" in text
 
-    # word 3 is the fourth write: codes at 4 ns, word line from 4.25 to 4.75 ns
-    assert "vwli_3 s_wli_3 0 pwl(0n 0 4.25n 0 4.35n {vdd} 4.75n {vdd} 4.85n 0)" in text
+    # word 3 is the fourth write: codes at 4 ns, word line from 4.25 to 4.75 ns at 1 ns a word
+    assert ("vwli_3 s_wli_3 0 pwl(0n 0 {0e-9+4.25e-9*write_ns} 0 {0.1e-9+4.25e-9*write_ns} {vdd} "
+            "{0e-9+4.75e-9*write_ns} {vdd} {0.1e-9+4.75e-9*write_ns} 0)") in text
+    assert "let search_at = search_at + 17e-9*write_ns" in text
+    assert array_deck.end_time(array_deck.Case(CASE), write_ns=2.0) == 41.5 + 34.0
 
 
 def test_case_misses_every_word_by_one_bit():

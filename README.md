@@ -61,13 +61,15 @@ You need the tools on the `chip` machine (ngspice, xschem, Yosys, Icarus Verilog
 
 | Command | What it does |
 |---|---|
-| `make all` | Netlists the eight leaf cells from `xschem/`, draws and extracts the word and the replica line, synthesises `rtl/tcam_seq.sv` onto the kit's cells and converts it to SPICE, compiles the RTL for cosimulation, and writes the tables of the whole-macro benches into `build/benches/` |
+| `make all` | Netlists the eight leaf cells from `xschem/`, draws and extracts the word, the replica line and the array, synthesises `rtl/tcam_seq.sv` onto the kit's cells and converts it to SPICE, compiles the RTL for cosimulation, and writes the tables of the whole-macro benches into `build/benches/` |
 | `make word` | Draws the word into `build/layout/`, renders `doc/tcam_word.png`, extracts it and writes the schematic word with its extracted match-line wiring |
 | `make replica` | Draws the replica line, writes its schematic for LVS and extracts it |
+| `make array` | Draws the array into `build/layout/`, renders `doc/tcam_array.png`, writes its schematic for LVS and extracts it |
 | `make search` | The main job, the whole macro searched at tt with the array on transistors |
 | `make test` | The project's own tests, after installing the Python packages that they import from `requirements.txt` |
 | `make logic` | The sequencer's bench and reset test |
 | `make flow` | The sequencer's place and route |
+| `make array-corners` | The array bench at ss_cold, and at ff_hot with each rail's leakage after 200 ns idle, outside CI |
 | `make crossings` | The shortest bench of each block at the corner crossings, outside CI (see [Corner crossings](doc/crossings.md)) |
 
 The word, replica, array and macro netlists above the leaf cells are hand-written in `spice/`. `signoff run signoff/tcam.toml` signs off one configuration, planted faults included. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list. While you work, run one bench at one corner with `signoff sim signoff/tcam.toml BENCH --corner tt`. It also runs the bench at the `at` points of every row that reads it. Add `--samples 0` for `critical`, or it runs the 200 mismatch samples as well.
@@ -100,6 +102,16 @@ The datasheet plots are made by `doc/plots.py` from the run folders of a `signof
 The three whole-macro benches are plain decks. What follows from each case file in `tests/cases/` is written by `scripts/deck.py` into `build/benches/KIND_case.spice`, which the deck includes: the command sources, the initial conditions of the stored table, and the expected results as vectors. The checks in `benches/macro_checks.spice` loop over that table, reading each search's match lines and outputs and the 512 stored nodes at the end, and each counts in `errors` until it passes, so an entry of the wrong length or a node that cannot be read counts too. `make test` checks that each bench and its include agree. Every deck starts from initial conditions on its storage nodes, without an operating point. SLEEP and RST_N are driven straight from their sources, because the first step of a `uic` run pulls a pin behind a resistor to about half the supply. The standby deck takes its sleep current with the logic's rail empty and while the VDD current is still falling, so both parts are upper bounds.
 
 Instance lines with more than 99 nodes carry their supplies first, because ngspice 45 can read a later node as a parameter of the same name (`VDD` against `vdd`). `scripts/netlist_nodes.py` finds such nodes, and `make test` runs it on every netlist and deck and checks every pin of the hand-written array and macro against its net.
+
+### Array bench
+
+`benches/array.sp` runs the extracted array on its own. Each line that the sequencer drives (SEI, WEI, MLPI, MLCI, LEI, WLI, KEY, D1 and D2) comes from a PWL source through 1 kOhm with 100 ps edges, and SLEEP, RST_N and WIN are held by their sources. VDD, VDDC and VSL each have a source of their own, so the bench gives each rail's energy. Each MLSO carries 10 fF of wire and the gate that the sequencer's gate netlist puts on it (`sg13g2_mux2_1` or `sg13g2_nor2_1`).
+
+The case (`tests/cases/array.txt`) writes a different word into each of the sixteen addresses and then searches four times in full 10 ns slots. Every word misses the key 1010010111000011 in exactly one bit, each in a different position, so that key misses all sixteen words by one bit, and the key with the bit of word 0, 9 or 15 flipped matches that word alone. Words 6 and 11 hold the never-match state in their missing bit, and all words but 0 and 8 hold x bits. Every latch starts at the opposite level of what its write stores, so each of the 512 stored nodes must flip. The bench writes one word a nanosecond: the D codes change at the start of it, the word line rises 0.25 ns later for 0.5 ns, and the codes hold 0.25 ns after it falls. WE rises 0.5 ns ahead of the first codes, since its gate drives all sixteen write drivers. In runs of the writes alone on the schematic array, every bit was written at 0.45 ns a word at tt and none at 0.4 ns; at ss_cold 0.7 ns worked and 0.6 ns failed, and at ff_hot 0.4 ns still worked. The searches switch each line at the sequencer's delay after its clock edge at tt (see Cosimulation).
+
+`wrong` counts every MLSO on the wrong side of VDD/2 at the edge that ends its slot, and every stored node on the wrong side at the end; a node that cannot be read counts too. The energy of each rail is its source's charge over the three search slots after the first, times VDD, per search; the first slot is left out because SE rises in it after the writes and one line of every column charges. `scripts/array_deck.py --flat` writes `build/benches/array_case.spice` from the case: the PWL sources, the latches' initial levels, the expected decisions and stored levels, and the 512 stored nodes under their extracted names.
+
+With `idle` set (`--at idle=200e-9`) the bench then holds the array idle, with MLP high and every other line low, and prints each rail's average current over the last quarter of the idle time (`leak_vdd_na`, `leak_vddc_na`, `leak_vsl_na`), over the quarter before it and over the first 20 ns. `make array-corners` runs the bench at ss_cold, and at ff_hot with 200 ns of idle time.
 
 ## Test-charge window
 
@@ -176,7 +188,7 @@ The flow times the cells at 1.08 V, while the switched rail sits 1.14% below VDD
 
 ## Planted faults
 
-`signoff run` applies each planted fault to a copy of the project and reruns the item that it names, and counts the fault caught only when that item fails. All four were caught in the `.ci/run` of 5ce0a72. The charger fault changes the schematic and the layout script alike, as a sizing slip in the controller would, so the word's LVS still matches and its extraction keeps the schematic's net names.
+`signoff run` applies each planted fault to a copy of the project and reruns the item that it names, and counts the fault caught only when that item fails. All five were caught in the `.ci/run` of CI_COMMIT. The charger fault changes the schematic and the layout script alike, as a sizing slip in the controller would, so the word's LVS still matches and its extraction keeps the schematic's net names.
 
 | Fault | Patch | Configuration and item |
 |---|---|---|
@@ -184,6 +196,7 @@ The flow times the cells at 1.08 V, while the switched rail sits 1.14% below VDD
 | Both gates of the search-line driver's SLB output inverter are wired to N1, the node that drives SL, so SLB follows SL and a matched word that stores a 1 under a key bit of 1 misses | `tests/faults/slb_stage_on_sl_node.patch` | `tcam_word.toml`, `match_decision` (1 at every point with the fault) |
 | The Via2 that takes the match line from the cells' Metal2 up to the controller's Metal3 is left out of the layout script | `tests/faults/match_line_via_missing.patch` | `tcam_word.toml`, `lvs` |
 | The priority encoder's loop counts up, so ADDR gives the highest matching word | `tests/faults/priority_loop_counts_up.patch` | `tcam.toml`, `logic_bench` (`failures = 3736` with the fault) |
+| The word-line gates of words 3 and 4 take each other's input, in the array's netlist and its layout script alike, so LVS still matches and a write to address 3 lands in word 4 | `tests/faults/word_lines_crossed.patch` | `tcam_array.toml`, `array_wrong` |
 
 ## Layout
 
@@ -191,9 +204,24 @@ One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen
 
 ![The controller end of the drawn word: bits 1 and 0, the charging controller and the sense amplifier](doc/tcam_word.png)
 
-The replica line is drawn by the same script with `--replica`. It keeps the word's sixteen bits and wiring, with every data device's gate poly tied to the VSS strap, and the six devices of `tcam_rctrl` in a periphery 5.45 um wide in place of the controller and sense amplifier. It carries 20.7 fF of extracted wiring, against the word's 21.7 fF, and is 109 um by 5.4 um, 587 um2 (`tcam_replica.area_um2`). WL is still a pin, which the array ties low.
+The replica line is drawn by the same script with `--replica`. It keeps the word's sixteen bits and wiring, with every data device's gate poly tied to the VSS strap, and the six devices of `tcam_rctrl` in a periphery 5.45 um wide in place of the controller and sense amplifier. Drawn alone, it carries 21.0 fF of extracted wiring on its line, against the word's 21.8 fF (C-only extractions of b313452), and is 109 um by 5.4 um, 587 um2 (`tcam_replica.area_um2`). WL is still a pin, which the array ties low.
 
-`signoff/tcam_word.toml` and `signoff/tcam_replica.toml` (kind analog) check the drawn word and the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against the schematic with its leaf cells, C-only extraction and their own bench. The word's binding row holds its matched all-care line's crossing to 1.7 ns after MLC rises, and the replica's holds DETB to 1.6 ns, at 1.08 V, -20 and 85 C. In `signoff/tcam.toml` the drawn word runs extracted as word 0 of the array and as the margin pair of `critical`. The other fifteen words and the decision pair of `critical` are `tcam_word_schematic`, the schematic with the drawn word's extracted match-line wiring lumped on its line. The extraction names an inner net of word 0 `x3_d1` and one of the replica `xctrl_g`, so the deck generator and the checks use those names.
+`signoff/tcam_word.toml` and `signoff/tcam_replica.toml` (kind analog) check the drawn word and the replica at tt, ss_cold and ff_hot with the kit's DRC deck, LVS against the schematic with its leaf cells, C-only extraction and their own bench. The word's binding row holds its matched all-care line's crossing to 1.7 ns after MLC rises, and the replica's holds DETB to 1.6 ns, at 1.08 V, -20 and 85 C. In `signoff/tcam.toml` the drawn word runs extracted as the margin pair of `critical`, and its decision pair is `tcam_word_schematic`, the schematic with the drawn word's extracted match-line wiring lumped on its line.
+
+### The array
+
+`layout/tcam_array.py` draws `tcam_array` whole from the word's script and `layout/tcam_column.py`, with no router: every net is a straight track that the script names. It is 146.0 um by 96.4 um, ARRAY_AREA um2 (`tcam_array.area_um2` in the `.ci/run` of CI_COMMIT), against a budget of 16,000 um2.
+
+![The drawn array: the word-line gates on the left, the replica row and sixteen words, the bit columns below and the phase, isolation and window gates at the lower right](doc/tcam_array.png)
+
+- **Rows.** The replica is row 0 and word k is row k + 1. Odd rows are mirrored, so each pair of rows shares its VDDC rail and neighbouring pairs share their VSS rail, on the centre lines of the cells' ties. Search lines and bitlines run the full height on Metal3, so SL and SLB of a column are drawn alike (28.0 and 27.9 fF in bit 0, 28.0 and 28.0 fF in bit 15).
+- **The replica's bordering.** A word's match line faces the match line of its neighbour across the shared VSS rail. The replica's line has no word below it, so a dummy Metal2 line on VSS takes that place, between the replica row and the bit columns. In the array the replica's line carries 22.2 fF and a word's 23.2 fF, a ratio of 0.959, against 0.962 when each is drawn alone, which is how the critical row and the race model see them. Without the dummy the replica's line carried 21.4 fF (0.923).
+- **Bit columns.** Sixteen `tcam_column` cells, 6.4 by 13.1 um, sit under the rows at the bit pitch, 0.3 um below the replica row. Each holds the bit's search-line driver and write driver, with its outputs climbing on Metal3 at the rows' own x. KEY, D1 and D2 leave at the bottom edge on Metal2. SE and WE come from the gate block's channel on Metal2 and run along the columns on Metal1. The output stages draw from VSL, a Metal2 track along the columns strapped to a Metal4 bus 1.2 um wide at fifteen column edges.
+- **Word-line gates.** One `sg13g2_and2_1` a word sits on the left edge at the row where the word contacts its word line, its output running straight across on Metal1. WLI enters on Metal3 from the left edge, and ISOB comes down a Metal2 strap beside the gates.
+- **Gate block.** The isolation, phase and window gates (eleven kit cells) sit in one row under the controllers. A channel above them, assigned left to right on Metal3, joins them to the MLP, MLC, LE and DETB strips that come down the controllers' column, and sends SE, WE and ISOB out to the left.
+- **Supplies.** Metal2 straps run up the left edge (VDD for the word-line gates, VSS and VDDC of every row) and the right edge (VDD and VSS of the controllers and the gate block). The column rails join the left straps and, at their far end, the right ones, and VDD crosses the bottom edge on Metal4 from one side to the other. Kit cells are placed from the kit's own GDS with their pin texts removed, so the extraction names their nets after the array's.
+
+`signoff/tcam_array.toml` checks the array with the kit's DRC deck, LVS against `build/netlists/tcam_array.spice` (the leaf cells, `spice/tcam_word.spice`, `spice/tcam_replica.spice` and `spice/tcam_array.spice`), C-only extraction and the `array` bench at tt. The extraction is flat and names inner nets `xw3_x5_d1`, `xw3_ml` and `xrep_rml`, which the whole-macro decks and the array bench read. In `signoff/tcam.toml` the array has its layout key, so `search`, `energy` and `standby` run the whole array extracted, while `critical` and the race model keep the drawn word and replica. Their wire loads of the array's own lines (the search lines, MLP, MLC, LE, SE, the word lines and the window latch's nets) are the drawn array's extracted figures, less the wiring inside the rows that each bench has drawn.
 
 ## Run time
 

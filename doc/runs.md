@@ -39,6 +39,43 @@ The cells' latches moved onto VDDC and the search-line drivers' output stages on
 | window, ss_cold, 85 C (ns) | 1.9505 | 1.9524 |
 | `search_energy`, tt (pJ) | 1.8704 | 1.8713 |
 
+## Drawn array
+
+### Energy with the array extracted
+
+One `signoff sim signoff/tcam.toml energy --corner tt` run of 93e2e34, the first commit whose macro runs the whole array extracted, gave 2.315 pJ per search against 1.871 pJ on 15ddb71, whose array had word 0 and the replica drawn and estimated wire loads elsewhere. Every part rose: P0 from 0.54 to 0.62 pJ, P1 from 1.21 to 1.43 pJ, P2 and P3 from 0.12 to 0.26 pJ, and the window from 1.21 to 1.43 ns. A rerun of the same deck with the window's nodes saved gave the times below, the same in each of the four searches to 1 ps (search 1, from the start of its slot at 12.5 ns).
+
+| Event | Time (ns) | After the event before it (ns) |
+|---|---|---|
+| MLCI rises | 15.175 | |
+| MLP falls | 15.410 | 0.235 |
+| MLC rises | 15.621 | 0.211 |
+| replica line at VDD/2 | 16.594 | 0.973 |
+| DETB falls | 16.694 | 0.100 |
+| `crossed` rises | 16.812 | 0.118 |
+| `done_b` falls | 16.894 | 0.082 |
+| `ended` rises | 16.962 | 0.068 |
+| MLC falls | 17.056 | 0.094 |
+| MLCI falls | 17.658 | |
+
+The estimates had put 11 fF of wire on MLP, MLC and LE and none on the window latch's nets. Drawn, MLP carries 39.2 fF, MLC 35.9 fF and LE 40.8 fF, since each runs the full height of the stack and then along the gate block's channel, and the latch's nets 3.3 to 6.4 fF each. The four gates from DETB to the fall of MLC take 0.36 ns, a quarter of the window, and the fifteen missing lines draw their chargers' current for that much longer. The search lines carry 28.0 fF of wiring against 11 fF estimated, which accounts for P0. The extracted array's figure is the one that the `energy` row now judges.
+
+### Critical row and window bench with the drawn loads
+
+`critical` and the race model's `window.sp` keep the drawn word and replica, extracted alone, but their wire loads of the array's lines were estimates. From 6092839 they are the drawn array's figures, less the wiring inside the rows that each bench has drawn: 23.1 fF on each search line, 34.8 fF on MLP, 31.0 fF on MLC, 36.0 fF on LE, 44.8 fF on SE, 0.7 fF on each word line, and 3.3 to 6.4 fF on the window latch's nets. One `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0` run on each side of the change:
+
+| Figure, ss_cold, 1.08 V | 15ddb71 | 6092839 |
+|---|---|---|
+| `margin_1v08`, 85 C (mV) | 630.35 | 642.75 |
+| `margin_1v08`, -20 C (mV) | 690.51 | 742.59 |
+| `margin_schematic_1v08`, 85 C (mV) | 645.04 | 662.73 |
+| `margin_full_phase_1v08`, 85 C (mV) | 698.93 | 642.45 |
+| window, 85 C, WIN high (ns) | 1.9524 | 2.0255 |
+| window, 85 C, WIN low (ns) | | 2.0248 |
+| slack, 85 C (ns) | | 0.710 |
+
+With the drawn loads the replica no longer ends the window at ss_cold: MLC falls within 1 ps of the same instant with WIN high and WIN low, so it is MLCI, at the end of P1, that ends it. The window is 2.03 ns at both temperatures, and the margins rose because the matched lines charge for longer. At tt the replica still ends the window 0.6 ns before MLCI would (the table above). The window's gates and the MLC gate were sized against the estimates; sizing them for the drawn loads belongs with the window's trim to its slack. `race_model` at tt on the same commit gave `model_agreement` 6.96 mV (5.2 mV in the `.ci/run` of 5ce0a72).
+
 ## Test-charge window
 
 The critical row and the race model at 1.08 V, in the `.ci/run` of 5ce0a72 (extracted rows, WIN high). `window` runs from MLC rising to MLC falling at the controllers, `slack` from the matched line crossing its controllers' static threshold to the MLC fall, and `needed` is the model's 4.75 sigma of a line's crossing plus 3 sigma of the replica's.
