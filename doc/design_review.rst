@@ -131,14 +131,14 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An ``array`` bench at six points, with sixteen writes and sixteen searches in 10 ns slots, takes 21 to 28 minutes a run with extraction, 126 to 168 CPU-minutes. With the whole-macro runs, the low-swing rows and 200 retention samples the plan came to about 330 CPU-minutes against its 170, and reading each rail's settled idle current takes microseconds of simulated time at the 40 ps step.
      - high
      - ``array`` runs at tt in CI, with the writes at a short cadence and a few searches. Its other corners and the settled leakage split are a make target whose results are recorded. Retention runs 100 samples at one corner, and the low-swing evaluation runs outside CI.
-     - The CPU-minutes of ``/usr/bin/time -v .ci/run`` on a clean clone, to be recorded in the README with the wall time and core count. ``array`` runs only at tt in CI, and its other corners and the settled leakage split are a make target. The ``array`` bench is not built yet.
+     - The CPU-minutes of ``/usr/bin/time -v .ci/run`` on a clean clone of 3ba0a36: 138.7 CPU-minutes (user plus system), 31 minutes of wall time on eight cores, recorded in the README. ``array`` runs only at tt in CI (4.3 minutes), with sixteen writes at 1 ns a word and four searches; its other corners and the settled leakage split are ``make array-corners``.
    * - R23
      - Of the 1.30 uA at ff_hot, 0.13 uA comes from VDDL and the 27 kit gates on VDD that stay on draw at least 0.12 uA, which leaves at most 1.05 uA in the latches. Lowering ``vddc`` by about 0.3 V reduces their subthreshold leakage only through DIBL, by about a factor of 2.1, so drowsy retention reaches about 0.75 uA at best against a goal of 0.5 uA.
      - medium
      - The budget is 0.8 uA. The goal of 0.5 uA needs a lower, regulated retention level or the idle periphery switched off as well, decided from the array's split by rail.
-     - The standby row with retention at ff_hot, and the array's split by rail, once drowsy retention is built. Not yet run.
+     - The standby row with retention at ff_hot, once drowsy retention is built; not yet run. The array's split by rail without retention is measured (``make array-corners`` on 3ba0a36, ff_hot, settled): 681.6 nA from VDDC, 361.9 nA from VDD and 43.6 nA from VSL.
    * - R24
      - The fit of 0.99 pJ plus 0.73 pJ per ns of window needs a 0.84 ns window at tt for 1.6 pJ, 31% shorter than the 1.21 ns measured. At the tightest point (ff, 1.08 V, -20 C, with 0.41 ns of slack against 0.15 ns needed) keeping 1.5 times the needed slack allows a cut of 0.185 ns, about 1.73 pJ, and even no spare slack gives 1.68 pJ.
      - medium
      - The budget is 1.75 pJ from trimming the window. Lower figures must come from the fixed part, of which P0 is 0.54 pJ, located by the array's split by rail.
-     - ``energy`` at tt, and the ``slack`` of ``critical`` against the race model's ``slack_needed`` at the ten corner and temperature points.
+     - ``energy`` at tt, and the ``slack`` of ``critical`` against the race model's ``slack_needed`` at the ten corner and temperature points. With the drawn array (``.ci/run`` of 3ba0a36) the energy is 2.33 pJ and the window 1.45 ns at tt, and the slack 4.1 to 5.9 times that needed; the split by rail puts 0.065 pJ of the array bench's search on VSL and 1.87 pJ on VDD.

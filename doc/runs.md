@@ -26,6 +26,26 @@ With eight runs at once each run is slower than alone. A `critical` run at ss_co
 
 The `.ci/run` of b93259b, with the whole-macro benches as plain decks, took 19 minutes on eight cores and about 124 core-minutes by the same count: `critical` 68.2, `search` 31.0, `standby` 5.6, `sleep_rail` 4.2, `race_model` 4.0, `energy` 2.6, `flow` 1.3 minutes on two threads, `logic` 0.1, the planted faults of `tcam.toml` 4.4 and the two drawn configurations 1.1. Every figure that the README and the datasheet give from the run of 5ce0a72 came out the same to the digits given, in the tables of the critical row, the race model, the mismatch spreads and the replica, the rows and design figures of the datasheet, the rail and wake figures, the logic bench's counts, the flow's figures and the areas. The search bench's `margin`, which no row reads, moved by under 0.001 mV (see Whole-macro decks). Most of the 22 core-minutes between the two runs are in `critical`, whose deck did not change, so they are the spread from one run to the next and not a gain of the plain decks.
 
+### The drawn array
+
+The `.ci/run` of 3ba0a36 on a clean clone of the repository, with an empty HOME, took 30.9 minutes of wall time on eight cores. `/usr/bin/time -v .ci/run` gave 8,250.6 s of user time and 73.3 s of system time, 138.7 CPU-minutes, against the budget of 170. A first `.ci/run` of b313452, whose array bench lacked the write cadence parameter and whose figures were otherwise the same to every digit in `values.csv`, gave 151.6 CPU-minutes in 32.9 minutes while `make array-corners` ran beside it on the same machine. The sum of each simulation's wall time in the run of 3ba0a36, counted from each run folder's command file to its log:
+
+| Bench | Runs | Each | Total (core-minutes) |
+|---|---|---|---|
+| `critical` | 220 | 16 to 37 s | 71.2 |
+| `search` | 6 | 6.0 to 7.6 min | 43.2 |
+| `standby` | 1 | 6.2 min | 6.2 |
+| `array` | 1 | 4.3 min | 4.3 |
+| `sleep_rail` | 1 | 4.2 min | 4.2 |
+| `race_model` | 11 | 19 to 25 s | 3.9 |
+| `energy` | 1 | 2.9 min | 2.9 |
+| `flow` | 1 | 73 s on two threads | 1.2 |
+| `logic` | 1 | 7 s | 0.1 |
+| `word` and `replica` | 15 | 2 to 7 s | 1.0 |
+| planted faults, all four configurations | | | 14.1 |
+
+A whole-macro run with the extracted array is about 23% longer: `signoff sim signoff/tcam.toml search --corner ss_cold` (two runs, at 1.08 V and 1.0 V) took 738.0 s of user time and 375 s of wall time on 3ba0a36, against 602.3 s and 303 s on d6205e6, with both commands running at the same time on a machine doing nothing else. In the `.ci/run`s the six `search` runs took 43.2 core-minutes, against 35.8 in the run of 5ce0a72 and 31.0 in that of b93259b, whose loads beside them differed.
+
 ## Rails
 
 The cells' latches moved onto VDDC and the search-line drivers' output stages onto VSL in 15ddb71, both tied to VDD in the macro. The change is a relabelling of nets, except in the layout, where the cells' well (VDDC) must stand 1.8 um from the controller's well (VDD), so the controller moved 1.1 um further from bit 0 and the match line gained 1.1 um of Metal2. One `signoff sim` run of `critical` at ss_cold (`--samples 0`) and one of `energy` at tt were made on d6205e6, before the change, and on 15ddb71, after it. The runs before the change gave the `.ci/run` figures of 5ce0a72 to every digit given. A rerun of the same deck gives the same digits, so every difference below comes from the 0.12 fF that the longer match line adds (21.70 to 21.82 fF of extracted wiring).
@@ -58,7 +78,9 @@ One `signoff sim signoff/tcam.toml energy --corner tt` run of 93e2e34, the first
 | MLC falls | 17.056 | 0.094 |
 | MLCI falls | 17.658 | |
 
-The estimates had put 11 fF of wire on MLP, MLC and LE and none on the window latch's nets. Drawn, MLP carries 39.2 fF, MLC 35.9 fF and LE 40.8 fF, since each runs the full height of the stack and then along the gate block's channel, and the latch's nets 3.3 to 6.4 fF each. The four gates from DETB to the fall of MLC take 0.36 ns, a quarter of the window, and the fifteen missing lines draw their chargers' current for that much longer. The search lines carry 28.0 fF of wiring against 11 fF estimated, which accounts for P0. The extracted array's figure is the one that the `energy` row now judges.
+The estimates had put 11 fF of wire on MLP, MLC and LE and none on the window latch's nets. Drawn, MLP carries 39.2 fF, MLC 35.9 fF and LE 40.8 fF, since each runs the full height of the stack and then along the gate block's channel, and the latch's nets 3.3 to 6.4 fF each. The four gates from DETB to the fall of MLC take 0.36 ns, a quarter of the window, and the fifteen missing lines draw their chargers' current for that much longer. The search lines carry 28.0 fF of wiring against 11 fF estimated, which accounts for P0. The extracted array's figure is the one that the `energy` row now judges. In the `.ci/run` of 3ba0a36, with the replica's line bordered by the dummy line (22.2 fF in place of 21.4 fF), it was 2.325 pJ with a window of 1.448 ns.
+
+With WIN low, one `signoff sim signoff/tcam.toml energy --corner tt --at win=0` run of 3ba0a36 gave 2.833 pJ per search (0.596 pJ in P0, 1.515 pJ in P1, 0.722 pJ in P2 and P3) with a window of 2.18 ns, against 2.325 pJ and 1.45 ns with WIN high in the `.ci/run` of 3ba0a36. Taken as before, the two give 0.69 pJ per ns of window and a fixed part of 1.32 pJ (0.73 pJ per ns and 0.99 pJ with the estimated loads).
 
 ### Critical row and window bench with the drawn loads
 
@@ -77,6 +99,23 @@ The estimates had put 11 fF of wire on MLP, MLC and LE and none on the window la
 With the drawn loads the replica no longer ends the window at ss_cold: MLC falls within 1 ps of the same instant with WIN high and WIN low, so it is MLCI, at the end of P1, that ends it. The window is 2.03 ns at both temperatures, and the margins rose because the matched lines charge for longer. At tt the replica still ends the window 0.6 ns before MLCI would (the table above). The window's gates and the MLC gate were sized against the estimates; sizing them for the drawn loads belongs with the window's trim to its slack. `race_model` at tt on the same commit gave `model_agreement` 6.96 mV (5.2 mV in the `.ci/run` of 5ce0a72).
 
 ## Test-charge window
+
+The same figures in the `.ci/run` of 3ba0a36, with the drawn array's wire loads in both benches (see Drawn array). At ss_cold the end of P1 ends the window.
+
+| Corner | Temperature | window (ns) | slack (ns) | needed (ns) | matched line above threshold (mV) | missing line below it (mV) | margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -20 C | 1.77 | 0.77 | 0.17 | 447.6 | 313.3 | 760.8 |
+| tt | 85 C | 1.86 | 0.83 | 0.20 | 423.0 | 280.8 | 703.7 |
+| ss_cold | -20 C | 2.02 | 0.78 | 0.13 | 409.7 | 332.9 | 742.6 |
+| ss_cold | 85 C | 2.03 | 0.71 | 0.16 | 328.4 | 314.3 | 642.7 |
+| sf_cold | -20 C | 1.72 | 0.75 | 0.16 | 438.1 | 296.7 | 734.8 |
+| sf_cold | 85 C | 1.82 | 0.79 | 0.18 | 423.4 | 275.7 | 699.1 |
+| fs_hot | -20 C | 1.81 | 0.80 | 0.18 | 453.0 | 313.4 | 766.4 |
+| fs_hot | 85 C | 1.88 | 0.86 | 0.21 | 414.2 | 274.6 | 688.8 |
+| ff_hot | -20 C | 1.40 | 0.62 | 0.15 | 427.1 | 285.4 | 712.5 |
+| ff_hot | 85 C | 1.46 | 0.67 | 0.16 | 397.4 | 241.5 | 638.9 |
+
+In the 100 mismatch samples at ss_cold the window's spread was 13.6 ps at -20 C and 13.7 ps at 85 C, the matched line's distance from the threshold spread 19.3 and 21.5 mV, and the slack never fell below 0.69 and 0.63 ns.
 
 The critical row and the race model at 1.08 V, in the `.ci/run` of 5ce0a72 (extracted rows, WIN high). `window` runs from MLC rising to MLC falling at the controllers, `slack` from the matched line crossing its controllers' static threshold to the MLC fall, and `needed` is the model's 4.75 sigma of a line's crossing plus 3 sigma of the replica's.
 
@@ -97,7 +136,7 @@ The replica gives about three times the slack needed at every point (2.7 to 3.3 
 
 In the 100 mismatch samples of the critical row at ss_cold, where the replica draws its own mismatch, the window's spread was 36 ps at -20 C and 35 ps at 85 C, and the slack never fell below 0.53 ns.
 
-The times of MLC and LE at ss_cold that the README gives come from one `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0` run of a scratch copy of 28ab471 with two more measures of LE, whose margins were those of the `.ci/run` of b93259b (690.8 and 630.8 mV). In the whole macro at ss_cold, -20 C, where the sequencer's outputs take the tt delays, MLC rose 0.71 ns into P1 and fell 0.03 ns into P2 (`energy` at ss_cold, one `signoff sim` run of 28ab471).
+Until 3ba0a36 the README gave these times of MLC and LE at ss_cold, 1.08 V: MLC rose at the controllers 0.88 ns into P1 and, with WIN high, fell 0.21 ns (-20 C) and 0.32 ns (85 C) into P2, and LE rose 0.55 ns into P2, so the two did not overlap, while with WIN low MLC fell 0.06 ns before LE rose. They come from one `signoff sim signoff/tcam.toml critical --corner ss_cold --samples 0` run of a scratch copy of 28ab471 with two more measures of LE, whose margins were those of the `.ci/run` of b93259b (690.8 and 630.8 mV). In the whole macro at ss_cold, -20 C, where the sequencer's outputs take the tt delays, MLC rose 0.71 ns into P1 and fell 0.03 ns into P2 (`energy` at ss_cold, one `signoff sim` run of 28ab471).
 
 ### WIN high against WIN low
 
@@ -162,6 +201,8 @@ The 100-sample mismatch runs of the critical row at ss_cold give a measured spre
 The threshold and the missing line agree. The matched line spreads about 60% more on transistors than in the model. The model holds the window fixed while it moves the lines' devices, and takes the window's own spread from the replica's charger and detector alone, while on transistors the window also moves with the replica's other devices, the window latch, the MLC gate and the sequencer's flops. The matched line is still rising at about 0.44 V/ns when the window ends at ss_cold, 85 C, so the measured window spread of 35 ps alone gives it about 15 mV, which together with the model's 13.2 mV makes 20.3 mV of the measured 22.0 mV. The measured spread of the matched line's distance from the threshold still puts its mean 13.6 sigma from a wrong decision at -20 C and 12.2 sigma at 85 C, and its lowest sample was 252.5 mV.
 
 The failure rate therefore takes the larger, measured spread for the matched line. Its modelled sigma is scaled at every corner by 1.418, the larger of the two ratios at ss_cold (26.46 mV over 18.66 mV at -20 C, 26.26 mV over 18.77 mV at 85 C, from the `.ci/run` of 02ff6c6, whose circuits are those of 5ce0a72), and the model prints both sigmas and says so as it runs. The missing line's measured spread (17.1 and 15.6 mV) is no larger than the model's (17.5 and 16.0 mV), so it is taken as modelled. With the scale the worst failure rate is 1.5e-20, at ff_hot, 85 C.
+
+In the `.ci/run` of 3ba0a36, with the drawn array's loads, MLCI ends the window at ss_cold, and the window's spread fell to 13.6 and 13.7 ps. The matched line's distance from the threshold then spread 19.3 mV at -20 C and 21.5 mV at 85 C, against 17.8 and 19.3 mV in the model, ratios of 1.08 and 1.11. The scale of 1.418 was left as it is, so the failure rate takes a spread about 30% larger than the one measured; with it the worst rate was 1.4e-34, at ss_cold, 85 C.
 
 ## Whole-macro decks
 
