@@ -19,7 +19,7 @@ CYCLE_NS = 2.5
 # write drivers. Times of the writes are (fixed ns, ns per write_ns) pairs, and the searches
 # follow the writes in full slots.
 WE_AT = 0.5
-LEAD = 1.0
+FIRST_WRITE = 1.0
 SETUP = 0.25
 PULSE = 0.5
 RELEASE_NS = 1.0
@@ -96,7 +96,7 @@ def parse_pattern(text):
 
 
 def write_start(index):
-    return (0.0, LEAD + index)
+    return (0.0, FIRST_WRITE + index)
 
 
 def later(time, ns=0.0, writes=0.0):

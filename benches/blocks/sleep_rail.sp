@@ -39,7 +39,7 @@ cclk_tree clk_tree vss 100f
 vrst_n s_rst_n 0 pwl(0 0 0.950n 0 1.050n {vdd})
 rrst_n s_rst_n rst_n 1k
 
-* issue a search, a write, a search, an invalidate and a search
+* send a search, a write, a search, an invalidate and a search
 * The host changes its inputs 0.5 ns after the edge that ends a slot, and every key bit
 * toggles from one slot to the next.
 vop_0 s_op_0 0 pwl(0 {vdd} 10.460n {vdd} 10.540n 0 20.460n 0 20.540n {vdd})
