@@ -2,7 +2,7 @@
 
 Davlo is a 16-word by 16-bit ternary CAM macro for the always-on sensor hub of a wearable. It matches packed sensor-event codes against stored wake rules, so that the application core can sleep. It is built on IHP SG13G2 with sg13_lv transistors, for a supply of 1.08 to 1.32 V over -20 to 85 C, and returns the 4-bit address of the lowest matching word at 100 MHz.
 
-The match lines use selective charging. Every line is pre-discharged and then test-charged by its seven-transistor controller, and only the lines that cross the controller's inverter threshold keep charging. A line that misses stops and is discharged by its own conducting compare stack. A replica line that always matches times the test-charge window, which ends as soon as the replica has crossed its detector's threshold. The fifteen missing lines of a search therefore draw their chargers' current for about 1.45 ns at the typical corner (the `energy` bench in the `.ci/run` of 3ba0a36) in place of the whole 2.5 ns phase. Search lines are driven straight from the key, with no precharge phase, so only the key bits that change between searches toggle.
+The match lines use selective charging. Every line is pre-discharged and then test-charged by its seven-transistor controller, and only the lines that cross the controller's inverter threshold keep charging. A line that misses stops and is discharged by its own conducting compare stack. A replica line that always matches times the test-charge window, which ends as soon as the replica has crossed its detector's threshold. The fifteen missing lines of a search therefore draw their chargers' current for about 1.45 ns at the typical corner (the `energy` bench in the `.ci/run` of e49537d) in place of the whole 2.5 ns phase. Search lines are driven straight from the key, with no precharge phase, so only the key bits that change between searches toggle.
 
 ```
         DATA CARE WORD OP   CLK  RST_N          SLEEP
@@ -38,7 +38,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the timing, the host's rules, 
 
 ## Results
 
-In the `.ci/run` of commit 3ba0a36 on a clean clone, 2026-12-23, `signoff run` ended with `SIGNOFF PASS` on all four configurations (`tcam`, `tcam_array`, `tcam_word` and `tcam_replica`), and every planted fault was caught. Every binding row of the specification is met, and so are both stretch rows. Every figure in the table below is from that run. The whole-macro benches (`search`, `energy`, `standby`) run the whole array extracted from its layout; the critical row and the race model run two drawn words and the drawn replica, extracted, with the drawn array's wire loads on the lines that they share.
+In the `.ci/run` of commit e49537d on a clean clone, 2026-12-23, `signoff run` ended with `SIGNOFF PASS` on all four configurations (`tcam`, `tcam_array`, `tcam_word` and `tcam_replica`), and every planted fault was caught. Every binding row of the specification is met, and so are both stretch rows. Every figure in the table below is from that run. The whole-macro benches (`search`, `energy`, `standby`) run the whole array extracted from its layout; the critical row and the race model run two drawn words and the drawn replica, extracted, with the drawn array's wire loads on the lines that they share.
 
 | Row of the specification | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The array bench splits the array's energy and leakage by rail: VDD (the controll
 
 | Energy per search (pJ), three searches after the first | VDD | VDDC | VSL | Run |
 |---|---|---|---|---|
-| tt, 1.2 V | 1.868 | 0.0008 | 0.065 | `.ci/run` of 3ba0a36 |
+| tt, 1.2 V | 1.868 | 0.0008 | 0.065 | `.ci/run` of e49537d |
 | ss_cold, 1.08 V, 2 ns a write | 1.553 | 0.0004 | 0.050 | `make array-corners` on 3ba0a36 |
 | ff_hot, 1.32 V | 2.193 | 0.010 | 0.083 | `make array-corners` on 3ba0a36 |
 
@@ -73,7 +73,7 @@ The array bench splits the array's energy and leakage by rail: VDD (the controll
 | 100 to 150 ns after the case | 362.0 | 687.6 | 43.5 | 1,093 |
 | First 20 ns after the case | 8,165 | 2,046 | 292 | 10,503 |
 
-The ss_cold and ff_hot rows are the two commands of `make array-corners`, each run once on the sources of 3ba0a36; the leakage is from the ff_hot one, with the array idle for 200 ns (MLP high, every other line low). A 20 ns window just after the last search reads about ten times the settled figure, mostly from VDD. Of the settled 1.09 uA, the 512 latches draw 63% on VDDC. The `standby` row reads 1.18 uA from VDD over 20 to 40 ns of sleep, an upper bound since that current is still falling, against the array's settled 1.09 uA and the macro's status gates outside it.
+The ss_cold and ff_hot rows are the two commands of `make array-corners`, each run once on the sources of 3ba0a36; the leakage is from the ff_hot one, with the array idle for 200 ns (MLP high, every other line low). A 20 ns window just after the last search reads about ten times the settled figure, mostly from VDD, and most of that is the switching that ends the last slot: in a separate run at ff_hot with 40 ns of idle time and the rail currents written out, VDD drew 38 uA on average from 0.5 to 1.5 ns after the case, 0.92 uA from 1.5 to 3.5 ns, 0.44 uA from 6.5 to 11.5 ns and 0.37 uA from 31.5 to 40 ns, while VDDC fell from 0.73 to 0.71 uA. Of the settled 1.09 uA, the 512 latches draw 63% on VDDC. The `standby` row reads 1.18 uA from VDD over 20 to 40 ns of sleep, an upper bound since that current is still falling, against the array's settled 1.09 uA and the macro's status gates outside it.
 
 ## Using it
 
@@ -146,9 +146,9 @@ MLC rises only once MLP has fallen, so no line is charged while it is still held
 
 With WIN low the window is the whole of P1, less the delay of that gate after MLP falls. That mode stays selectable, and the project row `margin_full_phase_1v08` holds its margin at the ten corner and temperature points, without mismatch runs. The replica then charges to VDD in every search, an estimated 0.1 pJ.
 
-The window must end late enough for the slowest matched line of a die. The slack needed is 4.75 sigma of a line's crossing time plus 3 sigma of the replica's, taken linearly because the replica is one draw per die and its error is common to every line. The race model computes both spreads at every corner. The critical row measures `window` from MLC rising to MLC falling at the controllers, and `slack` from the drawn matched line crossing its controllers' static threshold to the MLC fall. The drawn replica times both in the same run, so the slack contains the systematic difference between the replica and the lines. In the `.ci/run` of 3ba0a36, with the drawn array's wire loads, the window gave 4.1 to 5.9 times the slack needed at every point at 1.08 V (2.7 to 3.3 times in the `.ci/run` of 5ce0a72, with estimated loads). The search energy is under the stretch bar with it.
+The window must end late enough for the slowest matched line of a die. The slack needed is 4.75 sigma of a line's crossing time plus 3 sigma of the replica's, taken linearly because the replica is one draw per die and its error is common to every line. The race model computes both spreads at every corner. The critical row measures `window` from MLC rising to MLC falling at the controllers, and `slack` from the drawn matched line crossing its controllers' static threshold to the MLC fall. The drawn replica times both in the same run, so the slack contains the systematic difference between the replica and the lines. In the `.ci/run` of e49537d, with the drawn array's wire loads, the window gave 4.1 to 5.9 times the slack needed at every point at 1.08 V (2.7 to 3.3 times in the `.ci/run` of 5ce0a72, with estimated loads). The search energy is under the stretch bar with it.
 
-At ss_cold the replica no longer ends the window. With the drawn array's loads on MLC and on the window latch's nets, MLC falls at the same instant with WIN high as with WIN low (within 1 ps in the critical row at 1.08 V, -20 and 85 C, in the `.ci/run` of 3ba0a36), so the end of P1, through MLCI, ends it, 2.02 to 2.03 ns after MLC rises. At the other corners the replica still ends it, 0.2 to 0.8 ns before the end of P1 would. The window's gates and the MLC gate were sized against estimated loads; their sizing for the drawn ones belongs with the window's trim to its slack. How MLC and LE stood at ss_cold before, when the replica ended the window 0.2 to 0.3 ns into P2, is in [Run history](doc/runs.md), Test-charge window.
+At ss_cold the replica no longer ends the window. With the drawn array's loads on MLC and on the window latch's nets, MLC falls at the same instant with WIN high as with WIN low (within 1 ps in the critical row at 1.08 V, -20 and 85 C, in the `.ci/run` of e49537d), so the end of P1, through MLCI, ends it, 2.02 to 2.03 ns after MLC rises. At the other corners the replica still ends it, 0.2 to 0.8 ns before the end of P1 would. The window's gates and the MLC gate were sized against estimated loads; their sizing for the drawn ones belongs with the window's trim to its slack. How MLC and LE stood at ss_cold before, when the replica ended the window 0.2 to 0.3 ns into P2, is in [Run history](doc/runs.md), Test-charge window.
 
 ## Sleep, wake and power-up
 
@@ -173,7 +173,7 @@ The race model (`model/race.py`, run by `model/race_model.py` as the `race_model
 
 The spread of each line's distance from V_M takes every term that the kit draws per device: the threshold shift, the mobility factor, and the width and length offsets of 4 nm and 2 nm. `lines.sp` moves each term of the charger, the inverter, the missing stack, the replica's charger and its detector by one sigma in turn with `alter` and sweeps again, and the terms are summed in root-sum-square. The matched word's sixteen off stacks stay at nominal, as do M1 and M5 to M7, which only time the edges, and the sense amplifier, which decides a line at full swing. ngspice's devices are silent in transient, so the noise is an estimate from `.noise` and is printed as `noise_estimate`. Where the replica ends the window, the lines are judged with the replica 3 sigma early, and `dice_over_limit` gives the share of dice whose replica is early enough to put a line over 1e-6. Its search stops at 8 sigma, so a figure of 6.2e-16 is the bound Q(8).
 
-On transistors the matched line spreads more than the model gives, because the window also moves with the replica's other devices, the window latch, the MLC gate and the sequencer's flops. The failure rate therefore scales the matched line's modelled sigma at every corner by 1.418, the larger ratio of measured to modelled spread in the 100-sample critical runs at ss_cold in the `.ci/run` of 02ff6c6. The scale must be measured again when the window or the lines change. In the `.ci/run` of 3ba0a36, where MLCI ends the window at ss_cold, the ratio was 1.08 at -20 C and 1.11 at 85 C (19.3 and 21.5 mV measured against 17.8 and 19.3 mV modelled), so the scale of 1.418 stands as a bound. The model also leaves out the fall of MLC, which couples into the line through 0.23 fF of drawn wiring and the controller's gate, a few millivolts at the instant of the measure, and takes Q(V) at nominal for every mismatch term.
+On transistors the matched line spreads more than the model gives, because the window also moves with the replica's other devices, the window latch, the MLC gate and the sequencer's flops. The failure rate therefore scales the matched line's modelled sigma at every corner by 1.418, the larger ratio of measured to modelled spread in the 100-sample critical runs at ss_cold in the `.ci/run` of 02ff6c6. The scale must be measured again when the window or the lines change. In the `.ci/run` of e49537d, where MLCI ends the window at ss_cold, the ratio was 1.08 at -20 C and 1.11 at 85 C (19.3 and 21.5 mV measured against 17.8 and 19.3 mV modelled), so the scale of 1.418 stands as a bound. The model also leaves out the fall of MLC, which couples into the line through 0.23 fF of drawn wiring and the controller's gate, a few millivolts at the instant of the measure, and takes Q(V) at nominal for every mismatch term.
 
 ## Sequencer
 
@@ -208,7 +208,7 @@ The flow times the cells at 1.08 V, while the switched rail sits 1.14% below VDD
 
 ## Planted faults
 
-`signoff run` applies each planted fault to a copy of the project and reruns the item that it names, and counts the fault caught only when that item fails. All five were caught in the `.ci/run` of 3ba0a36. The charger fault changes the schematic and the layout script alike, as a sizing slip in the controller would, so the word's LVS still matches and its extraction keeps the schematic's net names.
+`signoff run` applies each planted fault to a copy of the project and reruns the item that it names, and counts the fault caught only when that item fails. All five were caught in the `.ci/run` of e49537d. The charger fault changes the schematic and the layout script alike, as a sizing slip in the controller would, so the word's LVS still matches and its extraction keeps the schematic's net names.
 
 | Fault | Patch | Configuration and item |
 |---|---|---|
@@ -220,7 +220,7 @@ The flow times the cells at 1.08 V, while the switched rail sits 1.14% below VDD
 
 ## Layout
 
-One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, with bit 0 next to the charging controller and sense amplifier at the right end. The word is 117.1 um by 5.4 um, 630.9 um2 (`tcam_word.area_um2` in the `.ci/run` of 3ba0a36), and each bit takes 6.4 um by 5.1 um. A bit is two halves, each one SRAM latch with its compare stack, the second mirrored onto the first, so the two stacks that SL and SLB drive load the match line equally. The match line runs on Metal2 along the row and climbs to Metal3 before the controller. Bitlines and search lines cross the row on Metal3. The word line is the access devices' gate poly, contacted on Metal1 past bit 15, and it is not strapped, since it switches only in write slots.
+One word is drawn by `layout/tcam_word.py` with the kit's device PCells: sixteen bits in a row 5.1 um high, with bit 0 next to the charging controller and sense amplifier at the right end. The word is 117.1 um by 5.4 um, 630.9 um2 (`tcam_word.area_um2` in the `.ci/run` of e49537d), and each bit takes 6.4 um by 5.1 um. A bit is two halves, each one SRAM latch with its compare stack, the second mirrored onto the first, so the two stacks that SL and SLB drive load the match line equally. The match line runs on Metal2 along the row and climbs to Metal3 before the controller. Bitlines and search lines cross the row on Metal3. The word line is the access devices' gate poly, contacted on Metal1 past bit 15, and it is not strapped, since it switches only in write slots.
 
 ![The controller end of the drawn word: bits 1 and 0, the charging controller and the sense amplifier](doc/tcam_word.png)
 
@@ -230,7 +230,7 @@ The replica line is drawn by the same script with `--replica`. It keeps the word
 
 ### The array
 
-`layout/tcam_array.py` draws `tcam_array` whole from the word's script and `layout/tcam_column.py`, with no router: every net is a straight track that the script names. It is 146.0 um by 96.4 um, 14,081 um2 (`tcam_array.area_um2` in the `.ci/run` of 3ba0a36), against a budget of 16,000 um2.
+`layout/tcam_array.py` draws `tcam_array` whole from the word's script and `layout/tcam_column.py`, with no router: every net is a straight track that the script names. It is 146.0 um by 96.4 um, 14,081 um2 (`tcam_array.area_um2` in the `.ci/run` of e49537d), against a budget of 16,000 um2.
 
 ![The drawn array: the word-line gates on the left, the replica row and sixteen words, the bit columns below and the phase, isolation and window gates at the lower right](doc/tcam_array.png)
 
@@ -247,4 +247,4 @@ The replica line is drawn by the same script with `--replica`. It keeps the word
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see [Design failures](doc/failures.md)). `critical` also steps at 40 ps.
 
-The `.ci/run` of 3ba0a36 on a clean clone, with an empty HOME, took 31 minutes of wall time on eight cores and 138.7 CPU-minutes, the user plus system time of `/usr/bin/time -v .ci/run` (8,250.6 s user, 73.3 s system), against a budget of 170; on two cores that would be about 75 minutes, an estimate that no run has measured. CI runs the array bench at tt only (4.3 minutes); `make array-corners` runs the rest outside it. With the whole array extracted, a whole-macro run takes about 23% longer, within the third allowed: `signoff sim signoff/tcam.toml search --corner ss_cold`, which runs the deck at 1.08 V and at 1.0 V, took 12.3 CPU-minutes on 3ba0a36 against 10.1 on d6205e6, whose array had the drawn word 0 and replica and schematic words elsewhere. The two commands ran at the same time on a machine doing nothing else. Each bench's share, and the earlier runs, are in [Run history](doc/runs.md).
+The `.ci/run` of e49537d on a clean clone, with an empty HOME, took 31 minutes of wall time on eight cores and 138.7 CPU-minutes, the user plus system time of `/usr/bin/time -v .ci/run` (8,250.6 s user, 73.3 s system), against a budget of 170; on two cores that would be about 75 minutes, an estimate that no run has measured. CI runs the array bench at tt only (4.3 minutes); `make array-corners` runs the rest outside it. With the whole array extracted, a whole-macro run takes about 23% longer, within the third allowed: `signoff sim signoff/tcam.toml search --corner ss_cold`, which runs the deck at 1.08 V and at 1.0 V, took 12.3 CPU-minutes on 3ba0a36 against 10.1 on d6205e6, whose array had the drawn word 0 and replica and schematic words elsewhere. The two commands ran at the same time on a machine doing nothing else. Each bench's share, and the earlier runs, are in [Run history](doc/runs.md).

@@ -33,7 +33,7 @@ Davlo is a 16-word by 16-bit ternary CAM macro on IHP SG13G2, built from sg13_lv
 ```
 
 
-Every figure below comes from the `.ci/run` of commit 3ba0a36 on a clean clone, 2026-12-23, except where a row names another run. "Extracted array" means the whole drawn array (sixteen words, the replica line, the bit columns and the edge gates) with its C-only extraction. "Extracted" means two drawn words and the drawn replica line, extracted alone, with the drawn array's extracted wire loads on the lines that they share with the rest of the array. "Schematic" means schematic netlists with those wire loads. "Model" means the match-line race model, which takes its parameters from block benches of the extracted rows.
+Every figure below comes from the `.ci/run` of commit e49537d on a clean clone, 2026-12-23, except where a row names another run. "Extracted array" means the whole drawn array (sixteen words, the replica line, the bit columns and the edge gates) with its C-only extraction. "Extracted" means two drawn words and the drawn replica line, extracted alone, with the drawn array's extracted wire loads on the lines that they share with the rest of the array. "Schematic" means schematic netlists with those wire loads. "Model" means the match-line race model, which takes its parameters from block benches of the extracted rows.
 
 ## Pins
 
@@ -141,7 +141,7 @@ Inside the array, VDD feeds the controllers, sense amplifiers, word-line, phase 
 
 | Energy per search (pJ), array bench | VDD | VDDC | VSL | Run |
 |---|---|---|---|---|
-| tt, 1.2 V | 1.868 | 0.0008 | 0.065 | `.ci/run` of 3ba0a36 |
+| tt, 1.2 V | 1.868 | 0.0008 | 0.065 | `.ci/run` of e49537d |
 | ss_cold, 1.08 V, writes at 2 ns a word | 1.553 | 0.0004 | 0.050 | `make array-corners` on 3ba0a36 |
 | ff_hot, 1.32 V | 2.193 | 0.010 | 0.083 | `make array-corners` on 3ba0a36 |
 
@@ -204,4 +204,4 @@ The search energy at tt, 1.2 V, by phase, with the replica window and with the w
 
 ![Energy by phase](energy.png)
 
-The plots are made by `doc/plots.py` from the run folders of the `.ci/run` of 3ba0a36 and of the energy run with WIN low on the same commit.
+The plots are made by `doc/plots.py` from the run folders of the `.ci/run` of e49537d and of the energy run with WIN low on 3ba0a36.

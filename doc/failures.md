@@ -74,4 +74,4 @@ Each entry is a failure met while the first cut was designed, with its cause and
 - The ISOB strap stopped 3.3 um short of the top word's gate, whose B input floated. LVS found one net with one gate pair in the layout only.
 - The VSL bus's first via stack sat on the left end of the columns' Metal2 track, where Via2 needs a Metal2 end cap (V2.c1). The track now runs 0.3 um past the left column.
 - At ss_cold the bench's write cadence of 1 ns a word, chosen on the schematic array, was too short for the drawn one: 40 stored nodes were wrong, all of word 0, whose writes began while WE (133 fF of wire on the two Metal1 tracks of every column) was still rising, and at least one 1 in most other words, so 25 decisions were wrong too. The bench now takes the cadence as a parameter, and `make array-corners` writes at 2 ns a word at ss_cold, where every bit was written. The whole-macro `search` at ss_cold writes in full slots and was right in every run.
-- With the drawn loads on MLC (35.9 fF against 11 fF estimated) and on the window latch's nets (3.3 to 6.4 fF against none), the replica's path from its crossing to the fall of MLC takes longer than the end of P1 at ss_cold. In the critical row at ss_cold, 85 C, the replica line crossed VDD/2 1.47 ns after MLC rose, DETB fell 0.25 ns later, `crossed` 0.20 ns after that and `done_b` 0.15 ns after that, while MLCI had already ended the window. MLC then falls at the same time as LE rises: MLC crossed VDD/2 50 ps before LE did and reached 10% of VDD 55 ps after, so the two overlap in their tails. Every decision was right at every corner and in the 200 mismatch samples, and the margins rose, since the matched lines charge longer. Not fixed yet: the window's gates, the detector's output and the MLC gate are to be sized for the drawn loads with the window's trim to its slack. These times come from the critical deck of the `.ci/run` of 3ba0a36 at ss_cold, 85 C, rerun with measures of LE, MLCI and the latch's nodes added.
+- With the drawn loads on MLC (35.9 fF against 11 fF estimated) and on the window latch's nets (3.3 to 6.4 fF against none), the replica's path from its crossing to the fall of MLC takes longer than the end of P1 at ss_cold. In the critical row at ss_cold, 85 C, the replica line crossed VDD/2 1.47 ns after MLC rose, DETB fell 0.25 ns later, `crossed` 0.20 ns after that and `done_b` 0.15 ns after that, while MLCI had already ended the window. MLC then falls at the same time as LE rises: MLC crossed VDD/2 50 ps before LE did and reached 10% of VDD 55 ps after, so the two overlap in their tails. Every decision was right at every corner and in the 200 mismatch samples, and the margins rose, since the matched lines charge longer. Not fixed yet: the window's gates, the detector's output and the MLC gate are to be sized for the drawn loads with the window's trim to its slack. These times come from the critical deck of a `.ci/run` of b313452 (the same deck as in later runs) at ss_cold, 85 C, rerun with measures of LE, MLCI and the latch's nodes added.

@@ -44,6 +44,8 @@ The `.ci/run` of 3ba0a36 on a clean clone of the repository, with an empty HOME,
 | `word` and `replica` | 15 | 2 to 7 s | 1.0 |
 | planted faults, all four configurations | | | 14.1 |
 
+The `.ci/run` of e49537d, which changed only a constant's name in the array bench's generator and a comment, printed the same figures as that of 3ba0a36 in every `values.csv` and in the array bench's energies. It took 37.5 minutes and 167.9 CPU-minutes (9,980.1 s user, 95.0 s system), with `critical` at 89.3 core-minutes and the array bench at 5.3 minutes, while a single-thread run of the array bench at ff_hot ran beside it from its 7th to its 16th minute. CI4_SENTENCE
+
 A whole-macro run with the extracted array is about 23% longer: `signoff sim signoff/tcam.toml search --corner ss_cold` (two runs, at 1.08 V and 1.0 V) took 738.0 s of user time and 375 s of wall time on 3ba0a36, against 602.3 s and 303 s on d6205e6, with both commands running at the same time on a machine doing nothing else. In the `.ci/run`s the six `search` runs took 43.2 core-minutes, against 35.8 in the run of 5ce0a72 and 31.0 in that of b93259b, whose loads beside them differed.
 
 ## Rails
@@ -78,9 +80,26 @@ One `signoff sim signoff/tcam.toml energy --corner tt` run of 93e2e34, the first
 | MLC falls | 17.056 | 0.094 |
 | MLCI falls | 17.658 | |
 
-The estimates had put 11 fF of wire on MLP, MLC and LE and none on the window latch's nets. Drawn, MLP carries 39.2 fF, MLC 35.9 fF and LE 40.8 fF, since each runs the full height of the stack and then along the gate block's channel, and the latch's nets 3.3 to 6.4 fF each. The four gates from DETB to the fall of MLC take 0.36 ns, a quarter of the window, and the fifteen missing lines draw their chargers' current for that much longer. The search lines carry 28.0 fF of wiring against 11 fF estimated, which accounts for P0. The extracted array's figure is the one that the `energy` row now judges. In the `.ci/run` of 3ba0a36, with the replica's line bordered by the dummy line (22.2 fF in place of 21.4 fF), it was 2.325 pJ with a window of 1.448 ns.
+The estimates had put 11 fF of wire on MLP, MLC and LE and none on the window latch's nets. Drawn, MLP carries 39.2 fF, MLC 35.9 fF and LE 40.8 fF, since each runs the full height of the stack and then along the gate block's channel, and the latch's nets 3.3 to 6.4 fF each. The four gates from DETB to the fall of MLC take 0.36 ns, a quarter of the window, and the fifteen missing lines draw their chargers' current for that much longer. The search lines carry 28.0 fF of wiring against 11 fF estimated, which accounts for P0. The extracted array's figure is the one that the `energy` row now judges. In the `.ci/run` of e49537d, with the replica's line bordered by the dummy line (22.2 fF in place of 21.4 fF), it was 2.325 pJ with a window of 1.448 ns.
 
-With WIN low, one `signoff sim signoff/tcam.toml energy --corner tt --at win=0` run of 3ba0a36 gave 2.833 pJ per search (0.596 pJ in P0, 1.515 pJ in P1, 0.722 pJ in P2 and P3) with a window of 2.18 ns, against 2.325 pJ and 1.45 ns with WIN high in the `.ci/run` of 3ba0a36. Taken as before, the two give 0.69 pJ per ns of window and a fixed part of 1.32 pJ (0.73 pJ per ns and 0.99 pJ with the estimated loads).
+With WIN low, one `signoff sim signoff/tcam.toml energy --corner tt --at win=0` run of 3ba0a36 gave 2.833 pJ per search (0.596 pJ in P0, 1.515 pJ in P1, 0.722 pJ in P2 and P3) with a window of 2.18 ns, against 2.325 pJ and 1.45 ns with WIN high in the `.ci/run` of e49537d. Taken as before, the two give 0.69 pJ per ns of window and a fixed part of 1.32 pJ (0.73 pJ per ns and 0.99 pJ with the estimated loads).
+
+### Leakage of the idle array
+
+`make array-corners` on the sources of 3ba0a36 held the array idle for 200 ns after the case at ff_hot and read VDD 361.9 nA, VDDC 681.6 nA and VSL 43.6 nA over the last 50 ns, against 362.0, 687.6 and 43.5 nA over the 50 ns before. Over the first 20 ns the same run read 8,165, 2,046 and 292 nA. To see where that comes from, one more run of the bench at ff_hot with 40 ns of idle time wrote out the rail currents (a `wrdata` line added to a copy of the deck on e49537d):
+
+| From the case's end (ns) | VDD (nA) | VDDC (nA) | VSL (nA) |
+|---|---|---|---|
+| 0 to 0.5 | 240,640 | 55,607 | 10,325 |
+| 0.5 to 1.5 | 37,936 | 738 | 67 |
+| 1.5 to 3.5 | 917 | 730 | 48 |
+| 3.5 to 6.5 | 498 | 729 | 43 |
+| 6.5 to 11.5 | 437 | 726 | 43 |
+| 11.5 to 20 | 402 | 722 | 43 |
+| 20 to 31.5 | 382 | 716 | 43 |
+| 31.5 to 40 | 374 | 711 | 43 |
+
+The first 1.5 ns carry the edges that end the last slot, when MLP rises and SE falls. After them VDD falls from 0.92 to 0.37 uA over 40 ns and VDDC by 3%, and the 200 ns run shows both within 1% of their settled figures by 150 ns.
 
 ### Critical row and window bench with the drawn loads
 
@@ -100,7 +119,7 @@ With the drawn loads the replica no longer ends the window at ss_cold: MLC falls
 
 ## Test-charge window
 
-The same figures in the `.ci/run` of 3ba0a36, with the drawn array's wire loads in both benches (see Drawn array). At ss_cold the end of P1 ends the window.
+The same figures in the `.ci/run` of e49537d, with the drawn array's wire loads in both benches (see Drawn array). At ss_cold the end of P1 ends the window.
 
 | Corner | Temperature | window (ns) | slack (ns) | needed (ns) | matched line above threshold (mV) | missing line below it (mV) | margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -202,7 +221,7 @@ The threshold and the missing line agree. The matched line spreads about 60% mor
 
 The failure rate therefore takes the larger, measured spread for the matched line. Its modelled sigma is scaled at every corner by 1.418, the larger of the two ratios at ss_cold (26.46 mV over 18.66 mV at -20 C, 26.26 mV over 18.77 mV at 85 C, from the `.ci/run` of 02ff6c6, whose circuits are those of 5ce0a72), and the model prints both sigmas and says so as it runs. The missing line's measured spread (17.1 and 15.6 mV) is no larger than the model's (17.5 and 16.0 mV), so it is taken as modelled. With the scale the worst failure rate is 1.5e-20, at ff_hot, 85 C.
 
-In the `.ci/run` of 3ba0a36, with the drawn array's loads, MLCI ends the window at ss_cold, and the window's spread fell to 13.6 and 13.7 ps. The matched line's distance from the threshold then spread 19.3 mV at -20 C and 21.5 mV at 85 C, against 17.8 and 19.3 mV in the model, ratios of 1.08 and 1.11. The scale of 1.418 was left as it is, so the failure rate takes a spread about 30% larger than the one measured; with it the worst rate was 1.4e-34, at ss_cold, 85 C.
+In the `.ci/run` of e49537d, with the drawn array's loads, MLCI ends the window at ss_cold, and the window's spread fell to 13.6 and 13.7 ps. The matched line's distance from the threshold then spread 19.3 mV at -20 C and 21.5 mV at 85 C, against 17.8 and 19.3 mV in the model, ratios of 1.08 and 1.11. The scale of 1.418 was left as it is, so the failure rate takes a spread about 30% larger than the one measured; with it the worst rate was 1.4e-34, at ss_cold, 85 C.
 
 ## Whole-macro decks
 
