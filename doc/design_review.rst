@@ -131,7 +131,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - An ``array`` bench at six points, with sixteen writes and sixteen searches in 10 ns slots, takes 21 to 28 minutes a run with extraction, 126 to 168 CPU-minutes. With the whole-macro runs, the low-swing rows and 200 retention samples the plan came to about 330 CPU-minutes against its 170, and reading each rail's settled idle current takes microseconds of simulated time at the 40 ps step.
      - high
      - ``array`` runs at tt in CI, with the writes at a short cadence and a few searches. Its other corners and the settled leakage split are a make target whose results are recorded. Retention runs 100 samples at one corner, and the low-swing evaluation runs outside CI.
-     - The CPU-minutes of ``/usr/bin/time -v .ci/run`` on a clean clone of e49537d: 138.7 CPU-minutes (user plus system), 31 minutes of wall time on eight cores, recorded in the README. ``array`` runs only at tt in CI (4.3 minutes), with sixteen writes at 1 ns a word and four searches; its other corners and the settled leakage split are ``make array-corners``.
+     - The CPU-minutes of ``/usr/bin/time -v .ci/run`` on a clean clone of e49537d: 150.2 CPU-minutes (user plus system), 31.7 minutes of wall time on eight cores, recorded in the README. ``array`` runs only at tt in CI (4.3 minutes), with sixteen writes at 1 ns a word and four searches; its other corners and the settled leakage split are ``make array-corners``.
    * - R23
      - Of the 1.30 uA at ff_hot, 0.13 uA comes from VDDL and the 27 kit gates on VDD that stay on draw at least 0.12 uA, which leaves at most 1.05 uA in the latches. Lowering ``vddc`` by about 0.3 V reduces their subthreshold leakage only through DIBL, by about a factor of 2.1, so drowsy retention reaches about 0.75 uA at best against a goal of 0.5 uA.
      - medium

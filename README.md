@@ -247,4 +247,4 @@ The replica line is drawn by the same script with `--replica`. It keeps the word
 
 Every bench runs ngspice on one thread, with the KLU solver, `reltol=3e-3` and `vntol=1e-5`. The whole-macro decks print at 100 ps with the internal step capped at 40 ps, because a 100 ps step let the solver flip idle cells at a word-line edge at ff_hot (see [Design failures](doc/failures.md)). `critical` also steps at 40 ps.
 
-The `.ci/run` of e49537d on a clean clone, with an empty HOME, took 31 minutes of wall time on eight cores and 138.7 CPU-minutes, the user plus system time of `/usr/bin/time -v .ci/run` (8,250.6 s user, 73.3 s system), against a budget of 170; on two cores that would be about 75 minutes, an estimate that no run has measured. CI runs the array bench at tt only (4.3 minutes); `make array-corners` runs the rest outside it. With the whole array extracted, a whole-macro run takes about 23% longer, within the third allowed: `signoff sim signoff/tcam.toml search --corner ss_cold`, which runs the deck at 1.08 V and at 1.0 V, took 12.3 CPU-minutes on 3ba0a36 against 10.1 on d6205e6, whose array had the drawn word 0 and replica and schematic words elsewhere. The two commands ran at the same time on a machine doing nothing else. Each bench's share, and the earlier runs, are in [Run history](doc/runs.md).
+The last `.ci/run` of e49537d on a clean clone, with an empty HOME and nothing else running, took 31.7 minutes of wall time on eight cores and 150.2 CPU-minutes, the user plus system time of `/usr/bin/time -v .ci/run` (8,932.9 s user, 82.0 s system), against a budget of 170; on two cores that would be about 75 minutes, an estimate that no run has measured. CI runs the array bench at tt only (4.3 minutes); `make array-corners` runs the rest outside it. With the whole array extracted, a whole-macro run takes about 23% longer, within the third allowed: `signoff sim signoff/tcam.toml search --corner ss_cold`, which runs the deck at 1.08 V and at 1.0 V, took 12.3 CPU-minutes on 3ba0a36 against 10.1 on d6205e6, whose array had the drawn word 0 and replica and schematic words elsewhere. The two commands ran at the same time on a machine doing nothing else. Each bench's share, and the earlier runs, are in [Run history](doc/runs.md).

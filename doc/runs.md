@@ -44,7 +44,7 @@ The `.ci/run` of 3ba0a36 on a clean clone of the repository, with an empty HOME,
 | `word` and `replica` | 15 | 2 to 7 s | 1.0 |
 | planted faults, all four configurations | | | 14.1 |
 
-The `.ci/run` of e49537d, which changed only a constant's name in the array bench's generator and a comment, printed the same figures as that of 3ba0a36 in every `values.csv` and in the array bench's energies. It took 37.5 minutes and 167.9 CPU-minutes (9,980.1 s user, 95.0 s system), with `critical` at 89.3 core-minutes and the array bench at 5.3 minutes, while a single-thread run of the array bench at ff_hot ran beside it from its 7th to its 16th minute. CI4_SENTENCE
+The `.ci/run` of e49537d, which changed only a constant's name in the array bench's generator and a comment, printed the same figures as that of 3ba0a36 in every `values.csv` and in the array bench's energies. It took 37.5 minutes and 167.9 CPU-minutes (9,980.1 s user, 95.0 s system), with `critical` at 89.3 core-minutes and the array bench at 5.3 minutes, while a single-thread run of the array bench at ff_hot ran beside it from its 7th to its 16th minute. A second `.ci/run` of e49537d, with nothing else running, printed the same figures again and took 31.7 minutes and 150.2 CPU-minutes (8,932.9 s user, 82.0 s system), with `critical` at 74.5 core-minutes, `search` at 39.9 and the array bench at 4.3 minutes.
 
 A whole-macro run with the extracted array is about 23% longer: `signoff sim signoff/tcam.toml search --corner ss_cold` (two runs, at 1.08 V and 1.0 V) took 738.0 s of user time and 375 s of wall time on 3ba0a36, against 602.3 s and 303 s on d6205e6, with both commands running at the same time on a machine doing nothing else. In the `.ci/run`s the six `search` runs took 43.2 core-minutes, against 35.8 in the run of 5ce0a72 and 31.0 in that of b93259b, whose loads beside them differed.
 
